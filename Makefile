@@ -1,0 +1,43 @@
+# -----------------------------------------------------------------------------
+# Makefile  Netlists, tests and sign-off of akeso-tracker
+# -----------------------------------------------------------------------------
+
+CELLS    := bias linear sense driver power
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+NETLISTS := $(CELLS:%=build/%.spice)
+
+.PHONY: all netlists run check test signoff clean
+
+all: netlists
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/%.spice: cells/%.sch
+	@mkdir -p build "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+run: netlists
+	$(PYTHON) benches/track.py --corner tt --plot build/run/track.png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/akeso.toml
+
+check: netlists test signoff
+
+clean:
+	rm -rf build
