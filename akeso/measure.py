@@ -1,0 +1,213 @@
+# -----------------------------------------------------------------------------
+# measure.py  Figures of the tracking transient
+# -----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A record that cannot give the figure asked of it."""
+
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+
+def checked(time, *signals, least=16):
+    """Arrays of equal length, finite, with strictly rising time."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < least:
+        raise MeasurementError(f"record has {time.size} samples, at least {least} needed")
+    if not np.all(np.isfinite(time)):
+        raise MeasurementError("time holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not rise strictly")
+    arrays = []
+    for index, signal in enumerate(signals):
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape:
+            raise MeasurementError(f"signal {index} has {signal.size} samples against {time.size} of time")
+        if not np.all(np.isfinite(signal)):
+            raise MeasurementError(f"signal {index} holds NaN or infinite values")
+        arrays.append(signal)
+    return time, arrays
+
+
+def uniform(time, signals, step):
+    """Signals resampled onto a uniform grid of the given step."""
+    time, signals = checked(time, *signals)
+    grid = np.arange(time[0], time[-1] + 0.5 * step, step)
+    grid = grid[grid <= time[-1]]
+    return grid, [np.interp(grid, time, signal) for signal in signals]
+
+
+def window(time, signals, start, stop):
+    """The part of a record between start and stop, both inside it."""
+    time, signals = checked(time, *signals)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record "
+                               f"({time[0]:g} to {time[-1]:g} s)")
+    keep = (time >= start) & (time <= stop)
+    return time[keep], [signal[keep] for signal in signals]
+
+
+def mean_over_time(time, signal):
+    """Time average by the trapezoidal rule, for non-uniform steps."""
+    time, (signal,) = checked(time, signal, least=2)
+    return float(np.trapezoid(signal, time) / (time[-1] - time[0]))
+
+
+# ---------------------------------------------------------------------------
+# Power
+# ---------------------------------------------------------------------------
+
+def efficiency_pct(time, load_voltage, load_ohm, supply_powers):
+    """Load power over the total supply power, in percent."""
+    if load_ohm <= 0:
+        raise MeasurementError("load resistance must be positive")
+    load = mean_over_time(time, np.asarray(load_voltage, dtype=float) ** 2 / load_ohm)
+    supply = sum(mean_over_time(time, power) for power in supply_powers)
+    if supply <= 0:
+        raise MeasurementError(f"total supply power is {supply:g} W, not positive")
+    return 100.0 * load / supply
+
+
+def switcher_share_pct(time, switcher_power, supply_powers):
+    """Share of the supply power drawn through the switch arrays, in percent."""
+    switcher = mean_over_time(time, switcher_power)
+    supply = sum(mean_over_time(time, power) for power in supply_powers)
+    if supply <= 0:
+        raise MeasurementError(f"total supply power is {supply:g} W, not positive")
+    return 100.0 * switcher / supply
+
+
+# ---------------------------------------------------------------------------
+# Tracking
+# ---------------------------------------------------------------------------
+
+def best_fit(time, reference, output, longest_delay, step):
+    """Delay and gain that bring the reference nearest the output (rms).
+
+    Returns (delay, gain, residual) with the residual on the uniform grid of
+    the given step, over the part of the record that every trial delay covers.
+    """
+    grid, (reference, output) = uniform(time, [reference, output], step)
+    shifts = int(round(longest_delay / step))
+    if shifts < 0 or grid.size < 4 * (shifts + 1):
+        raise MeasurementError("record too short for the delay search")
+    target = output[shifts:]
+    best = None
+    for shift in range(shifts + 1):
+        delayed = reference[shifts - shift:reference.size - shift]
+        energy = float(np.dot(delayed, delayed))
+        if energy <= 0:
+            raise MeasurementError("reference is zero")
+        gain = float(np.dot(delayed, target)) / energy
+        residual = target - gain * delayed
+        error = float(np.sqrt(np.mean(residual ** 2)))
+        if best is None or error < best[0]:
+            best = (error, shift * step, gain, residual)
+    if best[1] >= longest_delay - 0.5 * step and shifts > 0:
+        raise MeasurementError(f"best delay sits at the search limit of {longest_delay:g} s")
+    return best[1], best[2], best[3]
+
+
+def tracking_error_mv(time, reference, output, longest_delay=200e-9, step=0.1e-9):
+    """Rms output error after best-fit delay and gain, in mV."""
+    _, _, residual = best_fit(time, reference, output, longest_delay, step)
+    return 1e3 * float(np.sqrt(np.mean(residual ** 2)))
+
+
+def ripple_mv(time, reference, output, longest_delay=200e-9, step=0.1e-9):
+    """Peak-to-peak output deviation from the best fit, in mV."""
+    _, _, residual = best_fit(time, reference, output, longest_delay, step)
+    return 1e3 * float(residual.max() - residual.min())
+
+
+# ---------------------------------------------------------------------------
+# Switch timing
+# ---------------------------------------------------------------------------
+
+def crossings(time, signal, level, rising):
+    """Times at which a signal crosses a level in one direction, interpolated."""
+    time, (signal,) = checked(time, signal, least=2)
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def switching_frequency_mhz(time, pmos_gate, supply, threshold=1.0):
+    """PMOS switch turn-on events per microsecond."""
+    time, (pmos_gate,) = checked(time, pmos_gate)
+    edges = crossings(time, pmos_gate, supply - threshold, rising=False)
+    if edges.size < 2:
+        raise MeasurementError(f"the PMOS switch turned on {edges.size} times, too few to count")
+    return 1e-6 * edges.size / (time[-1] - time[0])
+
+
+def switch_states(time, pmos_gate, nmos_gate, supply, threshold=1.0):
+    """Boolean arrays: PMOS switch on, NMOS switch on."""
+    time, (pmos_gate, nmos_gate) = checked(time, pmos_gate, nmos_gate)
+    return pmos_gate < supply - threshold, nmos_gate > threshold
+
+
+def overlap_ns(time, pmos_gate, nmos_gate, supply, threshold=1.0, step=0.02e-9):
+    """Total time both switches conduct, in ns."""
+    grid, (pmos_gate, nmos_gate) = uniform(time, [pmos_gate, nmos_gate], step)
+    pmos_on, nmos_on = switch_states(grid, pmos_gate, nmos_gate, supply, threshold)
+    return 1e9 * step * float(np.count_nonzero(pmos_on & nmos_on))
+
+
+def dead_times_ns(time, pmos_gate, nmos_gate, supply, threshold=1.0):
+    """Gaps from one switch turning off to the other turning on, in ns.
+
+    Returns two arrays: PMOS off to NMOS on, and NMOS off to PMOS on. A gap
+    that ends with the same switch turning on again is no dead time.
+    """
+    time, (pmos_gate, nmos_gate) = checked(time, pmos_gate, nmos_gate)
+    events = []
+    for when in crossings(time, pmos_gate, supply - threshold, rising=True):
+        events.append((when, "p_off"))
+    for when in crossings(time, pmos_gate, supply - threshold, rising=False):
+        events.append((when, "p_on"))
+    for when in crossings(time, nmos_gate, threshold, rising=False):
+        events.append((when, "n_off"))
+    for when in crossings(time, nmos_gate, threshold, rising=True):
+        events.append((when, "n_on"))
+    events.sort()
+    high_side, low_side = [], []
+    for (first, kind), (second, following) in zip(events, events[1:]):
+        if kind == "p_off" and following == "n_on":
+            high_side.append(second - first)
+        elif kind == "n_off" and following == "p_on":
+            low_side.append(second - first)
+    return 1e9 * np.array(high_side), 1e9 * np.array(low_side)
+
+
+def deadtime_min_ns(time, pmos_gate, nmos_gate, supply, threshold=1.0):
+    """Shortest dead time over both edges, in ns."""
+    high_side, low_side = dead_times_ns(time, pmos_gate, nmos_gate, supply, threshold)
+    gaps = np.concatenate([high_side, low_side])
+    if gaps.size == 0:
+        raise MeasurementError("no hand-over between the switches in the record")
+    return float(gaps.min())
+
+
+def diode_pct(time, switch_node, supply, margin=0.3):
+    """Share of time that a body diode holds the switch node, in percent."""
+    time, (switch_node,) = checked(time, switch_node)
+    outside = (switch_node < -margin) | (switch_node > supply + margin)
+    return 100.0 * mean_over_time(time, outside.astype(float))
+
+
+def finite(value, name):
+    """A figure, or an error when it is not a finite number."""
+    if value is None or not math.isfinite(value):
+        raise MeasurementError(f"{name} is not a finite number")
+    return value

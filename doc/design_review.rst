@@ -1,0 +1,135 @@
+=============================
+akeso-tracker design review
+=============================
+
+1. Scope
+========
+
+The architecture was reviewed before any circuit was drawn, by reviewers who had
+only the specification and the architecture. They worked concrete cases by hand
+from the PDK's model parameters and ran no simulation. A second reading of the
+architecture added three cases later. Every finding that held is below with the
+fix now in the design and the run that covers it. No limit of the specification
+was eased.
+
+2. First review
+===============
+
+The table below lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 31 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - A high-side comparator on VGP alone never trips when the stage sinks,
+       because the class-AB control holds the idle output PMOS at its minimum
+       current and its gate rises at most n UT ln 2 (about 20 mV at -40 C).
+       The low-side switch then turns on under a conducting high-side switch.
+     - serious
+     - Both comparators read S = (VGP - VGPQ) + (VGN - VGNQ) through an NMOS
+       pair and a PMOS pair into one load, so their thresholds lie exactly Vos
+       apart on one signal with no ceiling.
+     - sense bench (S swept through +/- 0.5 V both ways) at every corner;
+       deadtime_min_ns and overlap_ns of the track bench
+   * - With the trips at 22 to 30 mA the sense signal rises only 2 to 3.6
+       mV/ns, so 11 to 15 ns of loop delay overshoots +h by less than the
+       largest trimmed offset. The NMOS switch then stays off over half the
+       envelope and the body diode carries the coil current.
+     - serious
+     - The hysteresis h is small, so the trips fall at a few mA where S is
+       steep. The ripple then comes from the loop delay, and the losses were
+       budgeted again at 6 to 12 MHz.
+     - track bench: diode_pct, deadtime_min_ns, fsw_mhz at every corner;
+       efficiency row
+   * - The trim read VGNQ plus the offset, with VGNQ internal and moving about
+       50 mV with process, so the search would set a blind code. The high-side
+       comparator had no test path.
+     - serious
+     - In test mode each VGN pair compares ATEST against VREF (the low-side
+       one through its offset resistor) and each VGP pair has both inputs on
+       VGPQ. TSEL selects the comparator shown on TOUT.
+     - trim bench at every corner and over 30 mismatch samples; trim routine
+       tests with known offsets and garbled records
+   * - TEST did not block the switches. With SWEN high an ATEST ramp above
+       about 0.9 V turned the NMOS switch on, and the high-side switch followed.
+     - serious
+     - TEST holds both switches off in the driver, as SWEN low does.
+     - trim bench runs with SWEN high and prints lx_test_swing_v and
+       test_supply_ma
+   * - The loop-gain bench ended the coil on VOUT's own DC value, so the
+       output PMOS sourced up to 160 mA, in deep triode at ss_hot. The idle
+       state that tracking uses was never measured.
+     - serious
+     - The coil's far end sets the coil's DC current to the load's, with VOUT
+       at 1, 2.5 and 4 V and the linear stage at idle and at +/- 30 mA. The
+       loop is sized at idle.
+     - linear bench, nine points at every corner
+   * - At an idle gm2 of 55 mS the switching ripple through the output
+       impedance gives about 80 mV rms against the 60 mV tracking row.
+     - serious
+     - The ripple budget is (dI/dt) / (gm2 beta omega_u) with omega_u of at
+       least 2 pi 60 MHz and gm2 averaging 100 mS over the ripple.
+     - track bench: tracking_error_mv and ripple_mv at every corner
+   * - With EN tied to VDD on a 10 us ramp the bias cannot conduct before
+       about 2.2 V (near 5 us at ss_cold), so no circuit meets 5 us.
+     - moderate
+     - Three start-up cases, the worst printed: a 1 us ramp from its start,
+       a 10 us ramp with EN rising at its end, and a 100 us ramp from its end.
+       The limit stays 5 us.
+     - startup bench at every corner
+   * - The offset drift allowance assumed code 10, while cancelling a -3 sigma
+       random offset needs code 13, whose drift leaves under 1 mV of window.
+     - moderate
+     - I_DAC times R_os must stay within 1000 ppm/K at code 13, from a PTAT
+       current summed with a Vgs/R current on the same resistor type.
+     - trim bench at ss_cold and ff_cold and over 30 mismatch samples
+   * - The planned switch sizes gave 0.92 and 0.66 ohm at tt, not the 0.8 and
+       0.5 ohm of the loss budget.
+     - moderate
+     - PMOS array of about 7 mm and NMOS array of about 4 mm.
+     - driver bench: ron_p_ohm and ron_n_ohm
+
+3. Second review
+================
+
+The table below lists the three cases of the second reading and how each is
+handled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 31 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - Rising through 2.5 V with the NMOS switch on, the linear current moves
+       about 0.94 mA/ns and S about 34 mV/ns, so the 40 mV offset leaves 1.2
+       ns of dead time, and 0.6 ns with a +12 mV high-side offset, against
+       1.5 ns edges. Nothing stopped the switches from overlapping, and no
+       row read it.
+     - serious
+     - The driver interlocks the switches: the PMOS gate may fall only while
+       the NMOS gate is low, and the NMOS gate may rise only while the PMOS
+       gate is high. Overlap therefore needs no particular offset to be
+       absent.
+     - driver bench with overlapping comparator requests, and track bench,
+       both held to overlap_ns of zero
+   * - No bench loaded the output PMOS with 160 mA at 0.5 V drop, so an
+       output stage that gave half of that met every row while the linear-only
+       mode clipped well below 4 V.
+     - moderate
+     - The linear bench adds a linear-only case with 25 ohm at VREF 2.0 V, and
+       VOUT must reach 4.0 V within 20 mV.
+     - linear bench vout_peak_v at every corner
+   * - With SWEN low the coil ends on the switched-off arrays and resonates at
+       about 23 MHz inside the loop bandwidth, which no bench saw.
+     - moderate
+     - A switched res_high_po damper from LX to VOUT is on whenever the
+       switches are held off. The linear bench adds linear-only points with
+       the coil on LX.
+     - linear bench, linear-only points at every corner
