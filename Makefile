@@ -28,8 +28,10 @@ build/%.spice: cells/%.sch
 # Runs
 # ---------------------------------------------------------------------------
 
+# the whole modulator at typical, then its waveforms
 run: netlists
-	$(PYTHON) benches/track.py --corner tt --plot build/run/track.png
+	signoff sim signoff/akeso.toml track --corner tt
+	$(PYTHON) benches/plot_track.py build/signoff/akeso.sim.track/spec/track/tt/track.dat build/run/track.png
 
 test:
 	$(PYTHON) -m pytest -q tests
