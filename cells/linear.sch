@@ -1,0 +1,328 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 40 -260 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 40 -240 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} 40 -220 0 0 {name=p3 lab=en}
+C {devices/iopin.sym} 40 -200 0 0 {name=p4 lab=vref}
+C {devices/iopin.sym} 40 -180 0 0 {name=p5 lab=out}
+C {devices/iopin.sym} 40 -160 0 0 {name=p6 lab=vfb}
+C {devices/iopin.sym} 40 -140 0 0 {name=p7 lab=vgp}
+C {devices/iopin.sym} 40 -120 0 0 {name=p8 lab=vgn}
+C {devices/iopin.sym} 40 -100 0 0 {name=p9 lab=vgpq}
+C {devices/iopin.sym} 40 -80 0 0 {name=p10 lab=vgnq}
+C {devices/iopin.sym} 40 -60 0 0 {name=p11 lab=ib}
+T {enable} 240 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 180 0 0 {name=invp L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 210 0 0 {name=l1 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 280 180 0 1 {name=l2 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 320 150 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 180 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {logic inverter, no load} 420 170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 310 0 0 {name=invn L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 280 0 0 {name=l5 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 280 310 0 1 {name=l6 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 320 340 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 310 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {logic inverter, no load} 420 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 440 0 0 {name=offib L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 410 0 0 {name=l9 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 280 440 0 1 {name=l10 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 320 470 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 440 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {holds the NMOS mirrors off} 420 430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 570 0 0 {name=offpb L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l13 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 280 570 0 1 {name=l14 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 320 540 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {holds the PMOS mirrors off} 420 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 700 0 0 {name=offpc L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 730 0 0 {name=l17 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 280 700 0 1 {name=l18 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 320 670 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 700 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {parks the PMOS cascode bias} 420 690 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 830 0 0 {name=offnc L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l21 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 280 830 0 1 {name=l22 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 320 860 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 830 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {parks the NMOS cascode bias} 420 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 960 0 0 {name=offgp L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 990 0 0 {name=l25 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 280 960 0 1 {name=l26 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 320 930 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 960 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {MP off within 1 us} 420 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1090 0 0 {name=offgn L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1060 0 0 {name=l29 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 280 1090 0 1 {name=l30 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 320 1120 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1090 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {MN off within 1 us} 420 1080 0 0 0.25 0.25 {}
+T {bias} 240 1180 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1320 0 0 {name=mib L=1 W=10 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1290 0 0 {name=l33 sig_type=std_logic lab=ib_low}
+C {devices/lab_pin.sym} 280 1320 0 1 {name=l34 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 320 1350 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1320 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {input diode, 10 uA a unit} 420 1310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1450 0 0 {name=mibc L=0.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1420 0 0 {name=l37 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 280 1450 0 1 {name=l38 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 320 1480 0 0 {name=l39 sig_type=std_logic lab=ib_low}
+C {devices/lab_pin.sym} 320 1450 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {gives the diode the sinks' drain voltage} 420 1440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 80 0 0 {name=mnpb L=1 W=10 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 50 0 0 {name=l41 sig_type=std_logic lab=pbias_sink}
+C {devices/lab_pin.sym} 1180 80 0 1 {name=l42 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1220 110 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 80 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {20 uA into the PMOS diode} 1320 70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 210 0 0 {name=mnpbc L=0.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 180 0 0 {name=l45 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1180 210 0 1 {name=l46 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 1220 240 0 0 {name=l47 sig_type=std_logic lab=pbias_sink}
+C {devices/lab_pin.sym} 1220 210 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {cascode, 2 uA/um} 1320 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 340 0 0 {name=mpb L=1 W=20 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l49 sig_type=std_logic lab=pbias_high}
+C {devices/lab_pin.sym} 1180 340 0 1 {name=l50 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1220 310 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 340 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {PMOS diode, 10 uA a unit} 1320 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 470 0 0 {name=mpbc L=0.5 W=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l53 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1180 470 0 1 {name=l54 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 1220 440 0 0 {name=l55 sig_type=std_logic lab=pbias_high}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {gives the diode the tail's drain voltage} 1320 460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 600 0 0 {name=mpnc L=1 W=20 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l57 sig_type=std_logic lab=ncasc_src}
+C {devices/lab_pin.sym} 1180 600 0 1 {name=l58 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l60 sig_type=std_logic lab=vdd}
+T {20 uA for the NMOS cascode bias} 1320 590 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 730 0 0 {name=mpncc L=0.5 W=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 760 0 0 {name=l61 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 1180 730 0 1 {name=l62 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=l63 sig_type=std_logic lab=ncasc_src}
+C {devices/lab_pin.sym} 1220 730 0 0 {name=l64 sig_type=std_logic lab=vdd}
+T {cascode, 1 uA/um} 1320 720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 860 0 0 {name=mncb L=0.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l65 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 1180 860 0 1 {name=l66 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 1220 890 0 0 {name=l67 sig_type=std_logic lab=ncasc_drop}
+C {devices/lab_pin.sym} 1220 860 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {cascode density at half current} 1320 850 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 990 0 0 {name=rnc W=0.69 L=36 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1020 0 0 {name=l69 sig_type=std_logic lab=ncasc_drop}
+C {devices/lab_pin.sym} 1200 960 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 990 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {0.35 V across the sinks} 1320 980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1120 0 0 {name=rpc W=0.69 L=36 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1150 0 0 {name=l72 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1200 1090 0 0 {name=l73 sig_type=std_logic lab=pcasc_drop}
+C {devices/lab_pin.sym} 1180 1120 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {0.35 V across the top mirror} 1320 1110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1250 0 0 {name=mpcb L=0.5 W=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1280 0 0 {name=l75 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 1180 1250 0 1 {name=l76 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 1220 1220 0 0 {name=l77 sig_type=std_logic lab=pcasc_drop}
+C {devices/lab_pin.sym} 1220 1250 0 0 {name=l78 sig_type=std_logic lab=vdd}
+T {cascode density at half current} 1320 1240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1380 0 0 {name=mnpc L=1 W=10 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1350 0 0 {name=l79 sig_type=std_logic lab=pcasc_sink}
+C {devices/lab_pin.sym} 1180 1380 0 1 {name=l80 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1220 1410 0 0 {name=l81 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1380 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {20 uA for the PMOS cascode bias} 1320 1370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 80 0 0 {name=mnpcc L=0.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 50 0 0 {name=l83 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 2080 80 0 1 {name=l84 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 2120 110 0 0 {name=l85 sig_type=std_logic lab=pcasc_sink}
+C {devices/lab_pin.sym} 2120 80 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {cascode, 2 uA/um} 2220 70 0 0 0.25 0.25 {}
+T {input pair} 2040 170 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 310 0 0 {name=mtail L=1 W=20 nf=1 mult=24 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 340 0 0 {name=l87 sig_type=std_logic lab=tail_high}
+C {devices/lab_pin.sym} 2080 310 0 1 {name=l88 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2120 280 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 310 0 0 {name=l90 sig_type=std_logic lab=vdd}
+T {240 uA tail} 2220 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 440 0 0 {name=mtailc L=0.5 W=240 nf=12 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=34.8 as=40.6 pd=243.5 ps=284.1 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 470 0 0 {name=l91 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2080 440 0 1 {name=l92 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 2120 410 0 0 {name=l93 sig_type=std_logic lab=tail_high}
+C {devices/lab_pin.sym} 2120 440 0 0 {name=l94 sig_type=std_logic lab=vdd}
+T {cascode, 1 uA/um} 2220 430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 570 0 0 {name=minfb L=0.5 W=240 nf=12 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=34.8 as=40.6 pd=243.5 ps=284.1 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=l95 sig_type=std_logic lab=fold_left}
+C {devices/lab_pin.sym} 2080 570 0 1 {name=l96 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 2120 540 0 0 {name=l97 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=l98 sig_type=std_logic lab=tail}
+T {gm1 in moderate inversion} 2220 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 700 0 0 {name=minref L=0.5 W=240 nf=12 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=34.8 as=40.6 pd=243.5 ps=284.1 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 730 0 0 {name=l99 sig_type=std_logic lab=fold_right}
+C {devices/lab_pin.sym} 2080 700 0 1 {name=l100 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 2120 670 0 0 {name=l101 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2120 700 0 0 {name=l102 sig_type=std_logic lab=tail}
+T {gm1 in moderate inversion} 2220 690 0 0 0.25 0.25 {}
+T {summing cascodes} 2040 790 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 930 0 0 {name=msinkl L=1 W=10 nf=1 mult=16 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 900 0 0 {name=l103 sig_type=std_logic lab=fold_left}
+C {devices/lab_pin.sym} 2080 930 0 1 {name=l104 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2120 960 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 930 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {half tail plus 40 uA branch} 2220 920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1060 0 0 {name=msinkr L=1 W=10 nf=1 mult=16 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 1030 0 0 {name=l107 sig_type=std_logic lab=fold_right}
+C {devices/lab_pin.sym} 2080 1060 0 1 {name=l108 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2120 1090 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 1060 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {half tail plus 40 uA branch} 2220 1050 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1190 0 0 {name=mcnl L=0.5 W=20 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 1160 0 0 {name=l111 sig_type=std_logic lab=left_bottom}
+C {devices/lab_pin.sym} 2080 1190 0 1 {name=l112 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 2120 1220 0 0 {name=l113 sig_type=std_logic lab=fold_left}
+C {devices/lab_pin.sym} 2120 1190 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {folding pole above 300 MHz} 2220 1180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1320 0 0 {name=mcnr L=0.5 W=20 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 1290 0 0 {name=l115 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 2080 1320 0 1 {name=l116 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 2120 1350 0 0 {name=l117 sig_type=std_logic lab=fold_right}
+C {devices/lab_pin.sym} 2120 1320 0 0 {name=l118 sig_type=std_logic lab=vss}
+T {folding pole above 300 MHz} 2220 1310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1450 0 0 {name=mtopl L=1 W=20 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 1480 0 0 {name=l119 sig_type=std_logic lab=src_left}
+C {devices/lab_pin.sym} 2080 1450 0 1 {name=l120 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 2120 1420 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 1450 0 0 {name=l122 sig_type=std_logic lab=vdd}
+T {40 uA branch} 2220 1440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 80 0 0 {name=mtopr L=1 W=20 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 110 0 0 {name=l123 sig_type=std_logic lab=src_right}
+C {devices/lab_pin.sym} 2980 80 0 1 {name=l124 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 3020 50 0 0 {name=l125 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 80 0 0 {name=l126 sig_type=std_logic lab=vdd}
+T {40 uA branch} 3120 70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 210 0 0 {name=mcpl L=0.5 W=40 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 240 0 0 {name=l127 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 2980 210 0 1 {name=l128 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 3020 180 0 0 {name=l129 sig_type=std_logic lab=src_left}
+C {devices/lab_pin.sym} 3020 210 0 0 {name=l130 sig_type=std_logic lab=vdd}
+T {mirror pole above 300 MHz} 3120 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 340 0 0 {name=mcpr L=0.5 W=40 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 370 0 0 {name=l131 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 2980 340 0 1 {name=l132 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 3020 310 0 0 {name=l133 sig_type=std_logic lab=src_right}
+C {devices/lab_pin.sym} 3020 340 0 0 {name=l134 sig_type=std_logic lab=vdd}
+T {mirror pole above 300 MHz} 3120 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 470 0 0 {name=mflp L=2 W=40 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 500 0 0 {name=l135 sig_type=std_logic lab=left_bottom}
+C {devices/lab_pin.sym} 2980 470 0 1 {name=l136 sig_type=std_logic lab=pfloat}
+C {devices/lab_pin.sym} 3020 440 0 0 {name=l137 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 3020 470 0 0 {name=l138 sig_type=std_logic lab=vdd}
+T {copy of the class-AB pair} 3120 460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 600 0 0 {name=mfln L=2 W=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 570 0 0 {name=l139 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 2980 600 0 1 {name=l140 sig_type=std_logic lab=nfloat}
+C {devices/lab_pin.sym} 3020 630 0 0 {name=l141 sig_type=std_logic lab=left_bottom}
+C {devices/lab_pin.sym} 3020 600 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {copy of the class-AB pair} 3120 590 0 0 0.25 0.25 {}
+T {class-AB control} 2940 690 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 830 0 0 {name=mfp L=2 W=40 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 860 0 0 {name=l143 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 2980 830 0 1 {name=l144 sig_type=std_logic lab=pfloat}
+C {devices/lab_pin.sym} 3020 800 0 0 {name=l145 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 3020 830 0 0 {name=l146 sig_type=std_logic lab=vdd}
+T {half the branch, long against DIBL} 3120 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 960 0 0 {name=mfn L=2 W=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 930 0 0 {name=l147 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 2980 960 0 1 {name=l148 sig_type=std_logic lab=nfloat}
+C {devices/lab_pin.sym} 3020 990 0 0 {name=l149 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 3020 960 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {half the branch, long against DIBL} 3120 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1090 0 0 {name=mpnf L=1 W=20 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 1120 0 0 {name=l151 sig_type=std_logic lab=nfloat_src}
+C {devices/lab_pin.sym} 2980 1090 0 1 {name=l152 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 3020 1060 0 0 {name=l153 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 1090 0 0 {name=l154 sig_type=std_logic lab=vdd}
+T {20 uA NMOS chain} 3120 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1220 0 0 {name=mpnfc L=0.5 W=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 1250 0 0 {name=l155 sig_type=std_logic lab=nfloat}
+C {devices/lab_pin.sym} 2980 1220 0 1 {name=l156 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 3020 1190 0 0 {name=l157 sig_type=std_logic lab=nfloat_src}
+C {devices/lab_pin.sym} 3020 1220 0 0 {name=l158 sig_type=std_logic lab=vdd}
+T {cascode, 1 uA/um} 3120 1210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1350 0 0 {name=md2n L=2 W=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 1320 0 0 {name=l159 sig_type=std_logic lab=nfloat}
+C {devices/lab_pin.sym} 2980 1350 0 1 {name=l160 sig_type=std_logic lab=nfloat}
+C {devices/lab_pin.sym} 3020 1380 0 0 {name=l161 sig_type=std_logic lab=vgnq}
+C {devices/lab_pin.sym} 3020 1350 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {replica of the NMOS control device} 3120 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1480 0 0 {name=md1n L=0.5 W=72 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=10.44 as=15.66 pd=73.16 ps=109.7 nrd=0.004028 nrs=0.004028 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 1450 0 0 {name=l163 sig_type=std_logic lab=vgnq}
+C {devices/lab_pin.sym} 2980 1480 0 1 {name=l164 sig_type=std_logic lab=vgnq}
+C {devices/lab_pin.sym} 3020 1510 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 1480 0 0 {name=l166 sig_type=std_logic lab=vss}
+T {MN over 28, sets the idle current} 3120 1470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 80 0 0 {name=md1p L=0.5 W=144 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=20.88 as=26.1 pd=146.3 ps=182.9 nrd=0.002014 nrs=0.002014 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3920 110 0 0 {name=l167 sig_type=std_logic lab=vgpq}
+C {devices/lab_pin.sym} 3880 80 0 1 {name=l168 sig_type=std_logic lab=vgpq}
+C {devices/lab_pin.sym} 3920 50 0 0 {name=l169 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3920 80 0 0 {name=l170 sig_type=std_logic lab=vdd}
+T {MP over 28, sets the idle current} 4020 70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 210 0 0 {name=md2p L=2 W=40 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3920 240 0 0 {name=l171 sig_type=std_logic lab=pfloat}
+C {devices/lab_pin.sym} 3880 210 0 1 {name=l172 sig_type=std_logic lab=pfloat}
+C {devices/lab_pin.sym} 3920 180 0 0 {name=l173 sig_type=std_logic lab=vgpq}
+C {devices/lab_pin.sym} 3920 210 0 0 {name=l174 sig_type=std_logic lab=vdd}
+T {replica of the PMOS control device} 4020 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3900 340 0 0 {name=mnpf L=1 W=10 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3920 310 0 0 {name=l175 sig_type=std_logic lab=pfloat_sink}
+C {devices/lab_pin.sym} 3880 340 0 1 {name=l176 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 3920 370 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 340 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {20 uA PMOS chain} 4020 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3900 470 0 0 {name=mnpfc L=0.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3920 440 0 0 {name=l179 sig_type=std_logic lab=pfloat}
+C {devices/lab_pin.sym} 3880 470 0 1 {name=l180 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 3920 500 0 0 {name=l181 sig_type=std_logic lab=pfloat_sink}
+C {devices/lab_pin.sym} 3920 470 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {cascode, 2 uA/um} 4020 460 0 0 0.25 0.25 {}
+T {output stage} 3840 560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 700 0 0 {name=mp L=0.5 W=4000 nf=200 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=580 as=585.8 pd=4058 ps=4099 nrd=7.25e-05 nrs=7.25e-05 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3920 730 0 0 {name=l183 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 3880 700 0 1 {name=l184 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 3920 670 0 0 {name=l185 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3920 700 0 0 {name=l186 sig_type=std_logic lab=vdd}
+T {160 mA at 0.5 V drop, ss_hot} 4020 690 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3900 830 0 0 {name=mn L=0.5 W=2000 nf=100 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=290 as=295.8 pd=2029 ps=2070 nrd=0.000145 nrs=0.000145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3920 800 0 0 {name=l187 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 3880 830 0 1 {name=l188 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 3920 860 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 830 0 0 {name=l190 sig_type=std_logic lab=vss}
+T {idle gm equal to MP} 4020 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 960 0 0 {name=ccp model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 930 0 0 {name=l191 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 3900 990 0 0 {name=l192 sig_type=std_logic lab=out}
+T {Miller cap, 1 pF} 4020 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 1090 0 0 {name=ccn model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 1060 0 0 {name=l193 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 3900 1120 0 0 {name=l194 sig_type=std_logic lab=out}
+T {Miller cap, 1 pF} 4020 1080 0 0 0.25 0.25 {}
+T {feedback divider} 3840 1180 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 3900 1320 0 0 {name=rtop W=0.69 L=41.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3900 1350 0 0 {name=l195 sig_type=std_logic lab=vfb}
+C {devices/lab_pin.sym} 3900 1290 0 0 {name=l196 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 3880 1320 0 1 {name=l197 sig_type=std_logic lab=vss}
+T {20 kohm, 50 uA at 2 V out} 4020 1310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 3900 1450 0 0 {name=rbot W=0.69 L=41.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3900 1480 0 0 {name=l198 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 3900 1420 0 0 {name=l199 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3880 1450 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {matched to the top half} 4020 1440 0 0 0.25 0.25 {}
