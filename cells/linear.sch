@@ -173,79 +173,79 @@ C {devices/lab_pin.sym} 2120 670 0 0 {name=l101 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2120 700 0 0 {name=l102 sig_type=std_logic lab=tail}
 T {gm1 in moderate inversion} 2220 690 0 0 0.25 0.25 {}
 T {summing cascodes} 2040 790 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 930 0 0 {name=msinkl L=1 W=10 nf=1 mult=16 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 930 0 0 {name=msinkl L=1 W=10 nf=1 mult=22 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 900 0 0 {name=l103 sig_type=std_logic lab=fold_left}
 C {devices/lab_pin.sym} 2080 930 0 1 {name=l104 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2120 960 0 0 {name=l105 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 930 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {half tail plus 40 uA branch} 2220 920 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1060 0 0 {name=msinkr L=1 W=10 nf=1 mult=16 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+T {half tail plus 100 uA branch} 2220 920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1060 0 0 {name=msinkr L=1 W=10 nf=1 mult=22 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 1030 0 0 {name=l107 sig_type=std_logic lab=fold_right}
 C {devices/lab_pin.sym} 2080 1060 0 1 {name=l108 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2120 1090 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 1060 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {half tail plus 40 uA branch} 2220 1050 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1190 0 0 {name=mcnl L=0.5 W=20 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+T {half tail plus 100 uA branch} 2220 1050 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1190 0 0 {name=mcnl L=0.5 W=50 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 1160 0 0 {name=l111 sig_type=std_logic lab=left_bottom}
 C {devices/lab_pin.sym} 2080 1190 0 1 {name=l112 sig_type=std_logic lab=ncasc}
 C {devices/lab_pin.sym} 2120 1220 0 0 {name=l113 sig_type=std_logic lab=fold_left}
 C {devices/lab_pin.sym} 2120 1190 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {folding pole above 300 MHz} 2220 1180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1320 0 0 {name=mcnr L=0.5 W=20 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1320 0 0 {name=mcnr L=0.5 W=50 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 1290 0 0 {name=l115 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 2080 1320 0 1 {name=l116 sig_type=std_logic lab=ncasc}
 C {devices/lab_pin.sym} 2120 1350 0 0 {name=l117 sig_type=std_logic lab=fold_right}
 C {devices/lab_pin.sym} 2120 1320 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {folding pole above 300 MHz} 2220 1310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1450 0 0 {name=mtopl L=1 W=20 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1450 0 0 {name=mtopl L=0.5 W=10 nf=1 mult=10 model=pfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 1480 0 0 {name=l119 sig_type=std_logic lab=src_left}
 C {devices/lab_pin.sym} 2080 1450 0 1 {name=l120 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 2120 1420 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 1450 0 0 {name=l122 sig_type=std_logic lab=vdd}
-T {40 uA branch} 2220 1440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 80 0 0 {name=mtopr L=1 W=20 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+T {100 uA branch, short for the mirror pole} 2220 1440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 80 0 0 {name=mtopr L=0.5 W=10 nf=1 mult=10 model=pfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 110 0 0 {name=l123 sig_type=std_logic lab=src_right}
 C {devices/lab_pin.sym} 2980 80 0 1 {name=l124 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 3020 50 0 0 {name=l125 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 80 0 0 {name=l126 sig_type=std_logic lab=vdd}
-T {40 uA branch} 3120 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 210 0 0 {name=mcpl L=0.5 W=40 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0}
+T {100 uA branch, short for the mirror pole} 3120 70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 210 0 0 {name=mcpl L=0.5 W=100 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=17.4 as=17.4 pd=121.7 ps=121.7 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 240 0 0 {name=l127 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 2980 210 0 1 {name=l128 sig_type=std_logic lab=pcasc}
 C {devices/lab_pin.sym} 3020 180 0 0 {name=l129 sig_type=std_logic lab=src_left}
 C {devices/lab_pin.sym} 3020 210 0 0 {name=l130 sig_type=std_logic lab=vdd}
 T {mirror pole above 300 MHz} 3120 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 340 0 0 {name=mcpr L=0.5 W=40 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 340 0 0 {name=mcpr L=0.5 W=100 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=17.4 as=17.4 pd=121.7 ps=121.7 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 370 0 0 {name=l131 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 2980 340 0 1 {name=l132 sig_type=std_logic lab=pcasc}
 C {devices/lab_pin.sym} 3020 310 0 0 {name=l133 sig_type=std_logic lab=src_right}
 C {devices/lab_pin.sym} 3020 340 0 0 {name=l134 sig_type=std_logic lab=vdd}
 T {mirror pole above 300 MHz} 3120 330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 470 0 0 {name=mflp L=2 W=40 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 470 0 0 {name=mflp L=1 W=100 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=17.4 as=17.4 pd=121.7 ps=121.7 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 500 0 0 {name=l135 sig_type=std_logic lab=left_bottom}
 C {devices/lab_pin.sym} 2980 470 0 1 {name=l136 sig_type=std_logic lab=pfloat}
 C {devices/lab_pin.sym} 3020 440 0 0 {name=l137 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 3020 470 0 0 {name=l138 sig_type=std_logic lab=vdd}
 T {copy of the class-AB pair} 3120 460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 600 0 0 {name=mfln L=2 W=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 600 0 0 {name=mfln L=1 W=50 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 570 0 0 {name=l139 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 2980 600 0 1 {name=l140 sig_type=std_logic lab=nfloat}
 C {devices/lab_pin.sym} 3020 630 0 0 {name=l141 sig_type=std_logic lab=left_bottom}
 C {devices/lab_pin.sym} 3020 600 0 0 {name=l142 sig_type=std_logic lab=vss}
 T {copy of the class-AB pair} 3120 590 0 0 0.25 0.25 {}
 T {class-AB control} 2940 690 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 830 0 0 {name=mfp L=2 W=40 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 830 0 0 {name=mfp L=1 W=100 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=17.4 as=17.4 pd=121.7 ps=121.7 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 860 0 0 {name=l143 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 2980 830 0 1 {name=l144 sig_type=std_logic lab=pfloat}
 C {devices/lab_pin.sym} 3020 800 0 0 {name=l145 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 3020 830 0 0 {name=l146 sig_type=std_logic lab=vdd}
-T {half the branch, long against DIBL} 3120 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 960 0 0 {name=mfn L=2 W=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+T {gm sets the pole of the idle gate} 3120 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 960 0 0 {name=mfn L=1 W=50 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 930 0 0 {name=l147 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 2980 960 0 1 {name=l148 sig_type=std_logic lab=nfloat}
 C {devices/lab_pin.sym} 3020 990 0 0 {name=l149 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 3020 960 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {half the branch, long against DIBL} 3120 950 0 0 0.25 0.25 {}
+T {gm sets the pole of the idle gate} 3120 950 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1090 0 0 {name=mpnf L=1 W=20 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 1120 0 0 {name=l151 sig_type=std_logic lab=nfloat_src}
 C {devices/lab_pin.sym} 2980 1090 0 1 {name=l152 sig_type=std_logic lab=pbias}
@@ -258,25 +258,25 @@ C {devices/lab_pin.sym} 2980 1220 0 1 {name=l156 sig_type=std_logic lab=pcasc}
 C {devices/lab_pin.sym} 3020 1190 0 0 {name=l157 sig_type=std_logic lab=nfloat_src}
 C {devices/lab_pin.sym} 3020 1220 0 0 {name=l158 sig_type=std_logic lab=vdd}
 T {cascode, 1 uA/um} 3120 1210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1350 0 0 {name=md2n L=2 W=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1350 0 0 {name=md2n L=1 W=20 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 1320 0 0 {name=l159 sig_type=std_logic lab=nfloat}
 C {devices/lab_pin.sym} 2980 1350 0 1 {name=l160 sig_type=std_logic lab=nfloat}
 C {devices/lab_pin.sym} 3020 1380 0 0 {name=l161 sig_type=std_logic lab=vgnq}
 C {devices/lab_pin.sym} 3020 1350 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {replica of the NMOS control device} 3120 1340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1480 0 0 {name=md1n L=0.5 W=72 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=10.44 as=15.66 pd=73.16 ps=109.7 nrd=0.004028 nrs=0.004028 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1480 0 0 {name=md1n L=0.5 W=80 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 1450 0 0 {name=l163 sig_type=std_logic lab=vgnq}
 C {devices/lab_pin.sym} 2980 1480 0 1 {name=l164 sig_type=std_logic lab=vgnq}
 C {devices/lab_pin.sym} 3020 1510 0 0 {name=l165 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3020 1480 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {MN over 28, sets the idle current} 3120 1470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 80 0 0 {name=md1p L=0.5 W=144 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=20.88 as=26.1 pd=146.3 ps=182.9 nrd=0.002014 nrs=0.002014 sa=0 sb=0 sd=0}
+T {MN over 25, sets the idle current} 3120 1470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 80 0 0 {name=md1p L=0.5 W=160 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=23.2 as=29 pd=162.3 ps=202.9 nrd=0.001812 nrs=0.001812 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3920 110 0 0 {name=l167 sig_type=std_logic lab=vgpq}
 C {devices/lab_pin.sym} 3880 80 0 1 {name=l168 sig_type=std_logic lab=vgpq}
 C {devices/lab_pin.sym} 3920 50 0 0 {name=l169 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3920 80 0 0 {name=l170 sig_type=std_logic lab=vdd}
-T {MP over 28, sets the idle current} 4020 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 210 0 0 {name=md2p L=2 W=40 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0}
+T {MP over 25, sets the idle current} 4020 70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 210 0 0 {name=md2p L=1 W=40 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3920 240 0 0 {name=l171 sig_type=std_logic lab=pfloat}
 C {devices/lab_pin.sym} 3880 210 0 1 {name=l172 sig_type=std_logic lab=pfloat}
 C {devices/lab_pin.sym} 3920 180 0 0 {name=l173 sig_type=std_logic lab=vgpq}
@@ -307,11 +307,11 @@ C {devices/lab_pin.sym} 3880 830 0 1 {name=l188 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 3920 860 0 0 {name=l189 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3920 830 0 0 {name=l190 sig_type=std_logic lab=vss}
 T {idle gm equal to MP} 4020 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 960 0 0 {name=ccp model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 960 0 0 {name=ccp model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3900 930 0 0 {name=l191 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 3900 990 0 0 {name=l192 sig_type=std_logic lab=out}
 T {Miller cap, 1 pF} 4020 950 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 1090 0 0 {name=ccn model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 1090 0 0 {name=ccn model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3900 1060 0 0 {name=l193 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 3900 1120 0 0 {name=l194 sig_type=std_logic lab=out}
 T {Miller cap, 1 pF} 4020 1080 0 0 0.25 0.25 {}
@@ -326,3 +326,7 @@ C {devices/lab_pin.sym} 3900 1480 0 0 {name=l198 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 3900 1420 0 0 {name=l199 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3880 1450 0 1 {name=l200 sig_type=std_logic lab=vss}
 T {matched to the top half} 4020 1440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 80 0 0 {name=cff model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4800 50 0 0 {name=l201 sig_type=std_logic lab=vfb}
+C {devices/lab_pin.sym} 4800 110 0 0 {name=l202 sig_type=std_logic lab=mid}
+T {cancels the input capacitance at mid} 4920 70 0 0 0.25 0.25 {}
