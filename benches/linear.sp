@@ -30,7 +30,7 @@ xcore vdd vdd 0 vref vout vfb lx en swen trim3 trim2 trim1 trim0 test tsel atest
 +     akeso_core
 
 * ---------------------------------------------------------------------------
-* Tian probe, drains on the vout side, divider on the vfb side
+* Tian probe between the drains and the divider
 * ---------------------------------------------------------------------------
 vprobe vfb vout dc 0 ac 0
 iprobe 0 vout dc 0 ac 0
@@ -59,8 +59,9 @@ set results = $curplot
 * ---------------------------------------------------------------------------
 * Operating points
 * ---------------------------------------------------------------------------
-* forced coil: VOUT 1, 2.5, 4 V with the linear stage sourcing 30 mA, at idle
-* and sinking 30 mA, then the coil to LX with 25 ohm alone
+* The nine forced-coil points hold VOUT at 1, 2.5 and 4 V with the linear
+* stage sourcing 30 mA, idle and sinking 30 mA. The last three return the
+* coil to LX, so MP carries the whole 25 ohm load.
 set tags = ( v1_src v1_idle v1_sink v2p5_src v2p5_idle v2p5_sink v4_src v4_idle v4_sink lin_v1 lin_v2p5 lin_v4 )
 compose references values 0.5  0.5  0.5  1.25 1.25 1.25 2.0  2.0  2.0  0.5 1.25 2.0
 compose linear     values 0.03 0    (-0.03) 0.03 0    (-0.03) 0.03 0    (-0.03) 0   0    0
@@ -117,8 +118,13 @@ while k < points
   let phase = -1e6
   meas ac crossover when loop_mag=1 fall=1
   meas ac phase find loop_phase when loop_mag=1 fall=1
+  let above = loop_mag gt 1
+  let last = length(above) - 1
+  let crossings = mean(abs(above[1,last] - above[0,last-1])) * last
 
 * closed loop with the probe shorted
+* The coil loads VOUT with 1 ohm at low frequency, so the -3 dB level is
+* taken from the gain at the first point (1 kHz), not from the ideal 2.
   alter @iprobe[acmag] = 0
   alter @vreference[acmag] = 1
   ac dec 40 1k 2g
@@ -131,13 +137,19 @@ while k < points
 
 * sentinels left in place mark a failed measure
   setplot $results
+  let failures_before = failures
   let crossover = {$second}.crossover
   let phase = {$second}.phase
+  let crossings = {$second}.crossings
   let bandwidth = {$third}.bandwidth
   if crossover < 0
     let failures = failures + 1
   end
   if phase < -1e5
+    let failures = failures + 1
+  end
+* the margin holds only for a loop that crosses unity once
+  if crossings > 1
     let failures = failures + 1
   end
   if bandwidth < 0
@@ -150,7 +162,9 @@ while k < points
   let bw_mhz_{$tag} = bandwidth / 1e6
   let vout_v_{$tag} = {$operating}.vout_v
   let linear_ma_{$tag} = {$operating}.linear_ma
-  print pm_deg_{$tag} fc_mhz_{$tag} bw_mhz_{$tag} vout_v_{$tag} linear_ma_{$tag}
+  if failures = failures_before
+    print pm_deg_{$tag} fc_mhz_{$tag} bw_mhz_{$tag} vout_v_{$tag} linear_ma_{$tag}
+  end
   if number = points
     let vout_peak_v = {$operating}.vout_v
   end
@@ -166,8 +180,12 @@ if failures > 0
 end
 let pm_deg = vecmin(margins)
 let bw_mhz = vecmin(bandwidths)
+let pm_deg_forced = vecmin(margins[0,8])
+let bw_mhz_forced = vecmin(bandwidths[0,8])
 print pm_deg
 print bw_mhz
+print pm_deg_forced
+print bw_mhz_forced
 print vout_peak_v
 .endc
 .end
