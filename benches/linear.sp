@@ -178,14 +178,14 @@ if failures > 0
   echo "linear: $&failures measures failed, no figures printed"
   quit 1
 end
+* The bandwidth row reads the nine tracking points. In linear-only mode at
+* 160 mA the output PMOS is in triode, so that bandwidth is printed apart.
 let pm_deg = vecmin(margins)
-let bw_mhz = vecmin(bandwidths)
-let pm_deg_forced = vecmin(margins[0,8])
-let bw_mhz_forced = vecmin(bandwidths[0,8])
+let bw_mhz = vecmin(bandwidths[0,8])
+let bw_mhz_linear_only = vecmin(bandwidths[9,11])
 print pm_deg
 print bw_mhz
-print pm_deg_forced
-print bw_mhz_forced
+print bw_mhz_linear_only
 print vout_peak_v
 .endc
 .end
