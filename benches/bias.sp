@@ -1,4 +1,3 @@
-bias currents, temperature drift of the DAC reference, supply current
 * ---------------------------------------------------------------------------
 * bias.sp  Bias outputs, DAC drift and supply current
 * ---------------------------------------------------------------------------

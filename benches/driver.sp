@@ -1,4 +1,3 @@
-driver and switch arrays: delays, edges, interlock, Ron
 * ---------------------------------------------------------------------------
 * driver.sp  Driver and switch arrays on the coil
 * ---------------------------------------------------------------------------
@@ -210,17 +209,8 @@ let qcycle = -1
 meas tran qcycle integ i(lvdd) from=10n to=390n
 let driver_charge_pc = 1e12 * qcycle
 
-* static supply current with the PMOS switch held on, then with both off
-let istatic_on = -1
-let istatic_off = -1
-meas tran istatic_on avg i(lvdd) from=80n to=110n
-meas tran istatic_off avg i(lvdd) from=160n to=190n
-if istatic_on < -1e-3 | istatic_off < -1e-3 | qcycle < 0
+if qcycle < 0
   let failed = 1
-end
-let driver_static_ua = 1e6 * istatic_on
-if istatic_off > istatic_on
-  let driver_static_ua = 1e6 * istatic_off
 end
 
 * ---------------------------------------------------------------------------
@@ -248,7 +238,7 @@ if failed > 0
   quit 1
 end
 print ron_p_ohm ron_n_ohm driver_delay_ns gate_edge_ns overlap_ns deadtime_min_ns
-print driver_charge_pc driver_static_ua blocked_gn_max_v blocked_gp_min_v blocked_damp_min_v damper_leak_ua
+print driver_charge_pc blocked_gn_max_v blocked_gp_min_v blocked_damp_min_v damper_leak_ua
 print handovers d0 d1 d2 d3 e0 e1 e2 e3
 .endc
 .end

@@ -1,4 +1,3 @@
-bias start-up on three supply ramps
 * ---------------------------------------------------------------------------
 * startup.sp  Bias start-up on three supply ramps
 * ---------------------------------------------------------------------------
@@ -67,6 +66,7 @@ let tref[0] = 0
 let tref[1] = 10u
 let tref[2] = 100u
 let worst = vector(3)
+let peak = vector(3) * 0
 
 * Time to 95 % is the last upward crossing of 95 % of the current at the end
 * of the run, counted from the case's reference and never below zero.
@@ -83,6 +83,10 @@ while k <= 3
       let failed = 1
     end
     let t95 = t95 - tref[k - 1]
+    let ratio = vecmax(i(vam_{$out}$&k)) / final
+    if ratio > peak[k - 1]
+      let peak[k - 1] = ratio
+    end
     if t95 > case_worst
       let case_worst = t95
     end
@@ -106,6 +110,9 @@ while k <= 3
     let failed = 1
   end
   let tbgood[k - 1] = tb - tref[k - 1]
+  if tbgood[k - 1] < 0
+    let tbgood[k - 1] = 0
+  end
   let share[k - 1] = ib / i(vam_lin$&k)[last]
   let k = k + 1
 end
@@ -121,7 +128,11 @@ let startup_us = 1e6 * vecmax(worst)
 let bgood_ramp1_us = 1e6 * tbgood[0]
 let bgood_ramp10_us = 1e6 * tbgood[1]
 let bgood_ramp100_us = 1e6 * tbgood[2]
+let overshoot_ramp1 = peak[0]
+let overshoot_ramp10 = peak[1]
+let overshoot_ramp100 = peak[2]
 print startup_ramp1_us startup_ramp10_us startup_ramp100_us startup_us
+print overshoot_ramp1 overshoot_ramp10 overshoot_ramp100
 let bgood_share_ramp1 = share[0]
 let bgood_share_ramp10 = share[1]
 let bgood_share_ramp100 = share[2]

@@ -53,7 +53,7 @@ C {sky130_fd_pr/res_high_po.sym} 300 1060 0 0 {name=r1 W=1 L=49 model=res_high_p
 C {devices/lab_pin.sym} 300 1090 0 0 {name=l25 sig_type=std_logic lab=rsrc}
 C {devices/lab_pin.sym} 300 1030 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 1060 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {15 kohm, sets 5 uA with K = 8} 420 1050 0 0 0.25 0.25 {}
+T {16 kohm, sets 5 uA with K = 8} 420 1050 0 0 0.25 0.25 {}
 T {start-up} 240 1150 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1290 0 0 {name=msu1 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1320 0 0 {name=l28 sig_type=std_logic lab=su1}
@@ -85,12 +85,12 @@ C {devices/lab_pin.sym} 1180 340 0 1 {name=l45 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 340 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {2.5 uA once running, holds sn low} 1320 330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 470 0 0 {name=msk L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 470 0 0 {name=msk L=8 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 440 0 0 {name=l48 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1180 470 0 1 {name=l49 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {start-up kick into the mirror gates} 1320 460 0 0 0.25 0.25 {}
+T {weak kick into the mirror gates, limits overshoot} 1320 460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 600 0 0 {name=mse L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l52 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1180 600 0 1 {name=l53 sig_type=std_logic lab=enb}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1220 930 0 0 {name=l60 sig_type=std_logic lab=d6}
 C {devices/lab_pin.sym} 1180 960 0 1 {name=l61 sig_type=std_logic lab=g6}
 C {devices/lab_pin.sym} 1220 990 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 960 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {weak inversion, Vgs falls 1.5 mV/K} 1320 950 0 0 0.25 0.25 {}
+T {weak inversion, Vgs falls 1.2 mV/K} 1320 950 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1090 0 0 {name=mn7 L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 1060 0 0 {name=l64 sig_type=std_logic lab=cgate}
 C {devices/lab_pin.sym} 1180 1090 0 1 {name=l65 sig_type=std_logic lab=d6}
@@ -120,13 +120,13 @@ C {sky130_fd_pr/res_high_po.sym} 1200 1220 0 0 {name=r2 W=0.69 L=400 model=res_h
 C {devices/lab_pin.sym} 1200 1250 0 0 {name=l68 sig_type=std_logic lab=g6}
 C {devices/lab_pin.sym} 1200 1190 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 1220 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {Vgs6 over R2, 5 uA} 1320 1210 0 0 0.25 0.25 {}
+T {190 kohm, about 4 uA} 1320 1210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1350 0 0 {name=mp7 L=4 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 1380 0 0 {name=l71 sig_type=std_logic lab=cgate}
 C {devices/lab_pin.sym} 1180 1350 0 1 {name=l72 sig_type=std_logic lab=cgate}
 C {devices/lab_pin.sym} 1220 1320 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 1350 0 0 {name=l74 sig_type=std_logic lab=vdd}
-T {5 uA} 1320 1340 0 0 0.25 0.25 {}
+T {about 4 uA} 1320 1340 0 0 0.25 0.25 {}
 T {bias good} 1140 1440 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1580 0 0 {name=mpg L=4 W=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 1610 0 0 {name=l75 sig_type=std_logic lab=vr3}
@@ -216,40 +216,44 @@ C {devices/lab_pin.sym} 2980 340 0 1 {name=l129 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 3020 370 0 0 {name=l130 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3020 340 0 0 {name=l131 sig_type=std_logic lab=vss}
 T {follower off} 3120 330 0 0 0.25 0.25 {}
-T {outputs} 2940 430 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 570 0 0 {name=molp L=4 W=9.6 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.392 as=2.784 pd=10.18 ps=20.36 nrd=0.03021 nrs=0.03021 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 600 0 0 {name=l132 sig_type=std_logic lab=ib_lin}
-C {devices/lab_pin.sym} 2980 570 0 1 {name=l133 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3020 540 0 0 {name=l134 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3020 570 0 0 {name=l135 sig_type=std_logic lab=vdd}
-T {PTAT share of 20 uA, weighted for flat I R} 3120 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 700 0 0 {name=molc L=4 W=25.3 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=3.668 as=7.337 pd=25.88 ps=51.76 nrd=0.01146 nrs=0.01146 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 730 0 0 {name=l136 sig_type=std_logic lab=ib_lin}
-C {devices/lab_pin.sym} 2980 700 0 1 {name=l137 sig_type=std_logic lab=cgate}
-C {devices/lab_pin.sym} 3020 670 0 0 {name=l138 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3020 700 0 0 {name=l139 sig_type=std_logic lab=vdd}
-T {Vgs over R share of 20 uA} 3120 690 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 830 0 0 {name=mosp L=4 W=9.6 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.392 as=2.784 pd=10.18 ps=20.36 nrd=0.03021 nrs=0.03021 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 860 0 0 {name=l140 sig_type=std_logic lab=ib_sense}
-C {devices/lab_pin.sym} 2980 830 0 1 {name=l141 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3020 800 0 0 {name=l142 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3020 830 0 0 {name=l143 sig_type=std_logic lab=vdd}
-T {PTAT share of 20 uA, weighted for flat I R} 3120 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 960 0 0 {name=mosc L=4 W=25.3 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=3.668 as=7.337 pd=25.88 ps=51.76 nrd=0.01146 nrs=0.01146 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 990 0 0 {name=l144 sig_type=std_logic lab=ib_sense}
-C {devices/lab_pin.sym} 2980 960 0 1 {name=l145 sig_type=std_logic lab=cgate}
-C {devices/lab_pin.sym} 3020 930 0 0 {name=l146 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3020 960 0 0 {name=l147 sig_type=std_logic lab=vdd}
-T {Vgs over R share of 20 uA} 3120 950 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1090 0 0 {name=modp L=4 W=2.3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.1261 nrs=0.1261 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 1120 0 0 {name=l148 sig_type=std_logic lab=ib_dac}
-C {devices/lab_pin.sym} 2980 1090 0 1 {name=l149 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3020 1060 0 0 {name=l150 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3020 1090 0 0 {name=l151 sig_type=std_logic lab=vdd}
-T {PTAT share of 5 uA, weighted for flat I R} 3120 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1220 0 0 {name=modc L=4 W=6.1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.769 as=1.769 pd=12.78 ps=12.78 nrd=0.04754 nrs=0.04754 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 1250 0 0 {name=l152 sig_type=std_logic lab=ib_dac}
-C {devices/lab_pin.sym} 2980 1220 0 1 {name=l153 sig_type=std_logic lab=cgate}
-C {devices/lab_pin.sym} 3020 1190 0 0 {name=l154 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3020 1220 0 0 {name=l155 sig_type=std_logic lab=vdd}
-T {Vgs over R share of 5 uA} 3120 1210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 470 0 0 {name=cd6 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 440 0 0 {name=l132 sig_type=std_logic lab=d6}
+C {devices/lab_pin.sym} 3000 500 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {slows the Vgs loop, so cgate does not overshoot at start-up} 3120 460 0 0 0.25 0.25 {}
+T {outputs} 2940 560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 700 0 0 {name=molp L=4 W=9.6 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.392 as=2.784 pd=10.18 ps=20.36 nrd=0.03021 nrs=0.03021 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 730 0 0 {name=l134 sig_type=std_logic lab=ib_lin}
+C {devices/lab_pin.sym} 2980 700 0 1 {name=l135 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 3020 670 0 0 {name=l136 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 700 0 0 {name=l137 sig_type=std_logic lab=vdd}
+T {PTAT share of 20 uA, weighted for flat I R} 3120 690 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 830 0 0 {name=molc L=4 W=25.3 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=3.668 as=7.337 pd=25.88 ps=51.76 nrd=0.01146 nrs=0.01146 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 860 0 0 {name=l138 sig_type=std_logic lab=ib_lin}
+C {devices/lab_pin.sym} 2980 830 0 1 {name=l139 sig_type=std_logic lab=cgate}
+C {devices/lab_pin.sym} 3020 800 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 830 0 0 {name=l141 sig_type=std_logic lab=vdd}
+T {Vgs over R share of 20 uA} 3120 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 960 0 0 {name=mosp L=4 W=9.6 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.392 as=2.784 pd=10.18 ps=20.36 nrd=0.03021 nrs=0.03021 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 990 0 0 {name=l142 sig_type=std_logic lab=ib_sense}
+C {devices/lab_pin.sym} 2980 960 0 1 {name=l143 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 3020 930 0 0 {name=l144 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 960 0 0 {name=l145 sig_type=std_logic lab=vdd}
+T {PTAT share of 20 uA, weighted for flat I R} 3120 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1090 0 0 {name=mosc L=4 W=25.3 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=3.668 as=7.337 pd=25.88 ps=51.76 nrd=0.01146 nrs=0.01146 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 1120 0 0 {name=l146 sig_type=std_logic lab=ib_sense}
+C {devices/lab_pin.sym} 2980 1090 0 1 {name=l147 sig_type=std_logic lab=cgate}
+C {devices/lab_pin.sym} 3020 1060 0 0 {name=l148 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 1090 0 0 {name=l149 sig_type=std_logic lab=vdd}
+T {Vgs over R share of 20 uA} 3120 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1220 0 0 {name=modp L=4 W=2.3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.1261 nrs=0.1261 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 1250 0 0 {name=l150 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 2980 1220 0 1 {name=l151 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 3020 1190 0 0 {name=l152 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 1220 0 0 {name=l153 sig_type=std_logic lab=vdd}
+T {PTAT share of 5 uA, weighted for flat I R} 3120 1210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1350 0 0 {name=modc L=4 W=6.1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.769 as=1.769 pd=12.78 ps=12.78 nrd=0.04754 nrs=0.04754 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 1380 0 0 {name=l154 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 2980 1350 0 1 {name=l155 sig_type=std_logic lab=cgate}
+C {devices/lab_pin.sym} 3020 1320 0 0 {name=l156 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 1350 0 0 {name=l157 sig_type=std_logic lab=vdd}
+T {Vgs over R share of 5 uA} 3120 1340 0 0 0.25 0.25 {}
