@@ -1,0 +1,175 @@
+# -----------------------------------------------------------------------------
+# ngspice_tester.py  Trim tester on the whole macro in ngspice
+# -----------------------------------------------------------------------------
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .trim import HS, RampRecord, Tester
+
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+
+RAMP_RATE   = 0.05e6   # V/s, 0.05 mV/ns
+SETTLE      = 4e-6     # s, bias start-up at the worst corner
+MAX_STEP    = 5e-9     # s
+TOUT_LOAD   = 2e-12    # F, tester probe
+SOURCE_R    = 100      # ohm, tester source impedance of VREF and ATEST
+COIL        = 4.7e-6   # H
+COIL_R      = 1.0      # ohm
+LOAD_R      = 25.0     # ohm
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Tester
+# -----------------------------------------------------------------------------
+
+class NgspiceTester(Tester):
+    """Drives the macro through its test pins, one ngspice run a ramp.
+
+    header is the list of deck lines that load models and set {vdd};
+    netlists are the cell netlists to include ahead of the top level.
+    temp, where given, is written after the header so that it overrides the
+    header's own temperature.
+    """
+
+    def __init__(self, workdir, header, netlists, top, vdd, temp=None, swen=False,
+                 tag="ramp"):
+        self.workdir = Path(workdir)
+        self.header = list(header)
+        self.netlists = [Path(n).resolve() for n in netlists]
+        self.top = Path(top).resolve()
+        self.vdd = float(vdd)
+        self.temp = temp
+        self.swen = swen
+        self.tag = tag
+        self.code = 10
+        self.vref = 0.9
+        self.comparator = 0
+        self.runs = 0
+        self.workdir.mkdir(parents=True, exist_ok=True)
+
+    def set_code(self, code):
+        if code not in range(16):
+            raise ValueError(f"code {code} outside 0 to 15")
+        self.code = code
+
+    def apply_vref(self, volts):
+        self.vref = float(volts)
+
+    def select(self, comparator):
+        self.comparator = comparator
+
+    # -------------------------------------------------------------------------
+    # Deck
+    # -------------------------------------------------------------------------
+
+    def deck(self, low, high):
+        ramp = (high - low) / RAMP_RATE
+        stop = SETTLE + 2 * ramp
+        vdd = self.vdd
+        bits = [vdd if self.code >> bit & 1 else 0.0 for bit in (3, 2, 1, 0)]
+        tsel = vdd if self.comparator == HS else 0.0
+        swen = vdd if self.swen else 0.0
+
+        lines = [f"akeso trim ramp, code {self.code}, tsel {int(self.comparator == HS)}"]
+        lines += self.header
+        if self.temp is not None:
+            lines.append(f".temp {self.temp}")
+        lines += [f".include {n}" for n in self.netlists]
+        lines.append(f".include {self.top}")
+        lines += [
+            "",
+            "* supplies and pins",
+            "vdd    vdd    0 {vdd}",
+            "vpvdd  pvdd   0 {vdd}",
+            "ven    en     0 {vdd}",
+            f"vswen  swen   0 {swen}",
+            "vtest  test   0 {vdd}",
+            f"vtsel  tsel   0 {tsel}",
+            f"vtrim3 trim3  0 {bits[0]}",
+            f"vtrim2 trim2  0 {bits[1]}",
+            f"vtrim1 trim1  0 {bits[2]}",
+            f"vtrim0 trim0  0 {bits[3]}",
+            "",
+            "* tester sources",
+            f"vvref  vref_s  0 {self.vref}",
+            f"rvref  vref_s  vref  {SOURCE_R}",
+            f"vatest atest_s 0 pwl(0 {low} {SETTLE} {low} {SETTLE + ramp} {high} {stop} {low})",
+            f"ratest atest_s atest {SOURCE_R}",
+            f"ctout  tout    0     {TOUT_LOAD}",
+            "",
+            "* coil and PA load as in the application",
+            f"lcoil  lx   coil {COIL}",
+            f"rcoil  coil vout {COIL_R}",
+            f"rload  vout 0    {LOAD_R}",
+            "",
+            "xdut vdd pvdd 0 vref vout lx en swen trim3 trim2 trim1 trim0 test tsel atest tout akeso",
+            "",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "save v(atest) v(tout) v(lx) i(vdd) i(vpvdd)",
+            f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
+            "wrdata ramp.txt v(atest) v(tout) v(lx) i(vdd) i(vpvdd)",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n", stop
+
+    # -------------------------------------------------------------------------
+    # Run
+    # -------------------------------------------------------------------------
+
+    def ramp(self, low, high):
+        self.runs += 1
+        folder = self.workdir / f"{self.tag}_{self.runs:02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        text, stop = self.deck(low, high)
+        (folder / "ramp.sp").write_text(text)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        data = folder / "ramp.txt"
+        if data.exists():
+            data.unlink()
+
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        with open(folder / "ramp.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=folder, env=env,
+                                    stdout=log, stderr=subprocess.STDOUT).returncode
+        logtext = (folder / "ramp.log").read_text(errors="replace")
+        if status != 0:
+            raise SimulationError(f"ngspice exited with {status} in {folder}")
+        for marker in ("simulation(s) aborted", "Timestep too small", "singular matrix"):
+            if marker in logtext:
+                raise SimulationError(f"ngspice reported '{marker}' in {folder}")
+        if not data.exists():
+            raise SimulationError(f"ngspice wrote no data in {folder}")
+
+        table = np.loadtxt(data)
+        if table.ndim != 2 or table.shape[1] != 6 or table[-1, 0] < 0.999 * stop:
+            raise SimulationError(f"ramp data in {folder} is incomplete")
+        time, atest, tout, lx, idd, ipvdd = table.T
+
+        # keep only the ramp, after the settling time
+        ramp = time >= SETTLE
+        supply = -(idd + ipvdd)[ramp]
+        span = time[ramp][-1] - time[ramp][0]
+        extra = {
+            "lx_swing_v": float(np.ptp(lx[ramp])),
+            "supply_ma": 1000.0 * float(np.trapezoid(supply, time[ramp]) / span),
+            "folder": str(folder),
+        }
+        return RampRecord(atest[ramp], tout[ramp], self.vdd / 2, extra)
