@@ -183,7 +183,7 @@ class Trimmer:
         self.tester = tester
         self.vref = vref
 
-    def _window(self, expected_mv):
+    def window(self, expected_mv):
         if expected_mv is None:
             return self.vref + WIDE_WINDOW[0], self.vref + WIDE_WINDOW[1]
         centre = self.vref + expected_mv / 1000.0
@@ -195,12 +195,12 @@ class Trimmer:
         self.tester.select(comparator)
         self.tester.set_code(code)
         try:
-            rising, falling = trip_points(self.tester.ramp(*self._window(expected_mv)))
+            rising, falling = trip_points(self.tester.ramp(*self.window(expected_mv)))
         except RecordError:
             if expected_mv is None:
                 raise
             # the prediction missed, so repeat with the wide window
-            rising, falling = trip_points(self.tester.ramp(*self._window(None)))
+            rising, falling = trip_points(self.tester.ramp(*self.window(None)))
         return offset_mv(rising, falling, self.vref), hysteresis_mv(rising, falling)
 
     def trim(self):

@@ -6,6 +6,8 @@ comparator pair trip points, hysteresis and delay
 .param vgp0  = {vdd - 1.1}
 .param vgn0  = 1.0
 .param phase = 0
+.param test_on = 0
+.param code  = 10
 .param hs_up = 0.005  hs_dn = -0.005
 .param ls_up = 0.045  ls_dn = 0.035
 
@@ -18,16 +20,15 @@ vdds   vdds 0 {vdd}
 iib    vdd  ib     20u
 iibdac vdd  ib_dac 5u
 
-vtest  test  0 0
+vtest  test  0 {test_on * vdd}
 vtsel  tsel  0 0
 vref   vref  0 0.9
 vatest atest 0 0.9
 
-* code 10 puts the LS threshold 40 mV above HS
-vtrim3 trim3 0 {vdd}
-vtrim2 trim2 0 0
-vtrim1 trim1 0 {vdd}
-vtrim0 trim0 0 0
+vtrim3 trim3 0 {vdd * floor(code / 8)}
+vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 
 * ---------------------------------------------------------------------------
 * Sense signal S, split equally between the two gates
@@ -87,7 +88,7 @@ xlr4 lr2 lr1  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2   nf=1 ad=0.29 as=0.2
 
 .control
 set num_threads=1
-save v(vgp) v(vgn) v(vgpq) v(vgnq) v(hs_p) v(hs_n) v(ls_p) v(ls_n) v(s) i(vdds)
+save v(vgp) v(vgn) v(vgpq) v(vgnq) v(hs_p) v(hs_n) v(ls_p) v(ls_n) v(s) i(vdds) v(vref) v(xdut.ls_far)
 
 * slow sweep
 tran 2n 12u
@@ -134,5 +135,15 @@ let ls_delay_ns = 1e9 * max(ls_rise_s, ls_fall_s)
 
 print hs_delay_ns
 print ls_delay_ns
+
+* drop across the VREF switch of R_os in test mode, full DAC current
+alterparam test_on = 1
+alterparam code = 15
+reset
+tran 10n 1u
+let drop = v(xdut.ls_far) - v(vref)
+meas tran drop_v avg drop from = 0.5u to = 1u
+let test_switch_mv = 1000 * drop_v
+print test_switch_mv
 .endc
 .end

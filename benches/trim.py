@@ -43,7 +43,7 @@ def main():
     with_swen = NgspiceTester(workdir, header, netlists, top, vdd, temp=27, swen=True, tag="swen")
     with_swen.set_code(result.code)
     with_swen.select(LS)
-    record = with_swen.ramp(*Trimmer(with_swen)._window(result.offset_trimmed_mv))
+    record = with_swen.ramp(*Trimmer(with_swen).window(result.offset_trimmed_mv))
     log(f"trim: SWEN high run in {record.extra['folder']}")
 
     # check at the corner's own temperature
