@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .ngspice import SimulationError
 from .trim import HS, RampRecord, Tester
 
 # -----------------------------------------------------------------------------
@@ -27,10 +28,6 @@ SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
 """
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 # -----------------------------------------------------------------------------
@@ -166,10 +163,12 @@ class NgspiceTester(Tester):
         # keep only the ramp, after the settling time
         ramp = time >= SETTLE
         supply = -(idd + ipvdd)[ramp]
+        switcher = -ipvdd[ramp]
         span = time[ramp][-1] - time[ramp][0]
         extra = {
             "lx_swing_v": float(np.ptp(lx[ramp])),
             "supply_ma": 1000.0 * float(np.trapezoid(supply, time[ramp]) / span),
+            "switcher_ma": 1000.0 * float(np.trapezoid(switcher, time[ramp]) / span),
             "folder": str(folder),
         }
         return RampRecord(atest[ramp], tout[ramp], self.vdd / 2, extra)

@@ -6,7 +6,8 @@
 import sys
 
 from akeso import measure, ngspice
-from akeso.trim import trim_at_27c
+from akeso.ngspice_tester import NgspiceTester
+from akeso.trim import Trimmer, TrimError
 
 LOAD_OHM = 25.0
 SETTLE = 1e-6
@@ -72,6 +73,15 @@ def trim_sources(code):
     return "\n".join(lines)
 
 
+def trim_at_27c(folder, supply):
+    """Production trim search, at 27 C whatever the corner."""
+    header = [f".include {ngspice.signoff_file('SIGNOFF_HEADER')}"]
+    netlists = [ngspice.signoff_file("SIGNOFF_NETLIST")]
+    top = ngspice.project_root() / "spice" / "akeso.spice"
+    tester = NgspiceTester(folder / "trim", header, netlists, top, supply, temp=27, tag="search")
+    return Trimmer(tester).trim().code
+
+
 def simulate(code, folder):
     deck = DECK.format(preamble=ngspice.preamble(), trim_sources=trim_sources(code),
                        load=LOAD_OHM, stop=SETTLE + MEASURED)
@@ -103,7 +113,7 @@ def figures(record, supply):
 def main():
     folder = ngspice.run_folder()
     supply = ngspice.supply_volts()
-    code = trim_at_27c(folder)
+    code = trim_at_27c(folder, supply)
     record = simulate(code, folder)
     results = figures(record, supply)
     results["code"] = code
@@ -114,6 +124,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasurementError, ngspice.SimulationError) as error:
+    except (measure.MeasurementError, ngspice.SimulationError, TrimError) as error:
         print(f"track: {error}", file=sys.stderr)
         sys.exit(1)

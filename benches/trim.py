@@ -57,7 +57,8 @@ def main():
                ("hs_offset_mv",        hs_offset),
                ("hysteresis_mv",       hysteresis),
                ("lx_test_swing_v",     record.extra["lx_swing_v"]),
-               ("test_supply_ma",      record.extra["supply_ma"])]
+               ("test_supply_ma",      record.extra["supply_ma"]),
+               ("test_switcher_ma",    record.extra["switcher_ma"])]
     for name, value in figures:
         print(f"{name} = {value:.4g}")
     return 0
