@@ -46,3 +46,93 @@ Bench arithmetic in ngspice
    and gave wrong coil currents, so negative entries are written in
    parentheses. ``if`` does not evaluate plot-qualified vectors, so the bench
    copies them into local vectors first.
+
+1.2 Comparator pair
+-------------------
+
+Undriven gate found by the netlister
+   xschem exited with status 10, which stops make, because its electrical
+   rule check found the HS load diodes' gates unconnected after a net was
+   renamed. The net was connected again; the exit status is kept as a check.
+
+Model bin with no valid parameters
+   A 20 um nfet_g5v0d10v5 switch drawn as 5 um fingers at L 0.5 um stopped
+   BSIM4 with a non-positive Pclm. It is drawn as two 10 um fingers.
+
+Comparator delay of 12 to 34 ns
+   The first cut had long-channel loads with cross-coupled gain boost into a
+   20 uA hysteresis latch, with time constants near 10 ns. Diode loads, a
+   short-channel gain stage and a 40 uA latched output stage bring the
+   low-side delay to 5 ns. The first-stage gain fell to about 1.8, so the
+   random offset of the later stages now shows at the input (see section 2).
+
+TOUT restorer stuck after one transition
+   Its cross-coupled pair, driven with full gate voltage, overpowered inputs
+   that swing only 1.4 V. The cross pair is starved to 5 uA from the bias.
+
+Sense bench of 8.5 minutes
+   The sweep ran 42 us at a 1 ns step before a 10 ps step phase. The slow
+   sweep now covers only -50 to +100 mV with a 50 ps step, about 1.3 minutes.
+
+1.3 Bias, driver and switch arrays
+----------------------------------
+
+Ratioed level restorer never flipped
+   The 1.5 V gate swing of the restorer's PMOS could not overpower a full-Vgs
+   NMOS latch, so the restored high-side signal reached only 0.73 V. A
+   current-mirror set and reset branch that cuts itself off once the output
+   flips, with a weak holding latch, replaces it.
+
+Interlock oscillated at ff_cold
+   The LX edge kicked GN above the interlock's trip point through the NMOS
+   array's gate-drain capacitance, which withdrew the PMOS turn-on and left
+   65 ps of overlap. A turn-on, once started, is now held until its own
+   request drops, so the interlock only blocks the start of a turn-on.
+
+Miller kick on GP at ss_cold
+   When the NMOS array switched LX hard, GP dipped below VDD - 1 V and gave
+   74 ps of overlap. The last driver stages are strong for turn-off (P 480 um,
+   N 160 um) and gentler for turn-on (N 96 um, P 140 um), with edges of
+   1.3 ns or less.
+
+DAC reference with almost no CTAT term
+   The Vgs device ran near its zero-temperature-coefficient point (W/L 0.5),
+   so I x R drifted +1100 ppm/K. It now runs in weak inversion (20/1,
+   -1.2 mV/K) with about 31 % PTAT weight, for 31 to 87 ppm/K.
+
+BGOOD high at 3 % of the bias current
+   On a 1 us supply ramp the detector node started at 0 V and its 1 uA
+   pull-up was too weak at low supply. A 100 fF MIM capacitor from VDD holds
+   the node high through fast ramps.
+
+Start-up overshoot of 3.7 times
+   A strong start-up kick and a fast Vgs loop overshot. A weaker kick
+   (W/L 0.42/8) and 290 fF on the loop's high-impedance node bring the peak to
+   1.0 to 1.8 times the final current.
+
+2. Budgets not met
+==================
+
+The first cut meets its rows with some of the architecture's block budgets
+missed. They are listed here because they narrow the margins of later work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Figure
+     - Run
+   * - LS random offset under 4 mV sigma
+     - 4.95 mV (20 samples, sense bench), 7.6 mV untrimmed in test mode (30
+       samples, trim bench at tt)
+     - schematic
+   * - comparator delay 5 ns at 20 mV overdrive
+     - HS 10 ns when recovering from 100 mV below its threshold, 4.5 ns on the
+       other edge
+     - sense bench at tt, schematic
+   * - BGOOD at 80 % of the final bias current
+     - 69 to 76 % on a 100 us supply ramp, where BGOOD watches the Vgs/R leg
+     - startup bench, schematic
+   * - start-up without overshoot
+     - up to 1.81 times the final current at ff_cold (10 us ramp)
+     - startup bench, schematic
