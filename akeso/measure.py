@@ -98,20 +98,26 @@ def best_fit(time, reference, output, longest_delay, step):
     if shifts < 0 or grid.size < 4 * (shifts + 1):
         raise MeasurementError("record too short for the delay search")
     target = output[shifts:]
-    best = None
-    for shift in range(shifts + 1):
-        delayed = reference[shifts - shift:reference.size - shift]
-        energy = float(np.dot(delayed, delayed))
-        if energy <= 0:
-            raise MeasurementError("reference is zero")
-        gain = float(np.dot(delayed, target)) / energy
-        residual = target - gain * delayed
-        error = float(np.sqrt(np.mean(residual ** 2)))
-        if best is None or error < best[0]:
-            best = (error, shift * step, gain, residual)
-    if best[1] >= longest_delay - 0.5 * step and shifts > 0:
+    length = target.size
+
+    # Every trial delay at once, by FFT: numpy's correlate and dot go through
+    # BLAS, whose threads stall for minutes beside busy simulator processes.
+    size = 1 << int(np.ceil(np.log2(reference.size + length)))
+    spectrum = np.fft.rfft(reference, size) * np.conj(np.fft.rfft(target, size))
+    cross = np.fft.irfft(spectrum, size)[:shifts + 1][::-1]
+    running = np.concatenate([[0.0], np.cumsum(reference ** 2)])
+    starts = shifts - np.arange(shifts + 1)
+    energy = running[starts + length] - running[starts]
+    if np.any(energy <= 0):
+        raise MeasurementError("reference is zero")
+    left = np.sum(target ** 2) - cross ** 2 / energy
+
+    shift = int(np.argmin(left))
+    if shift == shifts and shifts > 0:
         raise MeasurementError(f"best delay sits at the search limit of {longest_delay:g} s")
-    return best[1], best[2], best[3]
+    delayed = reference[shifts - shift:shifts - shift + length]
+    gain = float(cross[shift] / energy[shift])
+    return shift * step, gain, target - gain * delayed
 
 
 def tracking_error_mv(time, reference, output, longest_delay=200e-9, step=0.1e-9):
