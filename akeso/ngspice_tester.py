@@ -15,8 +15,8 @@ from .trim import HS, RampRecord, Tester
 # Settings
 # -----------------------------------------------------------------------------
 
-RAMP_RATE   = 0.05e6   # V/s, 0.05 mV/ns
-SETTLE      = 4e-6     # s, bias start-up at the worst corner
+RAMP_RATE   = 0.1e6    # V/s, 0.1 mV/ns; the delay cancels in the trip-point centre
+SETTLE      = 1.5e-6   # s, past the worst-corner bias start-up of 1.2 us
 MAX_STEP    = 5e-9     # s
 TOUT_LOAD   = 2e-12    # F, tester probe
 SOURCE_R    = 100      # ohm, tester source impedance of VREF and ATEST
