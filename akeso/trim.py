@@ -22,6 +22,7 @@ HS = 1
 
 # first ramp of a comparator, relative to VREF
 WIDE_WINDOW = (-0.05, 0.12)
+HS_WINDOW   = (-0.1, 0.1)
 # later ramps, around the predicted trip-point centre
 NARROW_HALF = 0.025
 
@@ -183,9 +184,10 @@ class Trimmer:
         self.tester = tester
         self.vref = vref
 
-    def window(self, expected_mv):
+    def window(self, expected_mv, comparator=LS):
         if expected_mv is None:
-            return self.vref + WIDE_WINDOW[0], self.vref + WIDE_WINDOW[1]
+            low, high = HS_WINDOW if comparator == HS else WIDE_WINDOW
+            return self.vref + low, self.vref + high
         centre = self.vref + expected_mv / 1000.0
         return centre - NARROW_HALF, centre + NARROW_HALF
 
@@ -195,12 +197,12 @@ class Trimmer:
         self.tester.select(comparator)
         self.tester.set_code(code)
         try:
-            rising, falling = trip_points(self.tester.ramp(*self.window(expected_mv)))
+            rising, falling = trip_points(self.tester.ramp(*self.window(expected_mv, comparator)))
         except RecordError:
             if expected_mv is None:
                 raise
             # the prediction missed, so repeat with the wide window
-            rising, falling = trip_points(self.tester.ramp(*self.window(None)))
+            rising, falling = trip_points(self.tester.ramp(*self.window(None, comparator)))
         return offset_mv(rising, falling, self.vref), hysteresis_mv(rising, falling)
 
     def trim(self):

@@ -168,6 +168,15 @@ def test_search_picks_the_nearer_of_two_codes():
     assert measured[NOMINAL_CODE] == 41.5
 
 
+@pytest.mark.parametrize("hs_mv", [-45.0, 45.0])
+def test_hs_offset_far_from_zero_either_side(hs_mv):
+    # a 15 mV hysteresis puts one trip point 52.5 mV from VREF
+    tester = ModelTester(3.0, hysteresis=15.0, hs_mv=hs_mv)
+    offset, hysteresis = Trimmer(tester).measure(HS, NOMINAL_CODE)
+    assert offset == pytest.approx(hs_mv, abs=0.4)
+    assert hysteresis == pytest.approx(15.0, abs=0.4)
+
+
 def test_hs_offset_ignores_the_code():
     tester = ModelTester(3.0, hs_mv=-2.5)
     trimmer = Trimmer(tester)
