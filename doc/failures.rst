@@ -110,6 +110,23 @@ Start-up overshoot of 3.7 times
    (W/L 0.42/8) and 290 fF on the loop's high-impedance node bring the peak to
    1.0 to 1.8 times the final current.
 
+1.4 Trim routine and measurements
+---------------------------------
+
+HS offset ramp missed its falling trip point
+   The HS offset was read on the same window as the LS one (VREF - 50 mV to
+   VREF + 120 mV). At ss_cold six of 30 mismatch samples put the HS falling
+   trip point below VREF - 50 mV, TOUT never fell, and the bench stopped. The
+   HS ramp now runs from VREF - 100 mV to VREF + 100 mV, and a test holds a
+   model comparator at plus and minus 45 mV.
+
+Delay fit stalled for minutes
+   The best-fit delay search took 40 s to 160 s per record while simulations
+   ran beside it, because numpy's dot and correlate go through OpenBLAS, whose
+   threads stall on a busy machine. The search now correlates every trial
+   delay at once by FFT and takes well under a second.
+
+
 2. Budgets not met
 ==================
 
