@@ -108,6 +108,14 @@ let ls_trip_down_mv  = 1000 * ls_dn_v
 let hs_hysteresis_mv = hs_trip_up_mv - hs_trip_down_mv
 let ls_hysteresis_mv = ls_trip_up_mv - ls_trip_down_mv
 let sense_iq_ma      = -1000 * iq_a
+
+* LS must trip above HS on both edges, else the offset gives no gap
+let gap_rise = ls_trip_up_mv - hs_trip_up_mv
+let gap_fall = ls_trip_down_mv - hs_trip_down_mv
+let threshold_gap_mv = gap_rise
+if gap_fall < gap_rise
+  let threshold_gap_mv = gap_fall
+end
 print hs_trip_up_mv
 print hs_trip_down_mv
 print ls_trip_up_mv
@@ -115,6 +123,7 @@ print ls_trip_down_mv
 print hs_hysteresis_mv
 print ls_hysteresis_mv
 print sense_iq_ma
+print threshold_gap_mv
 
 * overdrive steps around the measured trips
 alterparam phase = 1
