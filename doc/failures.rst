@@ -153,3 +153,10 @@ missed. They are listed here because they narrow the margins of later work.
    * - start-up without overshoot
      - up to 1.81 times the final current at ff_cold (10 us ramp)
      - startup bench, schematic
+   * - average switching frequency 6 to 12 MHz
+     - 8.5 MHz at ss_hot to 28 MHz at ff_cold, in bursts where the envelope
+       turns, with 0.93 ns as the shortest dead time
+     - track bench, whole sign-off run, schematic
+   * - HS offset near zero at every corner
+     - -25.6 mV at ss_cold against about -2 mV elsewhere, read in test mode
+     - trim bench, whole sign-off run, schematic

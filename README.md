@@ -36,13 +36,53 @@ The macro contains five leaf cells, each one xschem schematic.
 
 ## 2. Results
 
-The table below gives the specification's rows with the figures of the
-schematic simulations. Each figure names its corner and the bench run that
-made it (`signoff sim signoff/akeso.toml BENCH --corner CORNER`). None comes
-from an extracted layout or from the model yet. Rows that are not met are
-listed in `signoff/pending` with their best figure.
+Every figure below comes from a schematic simulation. None comes from an
+extracted layout or from the model yet. Rows that are not met are listed in
+`signoff/pending` with their best figure.
 
-RESULTS_TABLE
+The specification's rows, from the schematic in one whole `signoff run
+signoff/akeso.toml` (the `make check` of CI), are below. The efficiency row
+asks for extracted comparators. Until the comparator pair is drawn it is judged
+on the schematic, and that condition stays open in `signoff/pending`.
+
+| Row                          | Limit          | tt    | ss_hot | ss_cold | ff_cold | Bench     |
+|------------------------------|----------------|-------|--------|---------|---------|-----------|
+| efficiency (%)               | at least 60    | 86.3  | 86.7   | 87.9    | 83.1    | track     |
+| tracking error (mV rms)      | at most 60     | 45.1  | 51.4   | 33.3    | 35.8    | track     |
+| linear bandwidth (MHz)       | at least 8     | 15.9  | 9.5    | 15.2    | 28.2    | linear    |
+| linear phase margin (deg)    | at least 50    | 72.6  | 74.7   | 75.3    | 70.3    | linear    |
+| LS offset after trim (mV)    | 32 to 48       | 42.3  | 37.6   | 41.1    | 38.3    | trim      |
+| same, 30 mismatch samples    | 32 to 48       | 38.0 to 42.2 | |        |         | trim      |
+| bias start-up (us)           | at most 5      | 0.95  | 1.15   | 1.03    | 0.79    | startup   |
+| quiescent current (mA)       | at most 2.6    | 2.22  |        |         |         | quiescent |
+| switcher share (%)           | at least 70    | 91.4  | 85.6   | 88.5    | 90.8    | track     |
+| model agreement (points)     | at most 3      | not built |    |         |         | model     |
+| OFDM efficiency, stretch (%) | at least 55    | not built |    |         |         | model     |
+
+The same run printed the figures below, which carry no row of the
+specification. The offset before trim is the LS offset at the nominal code 10.
+
+| Figure                          | tt    | ss_hot | ss_cold | ff_cold | Bench  |
+|---------------------------------|-------|--------|---------|---------|--------|
+| average switching frequency (MHz) | 19.0 | 8.5   | 14.0    | 28.0    | track  |
+| shortest dead time (ns)         | 1.24  | 1.67   | 1.27    | 0.93    | track  |
+| body-diode share of time (%)    | 7.3   | 4.5    | 5.6     | 11.3    | track  |
+| output ripple, peak to peak (mV)| 380   | 378    | 307     | 464     | track  |
+| trim code                       | 9     | 8      | 8       | 8       | track  |
+| LS offset before trim (mV)      | 46.9  | 47.3   | 47.3    | 47.2    | trim   |
+| HS offset (mV)                  | -1.8  | -2.2   | -25.6   | -2.2    | trim   |
+| LS hysteresis in test mode (mV) | 17.1  | 20.7   | 19.9    | 13.2    | trim   |
+| PMOS / NMOS switch Ron (ohm)    | 0.80 / 0.47 | 1.01 / 0.59 | 0.73 / 0.42 | 0.62 / 0.38 | driver |
+| driver delay, worst edge (ns)   | 2.29  | 2.44   | 2.47    | 2.12    | driver |
+| linear-only bandwidth at 160 mA (MHz) | 33.3 | 3.8 | 11.1   | 58.9    | linear |
+
+The design's own rows (interlock, no overlap while tracking, linear-only
+headroom, DAC drift, an idle switcher in test mode, and the order of the two
+comparators' thresholds) are listed in `signoff/akeso.toml` and met at every
+corner in that run. In linear-only mode at 160 mA the output PMOS works in
+triode, so the closed-loop bandwidth there falls to 3.8 MHz at ss_hot. The
+bandwidth row reads the nine tracking points of the linear bench, where the
+linear stage carries at most 30 mA.
 
 ## 3. Pins
 
