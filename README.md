@@ -40,6 +40,12 @@ Every figure below comes from a schematic simulation. None comes from an
 extracted layout or from the model yet. Rows that are not met are listed in
 `signoff/pending` with their best figure.
 
+The waveforms of the tracking bench at tt are below (`make run`, which writes
+the plot with benches/plot_track.py; schematic, trim code 9). The switcher
+follows the slow part of the envelope and the linear stage supplies the rest.
+
+![VREF, VOUT, LX and coil current at tt](doc/track_tt.png)
+
 The specification's rows, from the schematic in one whole `signoff run
 signoff/akeso.toml` (the `make check` of CI), are below. The efficiency row
 asks for extracted comparators. Until the comparator pair is drawn it is judged
