@@ -63,6 +63,5 @@ let dac_drift_ppm_k = 1e6 * (vecmax(ir) - vecmin(ir)) / (ir_mid * 125)
 let lin_min_ua = 1e6 * vecmin(i(vam_lin))
 let lin_max_ua = 1e6 * vecmax(i(vam_lin))
 print dac_drift_ppm_k lin_min_ua lin_max_ua
-print ir
 .endc
 .end
