@@ -62,8 +62,8 @@ rtrim0   trim0_s trim0 1k
 * ---------------------------------------------------------------------------
 
 * 0.05 mV/ns between -50 and 100 mV, so the comparator delay moves a trip by 0.25 mV
-vsweep sweep 0 pwl(0 -0.5  1u -0.5  2u -0.05  5u 0.1  6u 0.5
-+ 7u 0.5  8u 0.1  11u -0.05  12u -0.5)
+vsweep sweep 0 pwl(0 -0.5  0.3u -0.5  0.6u -0.05  3.6u 0.1  3.9u 0.5
++ 4.2u 0.5  4.5u 0.1  7.5u -0.05  7.8u -0.5)
 
 * steps of 20 mV overdrive past each measured trip point, 100 ps edges
 vstep  step 0 pwl(0 -0.1
@@ -121,7 +121,7 @@ save v(vgp) v(vgn) v(vgpq) v(vgnq) v(hs_p) v(hs_n) v(ls_p) v(ls_n)
 * ---------------------------------------------------------------------------
 * Slow sweep, switcher off
 * ---------------------------------------------------------------------------
-tran 2n 12u
+tran 2n 7.8u
 let sig = v(vgp) - v(vgpq) + v(vgn) - v(vgnq)
 let hs_rel = v(hs_n) - v(hs_p)
 let ls_asrt = v(ls_p) - v(ls_n)
@@ -139,8 +139,8 @@ if hs_up_v = -1 | hs_dn_v = 1 | ls_up_v = -1 | ls_dn_v = 1
 end
 let hs_swing = -1
 let ls_swing = -1
-meas tran hs_swing pp hs_rel from = 0.5u to = 12u
-meas tran ls_swing pp ls_asrt from = 0.5u to = 12u
+meas tran hs_swing pp hs_rel from = 0.5u to = 7.8u
+meas tran ls_swing pp ls_asrt from = 0.5u to = 7.8u
 
 let hs_trip_up_mv    = 1000 * hs_up_v
 let hs_trip_down_mv  = 1000 * hs_dn_v
