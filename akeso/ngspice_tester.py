@@ -43,12 +43,14 @@ class NgspiceTester(Tester):
     header's own temperature.
     """
 
+    probes = ["v(atest)", "v(tout)", "v(lx)", "i(vdd)", "i(vpvdd)"]
+
     def __init__(self, workdir, header, netlists, top, vdd, temp=None, swen=False,
                  tag="ramp"):
         self.workdir = Path(workdir)
         self.header = list(header)
         self.netlists = [Path(n).resolve() for n in netlists]
-        self.top = Path(top).resolve()
+        self.top = Path(top).resolve() if top is not None else None
         self.vdd = float(vdd)
         self.temp = temp
         self.swen = swen
@@ -75,18 +77,33 @@ class NgspiceTester(Tester):
     # -------------------------------------------------------------------------
 
     def deck(self, low, high):
-        ramp = (high - low) / RAMP_RATE
-        stop = SETTLE + 2 * ramp
-        vdd = self.vdd
-        bits = [vdd if self.code >> bit & 1 else 0.0 for bit in (3, 2, 1, 0)]
-        tsel = vdd if self.comparator == HS else 0.0
-        swen = vdd if self.swen else 0.0
+        stop = SETTLE + 2 * (high - low) / RAMP_RATE
+        probes = " ".join(self.probes)
 
         lines = [f"akeso trim ramp, code {self.code}, tsel {int(self.comparator == HS)}"]
         lines += self.header
         if self.temp is not None:
             lines.append(f".temp {self.temp}")
-        lines += [f".include {n}" for n in self.netlists]
+        lines += self.circuit_lines(low, high)
+        lines += [
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            f"save {probes}",
+            f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
+            f"wrdata ramp.txt {probes}",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n", stop
+
+    def circuit_lines(self, low, high):
+        vdd = self.vdd
+        bits = [vdd if self.code >> bit & 1 else 0.0 for bit in (3, 2, 1, 0)]
+        tsel = vdd if self.comparator == HS else 0.0
+        swen = vdd if self.swen else 0.0
+
+        lines = [f".include {n}" for n in self.netlists]
         lines.append(f".include {self.top}")
         lines += [
             "",
@@ -102,12 +119,7 @@ class NgspiceTester(Tester):
             f"vtrim1 trim1  0 {bits[2]}",
             f"vtrim0 trim0  0 {bits[3]}",
             "",
-            "* tester sources",
-            f"vvref  vref_s  0 {self.vref}",
-            f"rvref  vref_s  vref  {SOURCE_R}",
-            f"vatest atest_s 0 pwl(0 {low} {SETTLE} {low} {SETTLE + ramp} {high} {stop} {low})",
-            f"ratest atest_s atest {SOURCE_R}",
-            f"ctout  tout    0     {TOUT_LOAD}",
+            *self.tester_lines(low, high),
             "",
             "* coil and PA load as in the application",
             f"lcoil  lx   coil {COIL}",
@@ -116,16 +128,20 @@ class NgspiceTester(Tester):
             "",
             "xdut vdd pvdd 0 vref vout lx en swen trim3 trim2 trim1 trim0 test tsel atest tout akeso",
             "",
-            ".control",
-            "set num_threads=1",
-            "set wr_singlescale",
-            "save v(atest) v(tout) v(lx) i(vdd) i(vpvdd)",
-            f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
-            "wrdata ramp.txt v(atest) v(tout) v(lx) i(vdd) i(vpvdd)",
-            ".endc",
-            ".end",
         ]
-        return "\n".join(lines) + "\n", stop
+        return lines
+
+    def tester_lines(self, low, high):
+        ramp = (high - low) / RAMP_RATE
+        stop = SETTLE + 2 * ramp
+        return [
+            "* tester sources",
+            f"vvref  vref_s  0 {self.vref}",
+            f"rvref  vref_s  vref  {SOURCE_R}",
+            f"vatest atest_s 0 pwl(0 {low} {SETTLE} {low} {SETTLE + ramp} {high} {stop} {low})",
+            f"ratest atest_s atest {SOURCE_R}",
+            f"ctout  tout    0     {TOUT_LOAD}",
+        ]
 
     # -------------------------------------------------------------------------
     # Run
@@ -156,19 +172,23 @@ class NgspiceTester(Tester):
             raise SimulationError(f"ngspice wrote no data in {folder}")
 
         table = np.loadtxt(data)
-        if table.ndim != 2 or table.shape[1] != 6 or table[-1, 0] < 0.999 * stop:
+        if table.ndim != 2 or table.shape[1] != len(self.probes) + 1 or table[-1, 0] < 0.999 * stop:
             raise SimulationError(f"ramp data in {folder} is incomplete")
-        time, atest, tout, lx, idd, ipvdd = table.T
 
         # keep only the ramp, after the settling time
-        ramp = time >= SETTLE
-        supply = -(idd + ipvdd)[ramp]
-        switcher = -ipvdd[ramp]
-        span = time[ramp][-1] - time[ramp][0]
-        extra = {
-            "lx_swing_v": float(np.ptp(lx[ramp])),
-            "supply_ma": 1000.0 * float(np.trapezoid(supply, time[ramp]) / span),
-            "switcher_ma": 1000.0 * float(np.trapezoid(switcher, time[ramp]) / span),
-            "folder": str(folder),
+        ramp = table[:, 0] >= SETTLE
+        time = table[ramp, 0]
+        columns = dict(zip(self.probes, table[ramp, 1:].T))
+        extra = self.ramp_figures(time, columns)
+        extra["folder"] = str(folder)
+        return RampRecord(columns["v(atest)"], columns["v(tout)"], self.vdd / 2, extra)
+
+    def ramp_figures(self, time, columns):
+        supply = -(columns["i(vdd)"] + columns["i(vpvdd)"])
+        switcher = -columns["i(vpvdd)"]
+        span = time[-1] - time[0]
+        return {
+            "lx_swing_v": float(np.ptp(columns["v(lx)"])),
+            "supply_ma": 1000.0 * float(np.trapezoid(supply, time) / span),
+            "switcher_ma": 1000.0 * float(np.trapezoid(switcher, time) / span),
         }
-        return RampRecord(atest[ramp], tout[ramp], self.vdd / 2, extra)
