@@ -12,7 +12,9 @@ from .trim import HS
 # Sources standing for the rest of the macro
 # -----------------------------------------------------------------------------
 
-# bias cell outputs at tt, from its cascoded PMOS mirrors
+# Ideal sources stand for the bias cell's mirror outputs at tt (20.1 and
+# 5.0 uA). They do not follow R_os over the res corners and temperature as the
+# bias cell does, so away from tt the DAC step differs from the macro's.
 IB_SENSE  = "20u"      # into the ib diode
 IB_DAC    = "5u"       # into the ib_dac diodes
 
@@ -38,9 +40,9 @@ SENSE_NETS = {
     "tout": "tout",
 }
 
-# The driver is mapped by name because its pin list gains pvdd and pgnd when
-# the last stages move to their own rails. EN and BGOOD are high and SWEN low,
-# and TEST holds both gate outputs off, so gp, gn and damp are left unloaded.
+# The driver is mapped by name so that its pin list fits with or without pvdd
+# and pgnd. EN and BGOOD are high and SWEN low, and TEST holds both gate
+# outputs off, so gp, gn and damp are left unloaded.
 DRIVER_NETS = {
     "vdd": "vdd", "pvdd": "vdd", "vss": "0", "pgnd": "0",
     "hs_p": "hs_p", "hs_n": "hs_n", "ls_p": "ls_p", "ls_n": "ls_n",

@@ -30,24 +30,23 @@ def main():
 
     header = [f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}"]
     sense = os.environ["SIGNOFF_NETLIST"]
-    load = LOAD
     workdir = Path(os.environ["SIGNOFF_DIR"]) / "sense_trim"
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
     try:
         # search at 27 C
-        at_27 = SenseTester(workdir, header, sense, load, vdd, temp=27, tag="search")
+        at_27 = SenseTester(workdir, header, sense, LOAD, vdd, temp=27, tag="search")
         result = Trimmer(at_27).trim()
         log(f"sense_trim: corner {corner} code {result.code}, offsets "
             + ", ".join(f"{code}: {value:.2f}" for code, value in sorted(result.offsets.items())))
 
-        # check at the corner's own temperature
-        at_corner = Trimmer(SenseTester(workdir, header, sense, load, vdd, tag="corner"))
+        # check at the corner temperature
+        at_corner = Trimmer(SenseTester(workdir, header, sense, LOAD, vdd, tag="corner"))
         offset, hysteresis = at_corner.measure(LS, result.code, result.offset_trimmed_mv)
         hs_offset, _ = at_corner.measure(HS, result.code)
     except (SimulationError, TrimError) as error:
-        log(f"sense_trim: corner {corner}: {error}")
+        log(f"sense_trim: corner {corner}: {error}; runs in {workdir}")
         return 1
 
     figures = [("offset_trimmed_mv",   offset),
