@@ -132,6 +132,26 @@ def ripple_mv(time, reference, output, longest_delay=200e-9, step=0.1e-9):
     return 1e3 * float(residual.max() - residual.min())
 
 
+def recovery_us(time, error, band, change, end, settled=0.1e-6):
+    """Time from a change until the error stays within plus or minus band, in us.
+
+    The error must lie within the band for the last settled seconds before
+    end, else the output never came back and the record gives no figure.
+    """
+    if band <= 0 or not change < end - settled:
+        raise MeasurementError("recovery needs a positive band and a window longer than its settling part")
+    time, (error,) = checked(time, error)
+    if change < time[0] or end > time[-1]:
+        raise MeasurementError(f"window {change:g} to {end:g} s lies outside the record")
+    keep = (time >= change) & (time <= end)
+    outside = time[keep][np.abs(error[keep]) > band]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] > end - settled:
+        raise MeasurementError(f"the output is not back within {band:g} V by {end:g} s")
+    return 1e6 * float(outside[-1] - change)
+
+
 # ---------------------------------------------------------------------------
 # Switch timing
 # ---------------------------------------------------------------------------
@@ -148,43 +168,58 @@ def crossings(time, signal, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def switching_frequency_mhz(time, pmos_gate, supply, threshold=1.0):
-    """PMOS switch turn-on events per microsecond."""
-    time, (pmos_gate,) = checked(time, pmos_gate)
-    edges = crossings(time, pmos_gate, supply - threshold, rising=False)
+def switching_frequency_mhz(time, pmos_current, threshold=5e-3):
+    """PMOS array turn-on events per microsecond, judged by its channel current."""
+    time, (pmos_current,) = checked(time, pmos_current)
+    edges = crossings(time, np.abs(pmos_current), threshold, rising=True)
     if edges.size < 2:
         raise MeasurementError(f"the PMOS switch turned on {edges.size} times, too few to count")
     return 1e-6 * edges.size / (time[-1] - time[0])
 
 
-def switch_states(time, pmos_gate, nmos_gate, supply, threshold=1.0):
-    """Boolean arrays: PMOS switch on, NMOS switch on."""
-    time, (pmos_gate, nmos_gate) = checked(time, pmos_gate, nmos_gate)
-    return pmos_gate < supply - threshold, nmos_gate > threshold
+def switch_states(time, pmos_current, nmos_current, threshold=5e-3):
+    """Boolean arrays: PMOS array on, NMOS array on (channel current above threshold)."""
+    if threshold <= 0:
+        raise MeasurementError("the on threshold must be a positive current")
+    time, (pmos_current, nmos_current) = checked(time, pmos_current, nmos_current)
+    return np.abs(pmos_current) > threshold, np.abs(nmos_current) > threshold
 
 
-def overlap_ns(time, pmos_gate, nmos_gate, supply, threshold=1.0, step=0.02e-9):
-    """Total time both switches conduct, in ns."""
-    grid, (pmos_gate, nmos_gate) = uniform(time, [pmos_gate, nmos_gate], step)
-    pmos_on, nmos_on = switch_states(grid, pmos_gate, nmos_gate, supply, threshold)
+def overlap_ns(time, pmos_current, nmos_current, threshold=5e-3, step=0.02e-9):
+    """Total time both arrays conduct, in ns."""
+    grid, (pmos_current, nmos_current) = uniform(time, [pmos_current, nmos_current], step)
+    pmos_on, nmos_on = switch_states(grid, pmos_current, nmos_current, threshold)
     return 1e9 * step * float(np.count_nonzero(pmos_on & nmos_on))
 
 
-def dead_times_ns(time, pmos_gate, nmos_gate, supply, threshold=1.0):
-    """Gaps from one switch turning off to the other turning on, in ns.
+def overlap_between_rails_ns(time, pmos_current, nmos_current, switch_node, high, low,
+                             threshold=5e-3, step=0.02e-9):
+    """Time both arrays conduct while the switch node lies between the rails, in ns."""
+    grid, signals = uniform(time, [pmos_current, nmos_current, switch_node, high, low], step)
+    pmos_current, nmos_current, switch_node, high, low = signals
+    pmos_on, nmos_on = switch_states(grid, pmos_current, nmos_current, threshold)
+    inside = (switch_node > low) & (switch_node < high)
+    return 1e9 * step * float(np.count_nonzero(pmos_on & nmos_on & inside))
+
+
+def dead_times_ns(time, pmos_current, nmos_current, threshold=5e-3):
+    """Gaps from one array turning off to the other turning on, in ns.
 
     Returns two arrays: PMOS off to NMOS on, and NMOS off to PMOS on. A gap
-    that ends with the same switch turning on again is no dead time.
+    that ends with the same array turning on again is no dead time.
     """
-    time, (pmos_gate, nmos_gate) = checked(time, pmos_gate, nmos_gate)
+    if threshold <= 0:
+        raise MeasurementError("the on threshold must be a positive current")
+    time, (pmos_current, nmos_current) = checked(time, pmos_current, nmos_current)
+    pmos_current, nmos_current = np.abs(pmos_current), np.abs(nmos_current)
     events = []
-    for when in crossings(time, pmos_gate, supply - threshold, rising=True):
+    for when in crossings(time, pmos_current, threshold, rising=False):
         events.append((when, "p_off"))
-    for when in crossings(time, pmos_gate, supply - threshold, rising=False):
+    for when in crossings(time, pmos_current, threshold, rising=True):
         events.append((when, "p_on"))
-    for when in crossings(time, nmos_gate, threshold, rising=False):
+    for when in crossings(time, nmos_current, threshold, rising=False):
         events.append((when, "n_off"))
-    for when in crossings(time, nmos_gate, threshold, rising=True):
+    for when in crossings(time, nmos_current, threshold, rising=True):
         events.append((when, "n_on"))
     events.sort()
     high_side, low_side = [], []
@@ -196,9 +231,9 @@ def dead_times_ns(time, pmos_gate, nmos_gate, supply, threshold=1.0):
     return 1e9 * np.array(high_side), 1e9 * np.array(low_side)
 
 
-def deadtime_min_ns(time, pmos_gate, nmos_gate, supply, threshold=1.0):
+def deadtime_min_ns(time, pmos_current, nmos_current, threshold=5e-3):
     """Shortest dead time over both edges, in ns."""
-    high_side, low_side = dead_times_ns(time, pmos_gate, nmos_gate, supply, threshold)
+    high_side, low_side = dead_times_ns(time, pmos_current, nmos_current, threshold)
     gaps = np.concatenate([high_side, low_side])
     if gaps.size == 0:
         raise MeasurementError("no hand-over between the switches in the record")
@@ -210,6 +245,36 @@ def diode_pct(time, switch_node, supply, margin=0.3):
     time, (switch_node,) = checked(time, switch_node)
     outside = (switch_node < -margin) | (switch_node > supply + margin)
     return 100.0 * mean_over_time(time, outside.astype(float))
+
+
+# ---------------------------------------------------------------------------
+# Supplies and stress
+# ---------------------------------------------------------------------------
+
+def ring_mv(time, supply, ground):
+    """Peak-to-peak of an on-chip supply against its own ground, in mV."""
+    time, (supply, ground) = checked(time, supply, ground)
+    difference = supply - ground
+    return 1e3 * float(difference.max() - difference.min())
+
+
+def excursion_v(time, node, high, low=0.0):
+    """How far a node goes above high or below low, in V (negative when inside).
+
+    high and low are either numbers or signals of the record's length.
+    """
+    time, (node,) = checked(time, node)
+    high = np.broadcast_to(np.asarray(high, dtype=float), node.shape)
+    low = np.broadcast_to(np.asarray(low, dtype=float), node.shape)
+    if not (np.all(np.isfinite(high)) and np.all(np.isfinite(low))):
+        raise MeasurementError("a rail holds NaN or infinite values")
+    return float(max((node - high).max(), (low - node).max()))
+
+
+def largest_difference_v(time, upper, lower):
+    """Largest value of upper minus lower over the record, in V."""
+    time, (upper, lower) = checked(time, upper, lower)
+    return float((upper - lower).max())
 
 
 def finite(value, name):

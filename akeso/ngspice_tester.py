@@ -114,7 +114,7 @@ class NgspiceTester(Tester):
             f"rcoil  coil vout {COIL_R}",
             f"rload  vout 0    {LOAD_R}",
             "",
-            "xdut vdd pvdd 0 vref vout lx en swen trim3 trim2 trim1 trim0 test tsel atest tout akeso",
+            "xdut vdd pvdd 0 0 vref vout lx en swen trim3 trim2 trim1 trim0 test tsel atest tout akeso",
             "",
             ".control",
             "set num_threads=1",

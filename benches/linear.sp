@@ -26,8 +26,8 @@ vtrim2  trim2 0 0
 vtrim1  trim1 0 {vdd}
 vtrim0  trim0 0 0
 
-xcore vdd vdd 0 vref vout vfb lx en swen trim3 trim2 trim1 trim0 test tsel atest tout
-+     akeso_core
+xcore vdd vdd 0 0 vref vout vfb lx en swen trim3 trim2 trim1 trim0 test tsel atest
++     tout akeso_core
 
 * ---------------------------------------------------------------------------
 * Tian probe between the drains and the divider

@@ -6,13 +6,17 @@ akeso-tracker quiescent current, switcher idle
 
 .include spice/akeso.spice
 
-* supplies through package and board
-vsup_core   sup_core  0 {vdd}
-rsup_core   sup_core  sup_core_r 20m
-lsup_core   sup_core_r vdd 1n
-vsup_power  sup_power 0 {vdd}
-rsup_power  sup_power sup_power_r 20m
-lsup_power  sup_power_r pvdd 1n
+* supplies through the bonds
+vsup_core   sup_core    0           {vdd}
+rsup_core   sup_core    sup_core_r  20m
+lsup_core   sup_core_r  vdd         1n
+rbond_vss   0           vss_r       20m
+lbond_vss   vss_r       vss         1n
+vsup_power  sup_power   0           {vdd}
+rsup_power  sup_power   sup_power_r 10m
+lsup_power  sup_power_r pvdd        0.5n
+rbond_pgnd  0           pgnd_r      10m
+lbond_pgnd  pgnd_r      pgnd        0.5n
 
 * reference and logic pins
 vref_s  vref_s  0 1.25
@@ -30,7 +34,7 @@ rtrim2  trim2   0 1k
 rtrim0  trim0   0 1k
 
 * macro with the coil and no load
-xdut vdd pvdd 0 vref vout lx en swen trim3 trim2 trim1 trim0 test tsel atest tout akeso
+xdut vdd pvdd vss pgnd vref vout lx en swen trim3 trim2 trim1 trim0 test tsel atest tout akeso
 lcoil  lx coil_r 4.7u
 rcoil  coil_r vout 1
 ctout  tout 0 50f

@@ -13,21 +13,28 @@ LOAD_OHM = 25.0
 SETTLE = 1e-6
 MEASURED = 2e-6
 
+PMOS_CURRENT = "@m.xdut.xcore.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]"
+NMOS_CURRENT = "@m.xdut.xcore.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
 COLUMNS = ["time", "v(env)", "v(vout)", "v(lx)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)",
-           "i(vsup_core)", "i(vsup_power)", "i(lcoil)"]
+           "v(vdd)", "v(vss)", "v(pvdd)", "v(pgnd)", "i(vsup_core)", "i(vsup_power)", "i(lcoil)",
+           PMOS_CURRENT, NMOS_CURRENT]
 
 DECK = """\
 akeso-tracker tracking a 2.5 V +/- 1.5 V, 1 MHz envelope into 25 ohm
 
 {preamble}
 
-* supplies through package and board
-vsup_core   sup_core  0 {{vdd}}
-rsup_core   sup_core  sup_core_r 20m
-lsup_core   sup_core_r vdd 1n
-vsup_power  sup_power 0 {{vdd}}
-rsup_power  sup_power sup_power_r 20m
-lsup_power  sup_power_r pvdd 1n
+* supplies through the bonds, one wire on VDD and VSS, two on PVDD and PGND
+vsup_core   sup_core   0          {{vdd}}
+rsup_core   sup_core   sup_core_r 20m
+lsup_core   sup_core_r vdd        1n
+rbond_vss   0          vss_r      20m
+lbond_vss   vss_r      vss        1n
+vsup_power  sup_power  0          {{vdd}}
+rsup_power  sup_power  sup_power_r 10m
+lsup_power  sup_power_r pvdd      0.5n
+rbond_pgnd  0          pgnd_r     10m
+lbond_pgnd  pgnd_r     pgnd       0.5n
 
 * envelope through 50 ohm
 venv env 0 sin(1.25 0.75 1meg)
@@ -46,7 +53,7 @@ ratest  atest   0 1k
 {trim_sources}
 
 * macro, coil and PA load
-xdut vdd pvdd 0 vref vout lx en swen trim3 trim2 trim1 trim0 test tsel atest tout akeso
+xdut vdd pvdd vss pgnd vref vout lx en swen trim3 trim2 trim1 trim0 test tsel atest tout akeso
 lcoil  lx coil_r 4.7u
 rcoil  coil_r vout 1
 rload  vout 0 {load}
@@ -56,9 +63,9 @@ ctout  tout 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(env) v(vout) v(lx) v(xdut.xcore.gp) v(xdut.xcore.gn) i(vsup_core) i(vsup_power) i(lcoil)
+save {vectors}
 tran 0.1n {stop} 0 0.1n
-wrdata track.dat v(env) v(vout) v(lx) v(xdut.xcore.gp) v(xdut.xcore.gn) i(vsup_core) i(vsup_power) i(lcoil)
+wrdata track.dat {vectors}
 .endc
 .end
 """
@@ -84,29 +91,36 @@ def trim_at_27c(folder, supply):
 
 def simulate(code, folder):
     deck = DECK.format(preamble=ngspice.preamble(), trim_sources=trim_sources(code),
-                       load=LOAD_OHM, stop=SETTLE + MEASURED)
+                       load=LOAD_OHM, stop=SETTLE + MEASURED, vectors=" ".join(COLUMNS[1:]))
     ngspice.run(deck, folder, "track")
     return ngspice.read_table(folder / "track.dat", COLUMNS)
 
 
 def figures(record, supply):
-    time = record["time"]
     core_power = -supply * record["i(vsup_core)"]
     switcher_power = -supply * record["i(vsup_power)"]
-    signals = [record["v(env)"], record["v(vout)"], record["v(lx)"], record["v(xdut.xcore.gp)"],
-               record["v(xdut.xcore.gn)"], core_power, switcher_power]
-    time, (envelope, vout, lx, pmos_gate, nmos_gate, core_power, switcher_power) = measure.window(
-        time, signals, SETTLE, SETTLE + MEASURED)
+    names = ["v(env)", "v(vout)", "v(lx)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)", "v(vdd)",
+             "v(vss)", "v(pvdd)", "v(pgnd)", PMOS_CURRENT, NMOS_CURRENT]
+    time, signals = measure.window(record["time"], [record[name] for name in names]
+                                   + [core_power, switcher_power], SETTLE, SETTLE + MEASURED)
+    (envelope, vout, lx, pmos_gate, nmos_gate, vdd, vss, pvdd, pgnd, pmos_current, nmos_current,
+     core_power, switcher_power) = signals
     supplies = [core_power, switcher_power]
     return {
         "efficiency_pct": measure.efficiency_pct(time, vout, LOAD_OHM, supplies),
         "tracking_error_mv": measure.tracking_error_mv(time, envelope, vout),
         "switcher_share_pct": measure.switcher_share_pct(time, switcher_power, supplies),
-        "fsw_mhz": measure.switching_frequency_mhz(time, pmos_gate, supply),
-        "deadtime_min_ns": measure.deadtime_min_ns(time, pmos_gate, nmos_gate, supply),
-        "overlap_ns": measure.overlap_ns(time, pmos_gate, nmos_gate, supply),
+        "fsw_mhz": measure.switching_frequency_mhz(time, pmos_current),
+        "deadtime_min_ns": measure.deadtime_min_ns(time, pmos_current, nmos_current),
+        "overlap_ns": measure.overlap_ns(time, pmos_current, nmos_current),
         "diode_pct": measure.diode_pct(time, lx, supply),
         "ripple_mv": measure.ripple_mv(time, envelope, vout),
+        "vdd_ring_mv": measure.ring_mv(time, vdd, vss),
+        "pvdd_ring_mv": measure.ring_mv(time, pvdd, pgnd),
+        "lx_excursion_v": measure.excursion_v(time, lx, supply, 0.0),
+        "lx_excursion_chip_v": measure.excursion_v(time, lx, pvdd, pgnd),
+        "pmos_vgs_max_v": measure.largest_difference_v(time, pvdd, pmos_gate),
+        "nmos_vgs_max_v": measure.largest_difference_v(time, nmos_gate, pgnd),
     }
 
 

@@ -8,12 +8,13 @@ T {------------------------------------------------------------
 power.sch  Switch arrays of the buck stage and damper
 ------------------------------------------------------------} 240 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 40 -180 0 0 {name=p1 lab=pvdd}
-C {devices/iopin.sym} 40 -160 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} 40 -140 0 0 {name=p3 lab=gp}
-C {devices/iopin.sym} 40 -120 0 0 {name=p4 lab=gn}
-C {devices/iopin.sym} 40 -100 0 0 {name=p5 lab=lx}
-C {devices/iopin.sym} 40 -80 0 0 {name=p6 lab=vout}
-C {devices/iopin.sym} 40 -60 0 0 {name=p7 lab=damp}
+C {devices/iopin.sym} 40 -160 0 0 {name=p2 lab=pgnd}
+C {devices/iopin.sym} 40 -140 0 0 {name=p3 lab=vss}
+C {devices/iopin.sym} 40 -120 0 0 {name=p4 lab=gp}
+C {devices/iopin.sym} 40 -100 0 0 {name=p5 lab=gn}
+C {devices/iopin.sym} 40 -80 0 0 {name=p6 lab=lx}
+C {devices/iopin.sym} 40 -60 0 0 {name=p7 lab=vout}
+C {devices/iopin.sym} 40 -40 0 0 {name=p8 lab=damp}
 T {switch arrays} 240 40 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 180 0 0 {name=mp L=0.5 W=100 nf=10 mult=70 model=pfet_g5v0d10v5 spiceprefix=X ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 210 0 0 {name=l1 sig_type=std_logic lab=lx}
@@ -24,8 +25,8 @@ T {7 mm, Ron 0.8 ohm at tt, 1.0 at ss_hot 4.5 V} 420 170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 310 0 0 {name=mn L=0.5 W=100 nf=10 mult=40 model=nfet_g5v0d10v5 spiceprefix=X ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l5 sig_type=std_logic lab=lx}
 C {devices/lab_pin.sym} 280 310 0 1 {name=l6 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 320 340 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 310 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 340 0 0 {name=l7 sig_type=std_logic lab=pgnd}
+C {devices/lab_pin.sym} 320 310 0 0 {name=l8 sig_type=std_logic lab=pgnd}
 T {4 mm, Ron 0.5 ohm at tt, 0.6 at ss_hot 4.5 V} 420 300 0 0 0.25 0.25 {}
 T {damper} 240 400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 300 540 0 0 {name=rd W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
@@ -48,8 +49,8 @@ T {about 100 ohm near vout 4 V} 420 790 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 930 0 0 {name=min L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l20 sig_type=std_logic lab=dampb}
 C {devices/lab_pin.sym} 280 930 0 1 {name=l21 sig_type=std_logic lab=damp}
-C {devices/lab_pin.sym} 320 960 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 930 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 960 0 0 {name=l22 sig_type=std_logic lab=pgnd}
+C {devices/lab_pin.sym} 320 930 0 0 {name=l23 sig_type=std_logic lab=pgnd}
 T {damper gate inverter} 420 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1060 0 0 {name=mip L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1090 0 0 {name=l24 sig_type=std_logic lab=dampb}
@@ -57,3 +58,24 @@ C {devices/lab_pin.sym} 280 1060 0 1 {name=l25 sig_type=std_logic lab=damp}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l26 sig_type=std_logic lab=pvdd}
 C {devices/lab_pin.sym} 320 1060 0 0 {name=l27 sig_type=std_logic lab=pvdd}
 T {damper gate inverter} 420 1050 0 0 0.25 0.25 {}
+
+T {PVDD decoupling} 240 1160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1300 0 0 {name=mcp L=5 W=20 nf=1 mult=500 model=nfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1270 0 0 {name=l1001 sig_type=std_logic lab=pgnd}
+C {devices/lab_pin.sym} 280 1300 0 1 {name=l1002 sig_type=std_logic lab=pvdd}
+C {devices/lab_pin.sym} 320 1330 0 0 {name=l1003 sig_type=std_logic lab=pgnd}
+C {devices/lab_pin.sym} 320 1300 0 0 {name=l1004 sig_type=std_logic lab=pgnd}
+T {150 pF undamped for the gate-charge edge, L 5 keeps its ESR near 0.1 ohm} 420 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1430 0 0 {name=cpd1 model=cap_mim_m3_1 W=30 L=30 MF=124 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1400 0 0 {name=l1005 sig_type=std_logic lab=pvdd}
+C {devices/lab_pin.sym} 300 1460 0 0 {name=l1006 sig_type=std_logic lab=pdamp}
+T {225 pF, stacked over the MOS capacitors} 420 1420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 300 1560 0 0 {name=cpd2 model=cap_mim_m3_2 W=30 L=30 MF=124 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1530 0 0 {name=l1007 sig_type=std_logic lab=pvdd}
+C {devices/lab_pin.sym} 300 1590 0 0 {name=l1008 sig_type=std_logic lab=pdamp}
+T {225 pF on the second MIM layer, same area} 420 1550 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1690 0 0 {name=rpd W=5.73 L=1 model=res_high_po spiceprefix=X mult=86}
+C {devices/lab_pin.sym} 300 1660 0 0 {name=l1009 sig_type=std_logic lab=pdamp}
+C {devices/lab_pin.sym} 300 1720 0 0 {name=l1010 sig_type=std_logic lab=pgnd}
+C {devices/lab_pin.sym} 280 1690 0 1 {name=l1011 sig_type=std_logic lab=pgnd}
+T {1.5 ohm, near sqrt(1 nH / 600 pF) to damp the bond loop} 420 1680 0 0 0.25 0.25 {}

@@ -22,17 +22,31 @@ def envelope(step=0.1e-9, stop=2e-6):
     return time, 1.25 + 0.75 * np.sin(2 * math.pi * 1e6 * time)
 
 
-def gate_pair(periods, high_gap, low_gap, on_time=60e-9, edge=0.5e-9, step=0.05e-9):
-    """PMOS and NMOS gate waves with the given dead times (s), PMOS first."""
-    period = 2 * on_time + high_gap + low_gap
+def trapezoid(time, start, stop, peak, edge):
+    """A pulse that ramps up over edge from start and down over edge from stop."""
+    rise = np.clip((time - start) / edge, 0.0, 1.0)
+    fall = np.clip((stop - time) / edge + 1.0, 0.0, 1.0)
+    return peak * np.minimum(rise, fall)
+
+
+def current_pair(periods, high_gap, low_gap, on_time=60e-9, edge=20e-9, peak=0.1, step=0.05e-9):
+    """PMOS and NMOS channel currents, PMOS first, NMOS negative as it sources the coil.
+
+    Each gap runs from the start of one array's falling ramp to the start of
+    the other's rising ramp. With a 20 ns ramp to 100 mA the 5 mA crossings
+    lie 19 ns into a fall and 1 ns into a rise, so a dead time at 5 mA is the
+    gap less 18 ns.
+    """
+    period = 2 * (on_time + edge) + high_gap + low_gap
     time = np.arange(0.0, periods * period, step)
-    phase = np.mod(time, period)
-    pmos_on = phase < on_time
-    nmos_on = (phase >= on_time + high_gap) & (phase < 2 * on_time + high_gap)
-    pmos_gate = np.where(pmos_on, 0.0, SUPPLY)
-    nmos_gate = np.where(nmos_on, SUPPLY, 0.0)
-    kernel = np.ones(max(1, int(edge / step))) / max(1, int(edge / step))
-    return time, np.convolve(pmos_gate, kernel, "same"), np.convolve(nmos_gate, kernel, "same")
+    pmos = np.zeros_like(time)
+    nmos = np.zeros_like(time)
+    for k in range(periods):
+        begin = k * period
+        pmos += trapezoid(time, begin, begin + on_time + edge, peak, edge)
+        start = begin + on_time + edge + high_gap
+        nmos -= trapezoid(time, start, start + on_time + edge, peak, edge)
+    return time, pmos, nmos
 
 
 # ---------------------------------------------------------------------------
@@ -107,42 +121,117 @@ def test_tracking_error_rejects_delay_beyond_search():
 
 
 # ---------------------------------------------------------------------------
-# Switch timing
+# Switch timing, judged by channel current
 # ---------------------------------------------------------------------------
 
 def test_switching_frequency_known_answer():
-    time, pmos, nmos = gate_pair(periods=20, high_gap=5e-9, low_gap=5e-9)
-    period = 2 * 60e-9 + 10e-9
-    assert measure.switching_frequency_mhz(time, pmos, SUPPLY) == pytest.approx(1e-6 / period, rel=0.06)
+    time, pmos, nmos = current_pair(periods=20, high_gap=21e-9, low_gap=21e-9)
+    period = 2 * (60e-9 + 20e-9) + 42e-9
+    assert measure.switching_frequency_mhz(time, pmos) == pytest.approx(1e-6 / period, rel=0.06)
 
 
-@pytest.mark.parametrize("high_gap, low_gap", [(3e-9, 7e-9), (7e-9, 3e-9)])
+@pytest.mark.parametrize("high_gap, low_gap", [(21e-9, 25e-9), (25e-9, 21e-9)])
 def test_deadtime_min_picks_shorter_edge_either_order(high_gap, low_gap):
-    time, pmos, nmos = gate_pair(periods=10, high_gap=high_gap, low_gap=low_gap)
-    high_side, low_side = measure.dead_times_ns(time, pmos, nmos, SUPPLY)
-    assert np.median(high_side) == pytest.approx(1e9 * high_gap, abs=0.6)
-    assert np.median(low_side) == pytest.approx(1e9 * low_gap, abs=0.6)
-    assert measure.deadtime_min_ns(time, pmos, nmos, SUPPLY) == pytest.approx(3.0, abs=0.6)
-    assert measure.overlap_ns(time, pmos, nmos, SUPPLY) == 0.0
+    time, pmos, nmos = current_pair(periods=6, high_gap=high_gap, low_gap=low_gap)
+    high_side, low_side = measure.dead_times_ns(time, pmos, nmos)
+    assert np.median(high_side) == pytest.approx(1e9 * high_gap - 18.0, abs=0.1)
+    assert np.median(low_side) == pytest.approx(1e9 * low_gap - 18.0, abs=0.1)
+    assert measure.deadtime_min_ns(time, pmos, nmos) == pytest.approx(3.0, abs=0.1)
+    assert measure.overlap_ns(time, pmos, nmos) == 0.0
+
+
+def test_deadtime_threshold_is_five_milliamperes():
+    # at 10 mA the same record would give 5 ns, at 2.5 mA 2 ns
+    time, pmos, nmos = current_pair(periods=6, high_gap=21e-9, low_gap=21e-9)
+    assert measure.deadtime_min_ns(time, pmos, nmos) == pytest.approx(3.0, abs=0.1)
+    assert measure.deadtime_min_ns(time, 2 * pmos, 2 * nmos) == pytest.approx(2.0, abs=0.1)
 
 
 def test_deadtime_not_swapped_between_edges():
-    # the PMOS-off gap is the long one here; swapping the edges would report 2 ns on the high side
-    time, pmos, nmos = gate_pair(periods=10, high_gap=8e-9, low_gap=2e-9)
-    high_side, low_side = measure.dead_times_ns(time, pmos, nmos, SUPPLY)
-    assert np.median(high_side) > np.median(low_side)
+    # the PMOS-off gap is the long one here
+    time, pmos, nmos = current_pair(periods=6, high_gap=26e-9, low_gap=20e-9)
+    high_side, low_side = measure.dead_times_ns(time, pmos, nmos)
+    assert np.median(high_side) == pytest.approx(8.0, abs=0.1)
+    assert np.median(low_side) == pytest.approx(2.0, abs=0.1)
+
+
+def test_states_use_magnitude_of_either_sign():
+    time = np.linspace(0, 1e-6, 101)
+    pmos = np.full_like(time, -6e-3)
+    nmos = np.full_like(time, 4e-3)
+    pmos_on, nmos_on = measure.switch_states(time, pmos, nmos)
+    assert pmos_on.all()
+    assert not nmos_on.any()
 
 
 def test_overlap_counts_shoot_through():
-    time, pmos, nmos = gate_pair(periods=10, high_gap=-2e-9, low_gap=6e-9, edge=0.05e-9)
-    # 2 ns of overlap in every one of the ten periods
-    assert measure.overlap_ns(time, pmos, nmos, SUPPLY) == pytest.approx(20.0, rel=0.1)
+    # a 10 ns gap leaves both above 5 mA for 18 - 10 = 8 ns
+    time, pmos, nmos = current_pair(periods=5, high_gap=10e-9, low_gap=60e-9)
+    assert measure.overlap_ns(time, pmos, nmos) == pytest.approx(5 * 8.0, rel=0.02)
+
+
+def test_overlap_ignores_leakage_under_threshold():
+    time, pmos, nmos = current_pair(periods=5, high_gap=21e-9, low_gap=21e-9)
+    leak = np.full_like(time, 4.5e-3)
+    assert measure.overlap_ns(time, pmos + leak, nmos - leak) == 0.0
 
 
 def test_deadtime_needs_a_hand_over():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasurementError, match="no hand-over"):
-        measure.deadtime_min_ns(time, np.full_like(time, SUPPLY), np.zeros_like(time), SUPPLY)
+        measure.deadtime_min_ns(time, np.full_like(time, 0.1), np.zeros_like(time))
+
+
+def test_threshold_must_be_positive():
+    time, pmos, nmos = current_pair(periods=3, high_gap=21e-9, low_gap=21e-9)
+    with pytest.raises(MeasurementError, match="positive"):
+        measure.overlap_ns(time, pmos, nmos, threshold=0.0)
+
+
+# ---------------------------------------------------------------------------
+# Supplies and stress
+# ---------------------------------------------------------------------------
+
+def test_ring_against_own_ground():
+    time = np.linspace(0, 1e-6, 100001)
+    ground = 0.05 * np.sin(2 * math.pi * 20e6 * time)
+    supply = 5.0 + ground + 0.1 * np.sin(2 * math.pi * 200e6 * time)
+    # the common ground bounce cancels, the 0.1 V ring gives 200 mV peak to peak
+    assert measure.ring_mv(time, supply, ground) == pytest.approx(200.0, rel=0.01)
+
+
+@pytest.mark.parametrize("top, bottom, expected", [(5.8, -0.3, 0.8), (5.2, -0.6, 0.6)])
+def test_excursion_takes_the_worse_side(top, bottom, expected):
+    time = np.linspace(0, 1e-6, 1001)
+    node = np.where(time < 0.5e-6, top, bottom)
+    assert measure.excursion_v(time, node, SUPPLY, 0.0) == pytest.approx(expected)
+
+
+def test_excursion_against_moving_rails():
+    time = np.linspace(0, 1e-6, 1001)
+    rail = np.full_like(time, SUPPLY)
+    rail[500:] = 5.4
+    node = np.full_like(time, 5.6)
+    assert measure.excursion_v(time, node, rail, np.zeros_like(time)) == pytest.approx(0.6)
+    assert measure.excursion_v(time, node, SUPPLY) == pytest.approx(0.6)
+
+
+def test_gate_source_sign():
+    time = np.linspace(0, 1e-6, 1001)
+    pvdd = np.full_like(time, 5.5)
+    gate = np.where(time < 0.5e-6, -0.2, 5.5)
+    assert measure.largest_difference_v(time, pvdd, gate) == pytest.approx(5.7)
+    assert measure.largest_difference_v(time, gate, pvdd) == pytest.approx(0.0)
+
+
+def test_stress_rejects_garbled_rail():
+    time = np.linspace(0, 1e-6, 101)
+    rail = np.full_like(time, SUPPLY)
+    rail[10] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.excursion_v(time, np.zeros_like(time), rail)
+    with pytest.raises(MeasurementError, match="samples against"):
+        measure.ring_mv(time, rail[:50], rail[:50])
 
 
 def test_diode_share_both_sides():
@@ -185,10 +274,48 @@ def test_nan_in_signal():
 def test_never_switching():
     time = np.linspace(0, 1e-6, 1000)
     with pytest.raises(MeasurementError, match="too few"):
-        measure.switching_frequency_mhz(time, np.full_like(time, SUPPLY), SUPPLY)
+        measure.switching_frequency_mhz(time, np.full_like(time, 0.1))
 
 
 def test_window_outside_record():
     time = np.linspace(0, 1e-6, 100)
     with pytest.raises(MeasurementError, match="outside"):
         measure.window(time, [np.zeros(100)], 0.5e-6, 2e-6)
+
+
+# ---------------------------------------------------------------------------
+# Mode changes
+# ---------------------------------------------------------------------------
+
+def test_overlap_between_rails_only():
+    time, pmos, nmos = current_pair(periods=5, high_gap=10e-9, low_gap=60e-9)
+    high = np.full_like(time, SUPPLY)
+    low = np.zeros_like(time)
+    inside = np.full_like(time, 2.5)
+    outside = np.full_like(time, -0.7)
+    assert measure.overlap_between_rails_ns(time, pmos, nmos, inside, high, low) == pytest.approx(40.0, rel=0.02)
+    assert measure.overlap_between_rails_ns(time, pmos, nmos, outside, high, low) == 0.0
+
+
+def test_recovery_known_answer():
+    time = np.linspace(0, 3e-6, 30001)
+    # a 0.6 V step at 1 us that decays with 0.2 us: under 0.1 V after 0.2 ln 6 = 0.358 us
+    error = np.where(time < 1e-6, 0.0, 0.6 * np.exp(-(time - 1e-6) / 0.2e-6))
+    assert measure.recovery_us(time, error, 0.1, 1e-6, 3e-6) == pytest.approx(0.358, abs=0.002)
+    assert measure.recovery_us(time, -error, 0.1, 1e-6, 3e-6) == pytest.approx(0.358, abs=0.002)
+    assert measure.recovery_us(time, error, 0.05, 1e-6, 3e-6) == pytest.approx(0.497, abs=0.002)
+
+
+def test_recovery_fails_when_never_back():
+    time = np.linspace(0, 3e-6, 3001)
+    error = np.where(time < 1e-6, 0.0, 0.3)
+    with pytest.raises(MeasurementError, match="not back"):
+        measure.recovery_us(time, error, 0.1, 1e-6, 3e-6)
+
+
+def test_recovery_rejects_bad_window():
+    time = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(MeasurementError):
+        measure.recovery_us(time, np.zeros_like(time), 0.1, 2e-6, 4e-6)
+    with pytest.raises(MeasurementError):
+        measure.recovery_us(time, np.zeros_like(time), 0.0, 1e-6, 2e-6)
