@@ -152,12 +152,15 @@ save v(vdd) v(pvdd) v(pgnd) v(gp) v(gn) v(damp) v(lx) v(hs_d) v(ls_d)
 + v(gn_p) v(xdrv_p.gnlow) @m.xpow_p.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 20p 1800n
 
-* Each array is on while its own channel carries more than 5 mA.
+* Each array is on while its own channel carries more than 5 mA. Both on
+* is a shoot-through path only with LX between PGND and PVDD; beyond a rail
+* the array on that side conducts backwards beside its body diode.
 let ip = abs(@m.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id])
 let in = abs(@m.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id])
 let pon = ip gt 5m
 let non = in gt 5m
-let both = pon * non
+let inside = (v(lx) gt v(pgnd)) * (v(lx) lt v(pvdd))
+let both = pon * non * inside
 
 let failed = 0
 let vtop = v(pvdd)[0]
@@ -217,15 +220,15 @@ let k = 1
 let more = 1
 while more > 0
   let toff = -1
-  meas tran toff when pon=0.5 fall=$&k
+  meas tran toff when ip=5m fall=$&k
   if toff < 0
     let more = 0
   else
     let tother = 1
     let tsame = 1
     let tnext = toff + 1p
-    meas tran tother when non=0.5 rise=1 from=$&tnext
-    meas tran tsame when pon=0.5 rise=1 from=$&tnext
+    meas tran tother when in=5m rise=1 from=$&tnext
+    meas tran tsame when ip=5m rise=1 from=$&tnext
     if tother < tsame & tother > toff
       let gap = tother - toff
       if gap < gap_min
@@ -240,15 +243,15 @@ let k = 1
 let more = 1
 while more > 0
   let toff = -1
-  meas tran toff when non=0.5 fall=$&k
+  meas tran toff when in=5m fall=$&k
   if toff < 0
     let more = 0
   else
     let tother = 1
     let tsame = 1
     let tnext = toff + 1p
-    meas tran tother when pon=0.5 rise=1 from=$&tnext
-    meas tran tsame when non=0.5 rise=1 from=$&tnext
+    meas tran tother when ip=5m rise=1 from=$&tnext
+    meas tran tsame when in=5m rise=1 from=$&tnext
     if tother < tsame & tother > toff
       let gap = tother - toff
       if gap < gap_min
