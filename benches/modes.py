@@ -13,6 +13,7 @@ LOAD_OHM = 25.0
 CODE = 9
 BAND = 0.25
 STOP = 4.8e-6
+FIT = (1.5e-6, 2.1e-6)
 
 # change, end of its window, name
 CHANGES = [
@@ -103,26 +104,24 @@ def figures(record, supply):
     results = {
         "overlap_ns": measure.overlap_between_rails_ns(time, pmos_current, nmos_current, lx,
                                                        pvdd, pgnd),
-        "pvdd_peak_v": float(np.max(pvdd - pgnd)),
+        "overlap_any_ns": measure.overlap_ns(time, pmos_current, nmos_current),
+        "pvdd_peak_v": measure.largest_difference_v(time, pvdd, pgnd),
         "lx_excursion_v": measure.excursion_v(time, lx, supply, 0.0),
         "pmos_vgs_max_v": measure.largest_difference_v(time, pvdd, record["v(xdut.xcore.gp)"]),
         "nmos_vgs_max_v": measure.largest_difference_v(time, record["v(xdut.xcore.gn)"], pgnd),
     }
 
-    # Error against the best fit of VREF from the end of the ramp on. The fit
-    # spends its first 200 ns on the delay search, so its window opens early.
-    longest, step = 200e-9, 0.1e-9
-    window_time, (vref_part, vout_part) = measure.window(time, [vref, vout],
-                                                         CHANGES[0][0] - longest, STOP)
-    delay, gain, residual = measure.best_fit(window_time, vref_part, vout_part, longest, step)
-    error_time = window_time[0] + longest + step * np.arange(residual.size)
+    # Delay and gain from a quiet stretch after the ramp, then the error over
+    # the whole run. A fit over the whole run would absorb the disturbances.
+    fit_time, (vref_part, vout_part) = measure.window(time, [vref, vout], *FIT)
+    delay, gain, _ = measure.best_fit(fit_time, vref_part, vout_part, 50e-9, 0.1e-9)
+    error = vout - gain * np.interp(time - delay, time, vref)
     results["fit_delay_ns"] = 1e9 * delay
     results["fit_gain"] = gain
 
     recoveries = []
     for change, end, name in CHANGES:
-        value = measure.recovery_us(error_time, residual, BAND, max(change, error_time[0]),
-                                    min(end, error_time[-1]))
+        value = measure.recovery_us(time, error, BAND, change, end)
         results[f"{name}_recovery_us"] = value
         recoveries.append(value)
     results["recovery_us"] = max(recoveries)

@@ -31,8 +31,8 @@ The macro contains five leaf cells, each one xschem schematic.
 | bias   | weak-inversion beta multiplier with start-up, Vgs/R leg for a flat DAC reference, BGOOD |
 | linear | folded-cascode first stage, class-AB control, MP and MN output devices, gain-2 divider, VGPQ and VGNQ replicas |
 | sense  | two comparators on S = (VGP - VGPQ) + (VGN - VGNQ), 4-bit offset DAC, test path and TOUT |
-| driver | level restorers, EN, SWEN, BGOOD and TEST gating, switch interlock, tapered gate drivers |
-| power  | PMOS and NMOS switch arrays, switched damper from LX to VOUT                  |
+| driver | level restorers, EN, SWEN, BGOOD and TEST gating, interlock with release detectors on PVDD and PGND, tapered gate drivers, filtered gate-drive rails, VDD decoupling |
+| power  | PMOS and NMOS switch arrays, switched damper from LX to VOUT, PVDD decoupling |
 
 ## 2. Results
 
@@ -96,9 +96,10 @@ The macro has the pins below. Logic inputs are CMOS levels referred to VDD.
 
 | Pin       | Type          | Range               | Function                                        |
 |-----------|---------------|---------------------|-------------------------------------------------|
-| VDD       | supply        | 4.5 to 5.5 V        | bias, linear stage, comparators and drivers     |
-| PVDD      | supply        | equal to VDD        | switch arrays only, tied to VDD on the board    |
-| VSS       | ground        | 0 V                 | one substrate ground                            |
+| VDD       | supply        | 4.5 to 5.5 V        | bias, linear stage, comparators, driver logic   |
+| PVDD      | supply        | equal to VDD        | switch arrays, last driver stages, decoupling   |
+| PGND      | ground        | 0 V                 | return of the arrays and the last driver stages |
+| VSS       | ground        | 0 V                 | analog ground and substrate                     |
 | VREF      | analog input  | 0.5 to 2.0 V        | envelope reference, 1.25 V plus or minus 0.75 V |
 | VOUT      | analog output | 1.0 to 4.0 V        | PA supply, linear-stage output, coil return     |
 | LX        | analog output | -0.7 to VDD + 0.7 V | switch node, to the coil                        |
@@ -110,9 +111,22 @@ The macro has the pins below. Logic inputs are CMOS levels referred to VDD.
 | ATEST     | analog input  | 0 to 2.0 V          | trim ramp, against VREF, in test mode           |
 | TOUT      | logic output  | 0 or VDD            | selected comparator in test mode                |
 
-PVDD is the switch arrays' own supply pin, so that their current can be read
-apart from the core's and the switching edges do not ride on the analog
-supply.
+PVDD and PGND carry the switched current: the arrays, the last two stages of
+each gate driver and the damped decoupling between them (600 pF, 1.5 ohm in
+series with 450 pF of it). VDD and VSS feed the bias, the linear stage, the
+comparators and the driver logic, with 120 pF of their own (3 ohm in series
+with 100 pF of it), so the comparators' references and the gain-2 divider do
+not ride on the arrays' edges. PVDD is tied to VDD and PGND to VSS on the
+board. Each bench that switches the arrays models every bond as 20 milliohm
+and 1 nH a wire, with two wires on PVDD and on PGND and one on VDD and on VSS.
+
+The arrays' gates are driven from two filtered rails, one 50 ohm and 200 pF
+from PVDD for the high level of GN and one 34 ohm and 300 pF from PGND for the
+low level of GP. Each follows the mean of PVDD - PGND rather than its ring, so
+the gate-source voltage of either array stays under the 5.5 V allowed for the
+gate oxide at the top of the supply range. The interlock reads GP against
+PVDD and GN against PGND, each with a comparator against a replica of its
+array, and releases a turn-on only when the other array carries under 5 mA.
 
 ## 4. Building and checking
 
