@@ -13,6 +13,8 @@ LOAD_OHM = 25.0
 SETTLE = 1e-6
 MEASURED = 2e-6
 
+# The inner device's id already counts all m copies of the array: with m=70 it
+# equals the drain source's own current in an operating point.
 PMOS_CURRENT = "@m.xdut.xcore.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]"
 NMOS_CURRENT = "@m.xdut.xcore.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
 COLUMNS = ["time", "v(env)", "v(vout)", "v(lx)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)",

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-power.sch  Switch arrays of the buck stage and damper
+power.sch  Switch arrays, damper and PVDD decoupling
 ------------------------------------------------------------} 240 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 40 -180 0 0 {name=p1 lab=pvdd}
 C {devices/iopin.sym} 40 -160 0 0 {name=p2 lab=pgnd}

@@ -112,21 +112,23 @@ The macro has the pins below. Logic inputs are CMOS levels referred to VDD.
 | TOUT      | logic output  | 0 or VDD            | selected comparator in test mode                |
 
 PVDD and PGND carry the switched current: the arrays, the last two stages of
-each gate driver and the damped decoupling between them (600 pF, 1.5 ohm in
-series with 450 pF of it). VDD and VSS feed the bias, the linear stage, the
-comparators and the driver logic, with 120 pF of their own (3 ohm in series
-with 100 pF of it), so the comparators' references and the gain-2 divider do
-not ride on the arrays' edges. PVDD is tied to VDD and PGND to VSS on the
-board. Each bench that switches the arrays models every bond as 20 milliohm
-and 1 nH a wire, with two wires on PVDD and on PGND and one on VDD and on VSS.
+each gate driver and the damped decoupling between them (1.25 nF, with 1.0
+ohm in series with 1 nF of it). VDD and VSS feed the bias, the linear stage,
+the comparators and the driver logic, with 120 pF of their own (3 ohm in
+series with 100 pF of it), so the comparators' references and the gain-2
+divider do not ride on the arrays' edges. PVDD is tied to VDD and PGND to VSS
+on the board. Each bench that switches the arrays models every bond as 20
+milliohm and 1 nH a wire, with two wires on PVDD and on PGND and one on VDD
+and on VSS.
 
-The arrays' gates are driven from two filtered rails, one 50 ohm and 200 pF
-from PVDD for the high level of GN and one 34 ohm and 300 pF from PGND for the
-low level of GP. Each follows the mean of PVDD - PGND rather than its ring, so
-the gate-source voltage of either array stays under the 5.5 V allowed for the
-gate oxide at the top of the supply range. The interlock reads GP against
-PVDD and GN against PGND, each with a comparator against a replica of its
-array, and releases a turn-on only when the other array carries under 5 mA.
+The high level of GN comes from a rail filtered from PVDD (500 ohm, 200 pF
+to PGND) and the low level of GP from a rail filtered from PGND (330 ohm,
+300 pF to PVDD). Each follows the mean of PVDD - PGND less the gate charge
+drawn through its resistor, not the ring, so the gate-source voltage of
+either array stays under the 5.5 V allowed across the gate oxide at the top
+of the supply range. The interlock compares GP with a replica of the PMOS
+array on PVDD and GN with a replica of the NMOS array on PGND, and releases a
+turn-on only when the other array carries under 5 mA.
 
 ## 4. Building and checking
 
