@@ -10,7 +10,7 @@ import numpy as np
 from akeso import measure, ngspice
 
 LOAD_OHM = 25.0
-CODE = 9
+CODE = 9          # trim result at tt, held fixed so that no trim search runs here
 BAND = 0.25
 STOP = 4.8e-6
 FIT = (1.5e-6, 2.1e-6)
