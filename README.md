@@ -124,7 +124,7 @@ and on VSS.
 The high level of GN comes from a rail filtered from PVDD (500 ohm, 200 pF
 to PGND) and the low level of GP from a rail filtered from PGND (330 ohm,
 300 pF to PVDD). Each follows the mean of PVDD - PGND, not its ring, less
-the drop of the gate charge and of a small bleed (80 uA and 140 uA, on only
+the drop of the gate charge and of a small bleed (75 uA and 160 uA at tt, on only
 while the switcher is enabled) in its resistor, so the gate-source voltage of
 either array stays under the 5.5 V allowed across the gate oxide at the top
 of the supply range. The interlock compares GP with a replica of the PMOS
