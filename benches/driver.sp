@@ -269,7 +269,7 @@ end
 let deadtime_min_ns = 1e9 * gap_min
 
 * ---------------------------------------------------------------------------
-* Gate charge, one isolated cycle
+* Charge from VDD over one isolated cycle; the last stages draw from PVDD
 * ---------------------------------------------------------------------------
 let qcycle = -1
 meas tran qcycle integ i(lvdd) from=10n to=390n
