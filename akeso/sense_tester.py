@@ -40,9 +40,8 @@ SENSE_NETS = {
     "tout": "tout",
 }
 
-# The driver is mapped by name so that its pin list fits with or without pvdd
-# and pgnd. EN and BGOOD are high and SWEN low, and TEST holds both gate
-# outputs off, so gp, gn and damp are left unloaded.
+# EN and BGOOD are high and SWEN low, and TEST holds both gate outputs off,
+# so gp, gn and damp are left unloaded.
 DRIVER_NETS = {
     "vdd": "vdd", "pvdd": "vdd", "vss": "0", "pgnd": "0",
     "hs_p": "hs_p", "hs_n": "hs_n", "ls_p": "ls_p", "ls_n": "ls_n",
@@ -74,13 +73,13 @@ def subckt_ports(path, name):
     raise SimulationError(f"{path} holds no subcircuit {name}")
 
 
-def instance(label, path, name, nets, optional=()):
+def instance(label, path, name, nets):
     """Instance line with every port of the subcircuit on its net."""
     ports = subckt_ports(path, name)
     unknown = [port for port in ports if port not in nets]
     if unknown:
         raise SimulationError(f"{name} in {path} has ports with no net: {', '.join(unknown)}")
-    missing = [port for port in nets if port not in ports and port not in optional]
+    missing = [port for port in nets if port not in ports]
     if missing:
         raise SimulationError(f"{name} in {path} lacks ports {', '.join(missing)}")
     return " ".join([label] + [nets[port] for port in ports] + [name])
@@ -108,7 +107,7 @@ class SenseTester(NgspiceTester):
         bits = [vdd if self.code >> bit & 1 else 0.0 for bit in (3, 2, 1, 0)]
         tsel = vdd if self.comparator == HS else 0.0
         dut = instance("xdut", self.sense, "sense", SENSE_NETS)
-        load = instance("xload", self.load, "driver", DRIVER_NETS, optional=("pvdd", "pgnd"))
+        load = instance("xload", self.load, "driver", DRIVER_NETS)
 
         return [
             f".include {self.sense}",
