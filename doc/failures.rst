@@ -70,6 +70,24 @@ TOUT restorer stuck after one transition
    Its cross-coupled pair, driven with full gate voltage, overpowered inputs
    that swing only 1.4 V. The cross pair is starved to 5 uA from the bias.
 
+TOUT restorer added its own offset
+   The starved cross-coupled restorers flipped only once the comparator
+   outputs had swung well past their crossing, because 1.1 to 1.4 V of gate
+   drive barely beat the latch at ss. At 0.1 mV/ns the HS falling edge read
+   6.5 mV late at tt and 22.5 mV at ss, and never fell at ss_cold, so the HS
+   offset of -25.6 mV reported there came from TOUT. Each comparator output
+   now drives a differential pair with a mirror load and a common-source
+   stage, so TOUT switches at the output's own zero crossing. The tout bench
+   reads 0.19 to 0.33 mV against its 0.5 mV row.
+
+TOUT pull-up kicked the comparator bias
+   The first cut of the new restorers took the 20 uA pull-up (W 16, L 2)
+   from pb, the gate line of the comparator tails. Each 5 V edge at its drain
+   dipped pb by about 70 mV, moved the LS tail by 20 mV and pushed ATEST
+   0.8 mV backwards through its 100 ohm source, so the trim routine rejected
+   every falling ramp. The pull-up and the HS pull-down now sit on mirror
+   diodes of their own.
+
 Sense bench of 8.5 minutes
    The sweep ran 42 us at a 1 ns step before a 10 ps step phase. The slow
    sweep now covers only -50 to +100 mV with a 50 ps step, about 1.3 minutes.
@@ -126,6 +144,14 @@ Delay fit stalled for minutes
    threads stall on a busy machine. The search now correlates every trial
    delay at once by FFT and takes well under a second.
 
+Reverse channel conduction read as overlap
+   While the coil freewheels with GN at 0 V, LX sits near -0.8 V and the
+   NMOS array's channel conducts in reverse beside its body diode (54 mA of
+   130 mA at tt). A plain 5 mA test on both channel currents then counted
+   both arrays as on while the PMOS array turned off, though no path from
+   PVDD to PGND existed. Overlap now counts only while LX lies between the
+   on-chip rails, where both currents must flow from PVDD to PGND.
+
 
 2. Budgets not met
 ==================
@@ -157,6 +183,3 @@ missed. They are listed here because they narrow the margins of later work.
      - 8.5 MHz at ss_hot to 28 MHz at ff_cold, in bursts where the envelope
        turns, with 0.93 ns as the shortest dead time
      - track bench, whole sign-off run, schematic
-   * - HS offset near zero at every corner
-     - -25.6 mV at ss_cold against about -2 mV elsewhere, read in test mode
-     - trim bench, whole sign-off run, schematic
