@@ -133,3 +133,118 @@ handled.
        switches are held off. The linear bench adds linear-only points with
        the coil on LX.
      - linear bench, linear-only points at every corner
+
+4. Review of the first circuit
+==============================
+
+The first circuit met every row on the schematic. Its netlists, benches and
+tracking waveforms were then read as at a design review, with short runs of
+single cells and the track figures recomputed from the saved waveforms. The
+table below lists what that reading found and how each case is covered now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 31 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - The drivers took the arrays' gate charge from VDD through its bond and
+       neither supply was decoupled on chip. VDD rang about 250 mV near 3 GHz,
+       VOUT carried 370 mV peak to peak of residual at tt and 460 mV at
+       ff_cold, and LX peaked at 8.1 V on a 5.5 V supply, past the gate-oxide
+       limit of the PMOS array.
+     - serious
+     - PVDD and PGND pins for the arrays, the last driver stages and damped
+       on-chip decoupling. Every bond is modelled in every switching bench,
+       VSS included.
+     - track bench: vdd_ring_mv, pvdd_ring_mv, ripple_mv, lx_excursion_v and
+       each array's largest gate-source voltage, at every corner
+   * - Overlap and dead time were judged at 1 V of gate drive, where the NMOS
+       array still carries 37 to 55 mA. At 0.6 V the gates overlapped for
+       0.76 ns at ff_cold.
+     - serious
+     - Each array is judged by its own channel current, on above 5 mA, and
+       overlap counts only while LX lies between the rails.
+     - track, driver and sense benches (rows no_overlap, interlock, handover)
+   * - The interlock released the NMOS array while the PMOS array still
+       carried 22 to 58 mA, and the PMOS array while the NMOS array carried
+       up to 82 mA (ff_cold).
+     - moderate
+     - Detectors referred to each array's own supply release a turn-on only
+       below 5 mA in the other array.
+     - driver bench: current in the other array at each release, at every
+       corner
+   * - The TOUT restorer was late on one edge by 6.5 mV at tt and 22.5 mV at
+       ss and never fell at ss_cold, so the trimmed offset read about 3.5 mV
+       high at ss_cold.
+     - serious
+     - Each comparator output drives a differential pair and a common-source
+       stage, whose pull devices sit on mirror diodes apart from the
+       comparator bias.
+     - tout bench: TOUT trip against each comparator's own, both edges, within
+       0.5 mV at every corner
+   * - The driver was benched with a 1.5 V swing where the comparators give
+       1.09 to 1.36 V, and the comparators with small loads and a fixed bias.
+     - moderate
+     - The sense bench runs the bias cell, both comparators, the driver and
+       the arrays together.
+     - sense bench at every corner and over 30 mismatch samples at tt
+   * - No bench had a ground bond, while the NMOS array's edges returned
+       through the ground of the comparators' references and the DAC.
+     - moderate
+     - PGND apart from VSS, with its bonds in every switching bench.
+     - track bench
+   * - With EN falling and rising at ff_cold and 158 mA in the coil, both
+       arrays conducted for 0.04 ns while PVDD rang to 6.8 V.
+     - moderate
+     - Decoupling, detectors in each array's domain, and a mode-change bench
+       judged by channel current.
+     - modes bench at tt and ff_cold
+
+5. Review of the supply change
+==============================
+
+The supply arrangement was then read once more by hand calculation before it
+was built. The table below lists the findings, each fixed before the circuit
+was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 31 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 100 pF on VDD with a 1 nH bond resonates at 503 MHz with a Q near 160,
+       and the driver logic's 11 to 14 pC a switching edge rings it by about
+       0.14 V.
+     - serious
+     - The VDD decoupling is damped near its own sqrt(L/C), and every heavily
+       loaded taper stage runs on PVDD.
+     - track bench vdd_ring_mv
+   * - At PMOS-array turn-on the decoupling supplies the coil step, the gate
+       charge and the switch node's charge, about 0.28 A, and 300 pF moves
+       the rail by 0.47 V.
+     - serious
+     - About 600 pF between PVDD and PGND with two bonds on each, damped near
+       1.3 ohm.
+     - track bench pvdd_ring_mv
+   * - At 5.5 V any overshoot of PVDD puts more than 5.5 V across the arrays'
+       gates.
+     - serious
+     - The last driver stages take their levels from gate-drive rails held
+       inside 5.5 V.
+     - track bench pmos_vgs_max_v and nmos_vgs_max_v at every corner
+   * - With one ground the coil current's steps move the on-chip VSS by about
+       0.12 V under the gain-2 divider and the comparators' pairs.
+     - serious
+     - PGND for the arrays, the last driver stages and the PVDD decoupling.
+     - track bench
+   * - An interlock on VDD reads GP while PVDD sits 0.2 to 0.3 V higher and
+       releases the NMOS array with 7 to 16 mA still in the PMOS array.
+     - moderate
+     - Detectors referred to each array's own supply.
+     - driver bench
