@@ -3,6 +3,7 @@
 # track.py  Whole modulator tracking a 1 MHz envelope
 # -----------------------------------------------------------------------------
 
+import argparse
 import sys
 
 from akeso import measure, ngspice
@@ -17,6 +18,9 @@ MEASURED = 2e-6
 # equals the drain source's own current in an operating point.
 PMOS_CURRENT = "@m.xdut.xcore.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]"
 NMOS_CURRENT = "@m.xdut.xcore.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
+# one HS input device of the VGN pair, for runs with a forced HS offset
+HS_INPUT = "@m.xdut.xcore.xsense.xhm4.msky130_fd_pr__pfet_g5v0d10v5[delvto]"
+
 COLUMNS = ["time", "v(env)", "v(vout)", "v(lx)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)",
            "v(vdd)", "v(vss)", "v(pvdd)", "v(pgnd)", "i(vsup_core)", "i(vsup_power)", "i(lcoil)",
            PMOS_CURRENT, NMOS_CURRENT]
@@ -66,7 +70,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {vectors}
-tran 0.1n {stop} 0 0.1n
+{alter}tran 0.1n {stop} 0 0.1n
 wrdata track.dat {vectors}
 .endc
 .end
@@ -91,9 +95,11 @@ def trim_at_27c(folder, supply):
     return Trimmer(tester).trim().code
 
 
-def simulate(code, folder):
+def simulate(code, folder, hs_shift=0.0):
+    alter = f"alter {HS_INPUT} = {hs_shift:g}\n" if hs_shift else ""
     deck = DECK.format(preamble=ngspice.preamble(), trim_sources=trim_sources(code),
-                       load=LOAD_OHM, stop=SETTLE + MEASURED, vectors=" ".join(COLUMNS[1:]))
+                       load=LOAD_OHM, stop=SETTLE + MEASURED, vectors=" ".join(COLUMNS[1:]),
+                       alter=alter)
     ngspice.run(deck, folder, "track")
     return ngspice.read_table(folder / "track.dat", COLUMNS)
 
@@ -129,10 +135,16 @@ def figures(record, supply):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="whole modulator tracking a 1 MHz envelope")
+    parser.add_argument("--hs-shift", type=float, default=0.0, metavar="VOLTS",
+                        help="threshold shift of one HS input device in the tracking run "
+                             "(schematic sense cell only)")
+    arguments = parser.parse_args()
+
     folder = ngspice.run_folder()
     supply = ngspice.supply_volts()
     code = trim_at_27c(folder, supply)
-    record = simulate(code, folder)
+    record = simulate(code, folder, arguments.hs_shift)
     results = figures(record, supply)
     results["code"] = code
     for name, value in results.items():
