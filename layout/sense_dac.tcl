@@ -1,0 +1,499 @@
+# -----------------------------------------------------------------------------
+# sense_dac.tcl  Offset DAC block of the sense cell
+# -----------------------------------------------------------------------------
+
+namespace eval sense_dac {
+    variable trunks {}
+    variable spans
+}
+
+# -----------------------------------------------------------------------------
+# Drawing primitives
+# -----------------------------------------------------------------------------
+
+proc sense_dac::rect {layer x1 y1 x2 y2} {
+    set xa [format %.3f [expr {min($x1, $x2)}]]
+    set xb [format %.3f [expr {max($x1, $x2)}]]
+    set ya [format %.3f [expr {min($y1, $y2)}]]
+    set yb [format %.3f [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc sense_dac::via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc sense_dac::via2 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc sense_dac::track {y x1 x2} {
+    rect metal2 [expr {min($x1, $x2) - 0.19}] [expr {$y - 0.16}] \
+                [expr {max($x1, $x2) + 0.19}] [expr {$y + 0.16}]
+}
+
+# Via1 onto a vertical metal1 strip, extending the strip to the via when
+# the via lies beyond its ends.
+proc sense_dac::tap {strip y} {
+    lassign $strip x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    if {$y < $y1 + 0.13 || $y > $y2 - 0.13} {
+        rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y)}] \
+                    [expr {$x + 0.115}] [expr {max($y2, $y)}]
+    }
+    via1 $x $y
+    return $x
+}
+
+# Via2 from a track to the net's vertical metal3 trunk
+proc sense_dac::drop {net y} {
+    variable trunks
+    variable spans
+    set x [dict get $trunks $net]
+    via2 $x $y
+    if {[info exists spans($net)]} {
+        lassign $spans($net) low high
+        set spans($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        set spans($net) [list $y $y]
+    }
+    return $x
+}
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+
+# Places a g5v0d10v5 device with its channel centred on (x, y), gate contact
+# on top only. Returns the metal1 boxes of the left and right diffusion
+# contacts and of the gate contact.
+proc sense_dac::mos {type name w l x y} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name \
+        w $w l $l nf 1 guard 0 botc 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set width  [magic::i2u [expr {$x2 - $x1}]]
+    set height [magic::i2u [expr {$y2 - $y1}]]
+
+    # The generator's cell ends 0.44 um above the channel (poly) for the
+    # NMOS and 0.5 um above it (n-well) for the PMOS.
+    if {$type eq "pfet"} {
+        set above 0.5
+        set gate_low 0.205
+    } else {
+        set above 0.44
+        set gate_low 0.16
+    }
+    set top [expr {$y + $w / 2.0}]
+    set llx [format %.3f [expr {$x - $width / 2.0}]]
+    set lly [format %.3f [expr {$top + $above - $height}]]
+    move to ${llx}um ${lly}um
+    select clear
+
+    set bottom [expr {$y - $w / 2.0}]
+    set edge [expr {$l / 2.0}]
+    return [dict create \
+        left  [list [expr {$x - $edge - 0.26}] $bottom [expr {$x - $edge - 0.03}] $top] \
+        right [list [expr {$x + $edge + 0.03}] $bottom [expr {$x + $edge + 0.26}] $top] \
+        gate  [list [expr {$x - $edge + 0.02}] [expr {$top + $gate_low}] \
+                    [expr {$x + $edge - 0.02}] [expr {$top + $gate_low + 0.23}]]]
+}
+
+# R_os and its dummies, drawn along x and centred on (x, y); returns the
+# metal1 boxes of both ends.
+proc sense_dac::resistor {name x y} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name \
+        w 1.41 l 18 guard 0
+    select cell $name
+    rotate 90
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set width  [magic::i2u [expr {$x2 - $x1}]]
+    set height [magic::i2u [expr {$y2 - $y1}]]
+    move to [format %.3f [expr {$x - $width / 2.0}]]um \
+            [format %.3f [expr {$y - $height / 2.0}]]um
+    select clear
+    return [dict create \
+        left  [list [expr {$x - 11.05}] [expr {$y - 0.655}] [expr {$x - 8.945}] [expr {$y + 0.655}]] \
+        right [list [expr {$x + 8.945}] [expr {$y - 0.655}] [expr {$x + 11.05}] [expr {$y + 0.655}]]]
+}
+
+# Ties source, gate and drain of a dummy together in metal1
+proc sense_dac::short_dummy {device} {
+    lassign [dict get $device left] x1 y1
+    lassign [dict get $device right] - - x2 y2
+    lassign [dict get $device gate] - - - gate_top
+    rect metal1 $x1 [expr {$y2 - 0.2}] $x2 $gate_top
+}
+
+# Tap bar on the centre line from (x1, y1) to (x2, y2), one of them equal:
+# diffusion, contacts, local interconnect and metal1
+proc sense_dac::bar {diffusion contact x1 y1 x2 y2} {
+    foreach layer [list $diffusion locali metal1] {
+        rect $layer [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
+    }
+    if {$x1 == $x2} {
+        set box [list [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]]
+    } else {
+        set box [list [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y2 + 0.085}]]
+    }
+    rect $contact {*}$box
+    rect viali {*}$box
+}
+
+proc sense_dac::ring {diffusion contact x1 y1 x2 y2} {
+    bar $diffusion $contact $x1 $y1 $x2 $y1
+    bar $diffusion $contact $x1 $y2 $x2 $y2
+    bar $diffusion $contact $x1 $y1 $x1 $y2
+    bar $diffusion $contact $x2 $y1 $x2 $y2
+}
+
+# -----------------------------------------------------------------------------
+# Unit array
+# -----------------------------------------------------------------------------
+
+# Role of each place of the 5 x 5 core. The binary weights are symmetric
+# about the centre in both axes. Mirror group "a" and "b" hold five each,
+# so one place of each sits off the symmetry.
+proc sense_dac::role {row column} {
+    if {$row == 2 && $column == 2} { return 0 }
+    if {$row == 2 && ($column == 1 || $column == 3)} { return 1 }
+    if {($row == 0 || $row == 4) && ($column == 1 || $column == 3)} { return 2 }
+    if {($row == 1 || $row == 3) && $column != 2} { return 3 }
+    if {$column == 2 || ($row == 2 && $column == 0)} { return a }
+    return b
+}
+
+# One 7 x 7 array of L 8 W 2 devices, the outer ring of places dummies.
+# Each row gets one metal2 track per net over the channels and the gate
+# track at the height of the gate contacts.
+proc sense_dac::array {type base ring_left ring_right} {
+    variable columns
+    variable pitch_y
+    if {$type eq "nfet"} {
+        set rail vss
+        set gate_net ib_dac
+        set drains {a ib_dac b pdac 0 dsnk0 1 dsnk1 2 dsnk2 3 dsnk3}
+        set prefix Xmdk
+        set first  {a 0 b 5}
+    } else {
+        set rail vdd
+        set gate_net pdac
+        set drains {a pdac b {} 0 dsrc0 1 dsrc1 2 dsrc2 3 dsrc3}
+        set prefix Xmds
+        set first  {a 10 b 0}
+    }
+    set count {0 0 1 0 2 0 3 0}
+    set offsets {0.74 0.18 -0.38 -0.94 -1.5}
+
+    for {set row 0} {$row < 7} {incr row} {
+        set y [expr {$base + $row * $pitch_y}]
+        set nets [list $rail]
+        set taps {}
+        set gates {}
+        for {set column 0} {$column < 7} {incr column} {
+            set x [lindex $columns $column]
+            set role d
+            if {$row > 0 && $row < 6 && $column > 0 && $column < 6} {
+                set role [role [expr {$row - 1}] [expr {$column - 1}]]
+            }
+            set drain {}
+            if {$role ne "d"} { set drain [dict get $drains $role] }
+
+            # dummies
+            if {$drain eq ""} {
+                set device [mos $type dummy_${type}_${row}_$column 2 8 $x $y]
+                short_dummy $device
+                lappend taps $rail [dict get $device left]
+                continue
+            }
+
+            # active units, named as in the schematic
+            if {$role eq "a" || $role eq "b"} {
+                set index [dict get $first $role]
+                dict incr first $role
+                set name Xmd$index
+            } else {
+                set name $prefix${role}_[dict get $count $role]
+                dict incr count $role
+            }
+            set device [mos $type $name 2 8 $x $y]
+            if {$drain ni $nets} { lappend nets $drain }
+            lappend taps $rail [dict get $device left] $drain [dict get $device right]
+            lappend gates [dict get $device gate]
+        }
+
+        # source and drain tracks
+        foreach net $nets offset [lrange $offsets 0 [expr {[llength $nets] - 1}]] {
+            set track_y [expr {$y + $offset}]
+            set xs {}
+            foreach {tap_net strip} $taps {
+                if {$tap_net eq $net} { lappend xs [tap $strip $track_y] }
+            }
+            if {$net eq $rail} {
+                via1 $ring_left $track_y
+                via1 $ring_right $track_y
+                lappend xs $ring_left $ring_right
+            } else {
+                lappend xs [drop $net $track_y]
+            }
+            track $track_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        }
+
+        # gate track
+        if {[llength $gates] > 0} {
+            lassign [lindex $gates 0] - gate_low - gate_high
+            set track_y [expr {($gate_low + $gate_high) / 2.0}]
+            set xs {}
+            foreach strip $gates {
+                lassign $strip x1 - x2
+                set x [expr {($x1 + $x2) / 2.0}]
+                via1 $x $track_y
+                lappend xs $x
+            }
+            lappend xs [drop $gate_net $track_y]
+            track $track_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        }
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Switch and inverter rows
+# -----------------------------------------------------------------------------
+
+# Packs the given segments {net low high} onto tracks, left edge first;
+# returns net -> track index.
+proc sense_dac::pack {segments} {
+    set ends {}
+    set result {}
+    foreach segment [lsort -real -index 1 $segments] {
+        lassign $segment net low high
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] > $low - 0.6} {
+            incr index
+        }
+        if {$index == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $index $high
+        }
+        dict set result $net $index
+    }
+    return $result
+}
+
+# A row of devices given as {name w left right gate}, bottom-aligned at
+# bottom, at the x positions given. Diffusion nets run on tracks below the
+# row, gate nets on tracks above it.
+proc sense_dac::logic_row {type bottom xs devices rail ring_left ring_right} {
+    variable trunks
+    set taps {}
+    set tallest 0
+    foreach x $xs device $devices {
+        lassign $device name w left right gate
+        set boxes [mos $type $name $w 0.5 $x [expr {$bottom + $w / 2.0}]]
+        lappend taps below $left [dict get $boxes left] below $right [dict get $boxes right] \
+            above $gate [dict get $boxes gate]
+        set tallest [expr {max($tallest, $w)}]
+    }
+    set gate_top [expr {$bottom + $tallest + 0.435}]
+
+    foreach side {below above} {
+        set extents {}
+        foreach {where net strip} $taps {
+            if {$where ne $side} continue
+            lassign $strip x1 - x2
+            set x [expr {($x1 + $x2) / 2.0}]
+            if {[dict exists $extents $net]} {
+                lassign [dict get $extents $net] low high
+                dict set extents $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+            } else {
+                dict set extents $net [list $x $x]
+            }
+        }
+        set segments {}
+        dict for {net extent} $extents {
+            lassign $extent low high
+            if {$net eq $rail} {
+                set low $ring_left
+                set high $ring_right
+            } else {
+                set trunk [dict get $trunks $net]
+                set low [expr {min($low, $trunk)}]
+                set high [expr {max($high, $trunk)}]
+            }
+            lappend segments [list $net $low $high]
+        }
+        set tracks [pack $segments]
+
+        foreach segment $segments {
+            lassign $segment net low high
+            set index [dict get $tracks $net]
+            if {$side eq "below"} {
+                set track_y [expr {$bottom - 0.5 - 0.56 * $index}]
+            } else {
+                set track_y [expr {$gate_top + 0.5 + 0.56 * $index}]
+            }
+            foreach {where tap_net strip} $taps {
+                if {$where eq $side && $tap_net eq $net} { tap $strip $track_y }
+            }
+            if {$net eq $rail} {
+                via1 $ring_left $track_y
+                via1 $ring_right $track_y
+            } else {
+                drop $net $track_y
+            }
+            track $track_y $low $high
+        }
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Cell
+# -----------------------------------------------------------------------------
+
+proc draw_sense_dac {} {
+    namespace upvar sense_dac trunks trunks spans spans \
+        columns columns pitch_y pitch_y
+    array unset spans
+    set columns {6.8 16.0 27.2 36.4 45.6 56.8 66.0}
+    set pitch_y 3.6
+
+    load sense_dac
+    box 0um 0um 0um 0um
+
+    # floorplan
+    set left        1.2
+    set right       71.6
+    set strips      {21.6 51.2}
+    set nring_low   0.5
+    set nring_high  41.0
+    set pring_low   43.7
+    set pring_high  84.5
+    set top_edge    86.0
+    set narray_base 3.0
+    set parray_base 60.2
+    set nrow_bottom 29.3
+    set prow_bottom 47.2
+    set logic_x     4.0
+    set ros_x       40.0
+    set ros_y       33.3
+
+    # trunk columns
+    set trunks {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set x [expr {$logic_x + 6.0 * $bit}]
+        dict set trunks trim$bit  [expr {$x + 1.2}]
+        dict set trunks trim${bit}b [expr {$x + 2.0}]
+        dict set trunks dsrc$bit  [expr {$x + 4.5}]
+        dict set trunks dsnk$bit  [expr {$x + 4.5}]
+    }
+    dict set trunks ls_far [expr {$ros_x - 9.5}]
+    dict set trunks pdac   35.0
+    dict set trunks ib_dac 36.0
+    dict set trunks ls_ref [expr {$ros_x + 10.5}]
+
+    # unit arrays
+    sense_dac::array nfet $narray_base $left $right
+    sense_dac::array pfet $parray_base $left $right
+
+    # switches and trim inverters
+    set xs {}
+    set pdevices {}
+    set ndevices {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set x [expr {$logic_x + 6.0 * $bit}]
+        lappend xs $x [expr {$x + 3.0}]
+        set inverter [expr {$bit + 3}]
+        set width [expr {1 << $bit}]
+        lappend pdevices [list Xi${inverter}p 2 vdd trim${bit}b trim$bit] \
+            [list Xmdsw$bit $width dsrc$bit ls_ref trim${bit}b]
+        lappend ndevices [list Xi${inverter}n 1 vss trim${bit}b trim$bit] \
+            [list Xmdkw$bit $width dsnk$bit ls_far trim$bit]
+    }
+    sense_dac::logic_row pfet $prow_bottom $xs $pdevices vdd $left $right
+    sense_dac::logic_row nfet $nrow_bottom $xs $ndevices vss $left $right
+
+    # R_os between its dummy strips
+    set ros [sense_dac::resistor Xros $ros_x $ros_y]
+    lassign [dict get $ros left] x1 y1 x2 y2
+    sense_dac::via1 [expr {$x1 + 0.5}] $ros_y
+    sense_dac::rect metal2 [expr {$x1 + 0.5}] [expr {$ros_y - 0.16}] [dict get $trunks ls_far] [expr {$ros_y + 0.16}]
+    sense_dac::drop ls_far $ros_y
+    lassign [dict get $ros right] x1 y1 x2 y2
+    sense_dac::via1 [expr {$x1 + 0.5}] $ros_y
+    sense_dac::rect metal2 [expr {$x1 + 0.5}] [expr {$ros_y - 0.16}] [dict get $trunks ls_ref] [expr {$ros_y + 0.16}]
+    sense_dac::drop ls_ref $ros_y
+    foreach {name offset} {dummy_ros_0 -2.0 dummy_ros_1 2.0} {
+        set y [expr {$ros_y + $offset}]
+        set dummy [sense_dac::resistor $name $ros_x $y]
+        set xs [list $right]
+        foreach end {left right} {
+            lassign [dict get $dummy $end] x1 y1 x2 y2
+            set x [expr {($x1 + $x2) / 2.0}]
+            sense_dac::via1 $x $y
+            lappend xs $x
+        }
+        sense_dac::via1 $right $y
+        sense_dac::track $y [tcl::mathfunc::min {*}$xs] $right
+    }
+
+    # guard rings and n-well
+    sense_dac::ring mvpsd mvpsc $left $nring_low $right $nring_high
+    sense_dac::ring mvnsd mvnsc $left $pring_low $right $pring_high
+    foreach x $strips {
+        sense_dac::bar mvpsd mvpsc $x $nring_low $x [expr {$narray_base + 6 * $pitch_y + 1.0}]
+        sense_dac::bar mvnsd mvnsc $x [expr {$parray_base - 1.7}] $x $pring_high
+    }
+    sense_dac::rect nwell [expr {$left - 0.7}] [expr {$pring_low - 0.7}] \
+        [expr {$right + 0.7}] [expr {$pring_high + 0.7}]
+
+    # trunks
+    dict for {net x} $trunks {
+        if {![info exists spans($net)]} continue
+        lassign $spans($net) low high
+        if {$net in {ib_dac ls_ref ls_far trim0 trim1 trim2 trim3}} {
+            set high $top_edge
+        }
+        sense_dac::rect metal3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+    }
+
+    # supply pins
+    foreach {net x ring_y} [list vdd 56.0 $pring_high vss 60.0 $nring_high] {
+        foreach dx {-0.6 0.0 0.6} {
+            sense_dac::via1 [expr {$x + $dx}] $ring_y
+        }
+        sense_dac::rect metal2 [expr {$x - 1.0}] [expr {$ring_y - 0.16}] [expr {$x + 1.7}] [expr {$ring_y + 0.16}]
+        sense_dac::via2 [expr {$x + 1.4}] $ring_y
+        sense_dac::rect metal3 [expr {$x - 1.0}] [expr {$ring_y - 0.2}] [expr {$x + 1.6}] $top_edge
+    }
+
+    # signal pins
+    foreach net {ib_dac ls_ref ls_far trim0 trim1 trim2 trim3} {
+        set x [dict get $trunks $net]
+        sense_dac::rect metal3 [expr {$x - 0.25}] [expr {$top_edge - 1.0}] [expr {$x + 0.25}] $top_edge
+    }
+    foreach {net x} [list vdd 56.3 vss 60.3] {
+        sense_dac::rect metal3 [expr {$x - 1.3}] [expr {$top_edge - 1.0}] [expr {$x + 1.3}] $top_edge
+    }
+    foreach net {vdd vss ib_dac ls_ref ls_far trim0 trim1 trim2 trim3} {
+        if {$net eq "vdd"} {
+            set x 56.3
+        } elseif {$net eq "vss"} {
+            set x 60.3
+        } else {
+            set x [dict get $trunks $net]
+        }
+        sense_dac::rect metal3 [expr {$x - 0.25}] [expr {$top_edge - 1.0}] [expr {$x + 0.25}] $top_edge
+        label $net n metal3
+        port make
+    }
+    select clear
+}
