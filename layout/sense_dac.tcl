@@ -5,6 +5,8 @@
 namespace eval sense_dac {
     variable trunks {}
     variable spans
+    variable columns
+    variable pitch_y
 }
 
 # -----------------------------------------------------------------------------
@@ -37,9 +39,9 @@ proc sense_dac::track {y x1 x2} {
                 [expr {max($x1, $x2) + 0.19}] [expr {$y + 0.16}]
 }
 
-# Via1 onto a vertical metal1 strip, extending the strip to the via when
-# the via lies beyond its ends.
-proc sense_dac::tap {strip y} {
+# Via1 onto a metal1 contact strip, the strip extended to the via where
+# the via lies beyond its ends; returns the via's x
+proc sense_dac::land {strip y} {
     lassign $strip x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     if {$y < $y1 + 0.13 || $y > $y2 - 0.13} {
@@ -50,7 +52,7 @@ proc sense_dac::tap {strip y} {
     return $x
 }
 
-# Via2 from a track to the net's vertical metal3 trunk
+# Via2 from a track up to the net's metal3 trunk; returns the trunk's x
 proc sense_dac::drop {net y} {
     variable trunks
     variable spans
@@ -65,13 +67,43 @@ proc sense_dac::drop {net y} {
     return $x
 }
 
+# Tap bar on the centre line from (x1, y1) to (x2, y2), one coordinate
+# shared: diffusion, contacts, local interconnect and metal1
+proc sense_dac::bar {diffusion contact x1 y1 x2 y2} {
+    foreach layer [list $diffusion locali metal1] {
+        rect $layer [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
+    }
+    if {$x1 == $x2} {
+        set cut [list [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]]
+    } else {
+        set cut [list [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y2 + 0.085}]]
+    }
+    rect $contact {*}$cut
+    rect viali {*}$cut
+}
+
+proc sense_dac::ring {diffusion contact x1 y1 x2 y2} {
+    bar $diffusion $contact $x1 $y1 $x2 $y1
+    bar $diffusion $contact $x1 $y2 $x2 $y2
+    bar $diffusion $contact $x1 $y1 $x1 $y2
+    bar $diffusion $contact $x2 $y1 $x2 $y2
+}
+
+proc sense_dac::pin {net x width top} {
+    rect metal3 [expr {$x - $width / 2.0}] [expr {$top - 1.0}] [expr {$x + $width / 2.0}] $top
+    label $net n metal3
+    port make
+    if {$net eq "vdd"} { port use power }
+    if {$net eq "vss"} { port use ground }
+}
+
 # -----------------------------------------------------------------------------
 # Devices
 # -----------------------------------------------------------------------------
 
-# Places a g5v0d10v5 device with its channel centred on (x, y), gate contact
-# on top only. Returns the metal1 boxes of the left and right diffusion
-# contacts and of the gate contact.
+# A g5v0d10v5 device from the kit's generator, channel centred on (x, y),
+# gate contact on top only. Returns the metal1 boxes of the left and right
+# diffusion contacts and of the gate contact.
 proc sense_dac::mos {type name w l x y} {
     box 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name \
@@ -81,22 +113,21 @@ proc sense_dac::mos {type name w l x y} {
     set width  [magic::i2u [expr {$x2 - $x1}]]
     set height [magic::i2u [expr {$y2 - $y1}]]
 
-    # The generator's cell ends 0.44 um above the channel (poly) for the
-    # NMOS and 0.5 um above it (n-well) for the PMOS.
+    # The generated cell ends 0.44 um above the channel (poly) for the NMOS
+    # and 0.5 um above it (n-well) for the PMOS.
     if {$type eq "pfet"} {
-        set above 0.5
+        set above    0.5
         set gate_low 0.205
     } else {
-        set above 0.44
+        set above    0.44
         set gate_low 0.16
     }
-    set top [expr {$y + $w / 2.0}]
-    set llx [format %.3f [expr {$x - $width / 2.0}]]
-    set lly [format %.3f [expr {$top + $above - $height}]]
-    move to ${llx}um ${lly}um
+    set top    [expr {$y + $w / 2.0}]
+    set bottom [expr {$y - $w / 2.0}]
+    move to [format %.3f [expr {$x - $width / 2.0}]]um \
+            [format %.3f [expr {$top + $above - $height}]]um
     select clear
 
-    set bottom [expr {$y - $w / 2.0}]
     set edge [expr {$l / 2.0}]
     return [dict create \
         left  [list [expr {$x - $edge - 0.26}] $bottom [expr {$x - $edge - 0.03}] $top] \
@@ -105,12 +136,11 @@ proc sense_dac::mos {type name w l x y} {
                     [expr {$x + $edge - 0.02}] [expr {$top + $gate_low + 0.23}]]]
 }
 
-# R_os and its dummies, drawn along x and centred on (x, y); returns the
-# metal1 boxes of both ends.
+# res_high_po W 1.41 L 18 laid along x, centred on (x, y); returns the
+# metal1 boxes of both ends
 proc sense_dac::resistor {name x y} {
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name \
-        w 1.41 l 18 guard 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1.41 l 18 guard 0
     select cell $name
     rotate 90
     select cell $name
@@ -125,43 +155,21 @@ proc sense_dac::resistor {name x y} {
         right [list [expr {$x + 8.945}] [expr {$y - 0.655}] [expr {$x + 11.05}] [expr {$y + 0.655}]]]
 }
 
-# Ties source, gate and drain of a dummy together in metal1
+# Source, gate and drain of a dummy tied together in metal1
 proc sense_dac::short_dummy {device} {
-    lassign [dict get $device left] x1 y1
+    lassign [dict get $device left] x1
     lassign [dict get $device right] - - x2 y2
     lassign [dict get $device gate] - - - gate_top
     rect metal1 $x1 [expr {$y2 - 0.2}] $x2 $gate_top
-}
-
-# Tap bar on the centre line from (x1, y1) to (x2, y2), one of them equal:
-# diffusion, contacts, local interconnect and metal1
-proc sense_dac::bar {diffusion contact x1 y1 x2 y2} {
-    foreach layer [list $diffusion locali metal1] {
-        rect $layer [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
-    }
-    if {$x1 == $x2} {
-        set box [list [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]]
-    } else {
-        set box [list [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y2 + 0.085}]]
-    }
-    rect $contact {*}$box
-    rect viali {*}$box
-}
-
-proc sense_dac::ring {diffusion contact x1 y1 x2 y2} {
-    bar $diffusion $contact $x1 $y1 $x2 $y1
-    bar $diffusion $contact $x1 $y2 $x2 $y2
-    bar $diffusion $contact $x1 $y1 $x1 $y2
-    bar $diffusion $contact $x2 $y1 $x2 $y2
 }
 
 # -----------------------------------------------------------------------------
 # Unit array
 # -----------------------------------------------------------------------------
 
-# Role of each place of the 5 x 5 core. The binary weights are symmetric
-# about the centre in both axes. Mirror group "a" and "b" hold five each,
-# so one place of each sits off the symmetry.
+# Role of each place in the 5 x 5 core. The four bits are symmetric about
+# the centre in both axes. The mirror groups a and b hold five each, so
+# one place of each lies off the symmetry.
 proc sense_dac::role {row column} {
     if {$row == 2 && $column == 2} { return 0 }
     if {$row == 2 && ($column == 1 || $column == 3)} { return 1 }
@@ -171,71 +179,69 @@ proc sense_dac::role {row column} {
     return b
 }
 
-# One 7 x 7 array of L 8 W 2 devices, the outer ring of places dummies.
-# Each row gets one metal2 track per net over the channels and the gate
+# A 7 x 7 array of L 8 W 2 devices whose outer places are dummies. Each row
+# has one metal2 track per diffusion net over the channels, and a gate
 # track at the height of the gate contacts.
 proc sense_dac::array {type base ring_left ring_right} {
     variable columns
     variable pitch_y
     if {$type eq "nfet"} {
-        set rail vss
+        set rail     vss
         set gate_net ib_dac
-        set drains {a ib_dac b pdac 0 dsnk0 1 dsnk1 2 dsnk2 3 dsnk3}
-        set prefix Xmdk
-        set first  {a 0 b 5}
+        set drains   {a ib_dac b pdac 0 dsnk0 1 dsnk1 2 dsnk2 3 dsnk3}
+        set prefix   Xmdk
+        set mirror   {a 0 b 5}
     } else {
-        set rail vdd
+        set rail     vdd
         set gate_net pdac
-        set drains {a pdac b {} 0 dsrc0 1 dsrc1 2 dsrc2 3 dsrc3}
-        set prefix Xmds
-        set first  {a 10 b 0}
+        set drains   {a pdac b {} 0 dsrc0 1 dsrc1 2 dsrc2 3 dsrc3}
+        set prefix   Xmds
+        set mirror   {a 10 b 0}
     }
-    set count {0 0 1 0 2 0 3 0}
+    set count   {0 0 1 0 2 0 3 0}
     set offsets {0.74 0.18 -0.38 -0.94 -1.5}
 
     for {set row 0} {$row < 7} {incr row} {
         set y [expr {$base + $row * $pitch_y}]
         set nets [list $rail]
-        set taps {}
+        set strips {}
         set gates {}
         for {set column 0} {$column < 7} {incr column} {
             set x [lindex $columns $column]
-            set role d
+            set drain {}
             if {$row > 0 && $row < 6 && $column > 0 && $column < 6} {
                 set role [role [expr {$row - 1}] [expr {$column - 1}]]
+                set drain [dict get $drains $role]
             }
-            set drain {}
-            if {$role ne "d"} { set drain [dict get $drains $role] }
 
             # dummies
             if {$drain eq ""} {
                 set device [mos $type dummy_${type}_${row}_$column 2 8 $x $y]
                 short_dummy $device
-                lappend taps $rail [dict get $device left]
+                lappend strips $rail [dict get $device left]
                 continue
             }
 
-            # active units, named as in the schematic
+            # units, named as in the schematic
             if {$role eq "a" || $role eq "b"} {
-                set index [dict get $first $role]
-                dict incr first $role
-                set name Xmd$index
+                set name Xmd[dict get $mirror $role]
+                dict incr mirror $role
             } else {
                 set name $prefix${role}_[dict get $count $role]
                 dict incr count $role
             }
             set device [mos $type $name 2 8 $x $y]
             if {$drain ni $nets} { lappend nets $drain }
-            lappend taps $rail [dict get $device left] $drain [dict get $device right]
+            lappend strips $rail [dict get $device left] $drain [dict get $device right]
             lappend gates [dict get $device gate]
         }
 
-        # source and drain tracks
-        foreach net $nets offset [lrange $offsets 0 [expr {[llength $nets] - 1}]] {
+        # diffusion tracks
+        foreach net $nets offset [lrange $offsets 0 [llength $nets]-1] {
             set track_y [expr {$y + $offset}]
             set xs {}
-            foreach {tap_net strip} $taps {
-                if {$tap_net eq $net} { lappend xs [tap $strip $track_y] }
+            foreach {strip_net strip} $strips {
+                if {$strip_net eq $net} { lappend xs [land $strip $track_y] }
             }
             if {$net eq $rail} {
                 via1 $ring_left $track_y
@@ -248,19 +254,18 @@ proc sense_dac::array {type base ring_left ring_right} {
         }
 
         # gate track
-        if {[llength $gates] > 0} {
-            lassign [lindex $gates 0] - gate_low - gate_high
-            set track_y [expr {($gate_low + $gate_high) / 2.0}]
-            set xs {}
-            foreach strip $gates {
-                lassign $strip x1 - x2
-                set x [expr {($x1 + $x2) / 2.0}]
-                via1 $x $track_y
-                lappend xs $x
-            }
-            lappend xs [drop $gate_net $track_y]
-            track $track_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        if {[llength $gates] == 0} continue
+        lassign [lindex $gates 0] - gate_low - gate_high
+        set track_y [expr {($gate_low + $gate_high) / 2.0}]
+        set xs {}
+        foreach strip $gates {
+            lassign $strip x1 - x2
+            set x [expr {($x1 + $x2) / 2.0}]
+            via1 $x $track_y
+            lappend xs $x
         }
+        lappend xs [drop $gate_net $track_y]
+        track $track_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
 }
 
@@ -268,8 +273,8 @@ proc sense_dac::array {type base ring_left ring_right} {
 # Switch and inverter rows
 # -----------------------------------------------------------------------------
 
-# Packs the given segments {net low high} onto tracks, left edge first;
-# returns net -> track index.
+# Left-edge packing of segments {net low high} onto tracks; returns
+# net -> track index
 proc sense_dac::pack {segments} {
     set ends {}
     set result {}
@@ -289,50 +294,47 @@ proc sense_dac::pack {segments} {
     return $result
 }
 
-# A row of devices given as {name w left right gate}, bottom-aligned at
-# bottom, at the x positions given. Diffusion nets run on tracks below the
-# row, gate nets on tracks above it.
+# Devices {name w left right gate} at L 0.5, bottom-aligned at the given
+# bottom. Diffusion nets run on tracks below the row, gate nets above it.
 proc sense_dac::logic_row {type bottom xs devices rail ring_left ring_right} {
     variable trunks
-    set taps {}
+    set strips {}
     set tallest 0
     foreach x $xs device $devices {
         lassign $device name w left right gate
         set boxes [mos $type $name $w 0.5 $x [expr {$bottom + $w / 2.0}]]
-        lappend taps below $left [dict get $boxes left] below $right [dict get $boxes right] \
-            above $gate [dict get $boxes gate]
+        lappend strips below $left  [dict get $boxes left] \
+                       below $right [dict get $boxes right] \
+                       above $gate  [dict get $boxes gate]
         set tallest [expr {max($tallest, $w)}]
     }
     set gate_top [expr {$bottom + $tallest + 0.435}]
 
     foreach side {below above} {
+
+        # extent of each net
         set extents {}
-        foreach {where net strip} $taps {
+        foreach {where net strip} $strips {
             if {$where ne $side} continue
             lassign $strip x1 - x2
             set x [expr {($x1 + $x2) / 2.0}]
-            if {[dict exists $extents $net]} {
+            if {$net eq $rail} {
+                dict set extents $net [list $ring_left $ring_right]
+            } elseif {[dict exists $extents $net]} {
                 lassign [dict get $extents $net] low high
                 dict set extents $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
             } else {
-                dict set extents $net [list $x $x]
+                set trunk [dict get $trunks $net]
+                dict set extents $net [list [expr {min($x, $trunk)}] [expr {max($x, $trunk)}]]
             }
         }
         set segments {}
         dict for {net extent} $extents {
-            lassign $extent low high
-            if {$net eq $rail} {
-                set low $ring_left
-                set high $ring_right
-            } else {
-                set trunk [dict get $trunks $net]
-                set low [expr {min($low, $trunk)}]
-                set high [expr {max($high, $trunk)}]
-            }
-            lappend segments [list $net $low $high]
+            lappend segments [list $net {*}$extent]
         }
         set tracks [pack $segments]
 
+        # tracks and their vias
         foreach segment $segments {
             lassign $segment net low high
             set index [dict get $tracks $net]
@@ -341,8 +343,8 @@ proc sense_dac::logic_row {type bottom xs devices rail ring_left ring_right} {
             } else {
                 set track_y [expr {$gate_top + 0.5 + 0.56 * $index}]
             }
-            foreach {where tap_net strip} $taps {
-                if {$where eq $side && $tap_net eq $net} { tap $strip $track_y }
+            foreach {where strip_net strip} $strips {
+                if {$where eq $side && $strip_net eq $net} { land $strip $track_y }
             }
             if {$net eq $rail} {
                 via1 $ring_left $track_y
@@ -363,41 +365,43 @@ proc draw_sense_dac {} {
     namespace upvar sense_dac trunks trunks spans spans \
         columns columns pitch_y pitch_y
     array unset spans
-    set columns {6.8 16.0 27.2 36.4 45.6 56.8 66.0}
-    set pitch_y 3.6
 
     load sense_dac
     box 0um 0um 0um 0um
 
-    # floorplan
-    set left        1.2
-    set right       71.6
-    set strips      {21.6 51.2}
-    set nring_low   0.5
-    set nring_high  41.0
-    set pring_low   43.7
-    set pring_high  84.5
-    set top_edge    86.0
-    set narray_base 3.0
-    set parray_base 60.2
-    set nrow_bottom 29.3
-    set prow_bottom 47.2
-    set logic_x     4.0
-    set ros_x       40.0
-    set ros_y       33.3
+    # floorplan (um)
+    set columns     {6.3 15.5 26.7 35.9 45.1 56.3 65.5}
+    set pitch_y     3.6
+    set strips      {21.1 50.7}
+    set left        0.7
+    set right       71.1
+    set nring_low   0.3
+    set nring_high  40.8
+    set pring_low   43.5
+    set pring_high  84.3
+    set top_edge    85.8
+    set narray_base 2.8
+    set parray_base 60.0
+    set nrow_bottom 29.1
+    set prow_bottom 47.0
+    set logic_x     3.5
+    set ros_x       39.5
+    set ros_y       33.1
+    set vdd_x       55.5
+    set vss_x       59.5
 
     # trunk columns
     set trunks {}
     for {set bit 0} {$bit < 4} {incr bit} {
         set x [expr {$logic_x + 6.0 * $bit}]
-        dict set trunks trim$bit  [expr {$x + 1.2}]
+        dict set trunks trim$bit    [expr {$x + 1.2}]
         dict set trunks trim${bit}b [expr {$x + 2.0}]
-        dict set trunks dsrc$bit  [expr {$x + 4.5}]
-        dict set trunks dsnk$bit  [expr {$x + 4.5}]
+        dict set trunks dsrc$bit    [expr {$x + 4.5}]
+        dict set trunks dsnk$bit    [expr {$x + 4.5}]
     }
     dict set trunks ls_far [expr {$ros_x - 9.5}]
-    dict set trunks pdac   35.0
-    dict set trunks ib_dac 36.0
+    dict set trunks pdac   [expr {$ros_x - 5.0}]
+    dict set trunks ib_dac [expr {$ros_x - 4.0}]
     dict set trunks ls_ref [expr {$ros_x + 10.5}]
 
     # unit arrays
@@ -414,38 +418,37 @@ proc draw_sense_dac {} {
         set inverter [expr {$bit + 3}]
         set width [expr {1 << $bit}]
         lappend pdevices [list Xi${inverter}p 2 vdd trim${bit}b trim$bit] \
-            [list Xmdsw$bit $width dsrc$bit ls_ref trim${bit}b]
+                         [list Xmdsw$bit $width dsrc$bit ls_ref trim${bit}b]
         lappend ndevices [list Xi${inverter}n 1 vss trim${bit}b trim$bit] \
-            [list Xmdkw$bit $width dsnk$bit ls_far trim$bit]
+                         [list Xmdkw$bit $width dsnk$bit ls_far trim$bit]
     }
     sense_dac::logic_row pfet $prow_bottom $xs $pdevices vdd $left $right
     sense_dac::logic_row nfet $nrow_bottom $xs $ndevices vss $left $right
 
-    # R_os between its dummy strips
+    # R_os
     set ros [sense_dac::resistor Xros $ros_x $ros_y]
-    lassign [dict get $ros left] x1 y1 x2 y2
-    sense_dac::via1 [expr {$x1 + 0.5}] $ros_y
-    sense_dac::rect metal2 [expr {$x1 + 0.5}] [expr {$ros_y - 0.16}] [dict get $trunks ls_far] [expr {$ros_y + 0.16}]
-    sense_dac::drop ls_far $ros_y
-    lassign [dict get $ros right] x1 y1 x2 y2
-    sense_dac::via1 [expr {$x1 + 0.5}] $ros_y
-    sense_dac::rect metal2 [expr {$x1 + 0.5}] [expr {$ros_y - 0.16}] [dict get $trunks ls_ref] [expr {$ros_y + 0.16}]
-    sense_dac::drop ls_ref $ros_y
+    foreach {end net} {left ls_far right ls_ref} {
+        lassign [dict get $ros $end] x1
+        set x [expr {$x1 + 0.5}]
+        sense_dac::via1 $x $ros_y
+        sense_dac::track $ros_y $x [dict get $trunks $net]
+        sense_dac::drop $net $ros_y
+    }
+
+    # R_os dummy strips, both ends on the ring
     foreach {name offset} {dummy_ros_0 -2.0 dummy_ros_1 2.0} {
         set y [expr {$ros_y + $offset}]
         set dummy [sense_dac::resistor $name $ros_x $y]
-        set xs [list $right]
-        foreach end {left right} {
-            lassign [dict get $dummy $end] x1 y1 x2 y2
-            set x [expr {($x1 + $x2) / 2.0}]
-            sense_dac::via1 $x $y
-            lappend xs $x
-        }
+        lassign [dict get $dummy left] x1 - x2
+        set x [expr {($x1 + $x2) / 2.0}]
+        sense_dac::via1 $x $y
+        lassign [dict get $dummy right] x1 - x2
+        sense_dac::via1 [expr {($x1 + $x2) / 2.0}] $y
         sense_dac::via1 $right $y
-        sense_dac::track $y [tcl::mathfunc::min {*}$xs] $right
+        sense_dac::track $y $x $right
     }
 
-    # guard rings and n-well
+    # guard rings, taps inside the arrays and n-well
     sense_dac::ring mvpsd mvpsc $left $nring_low $right $nring_high
     sense_dac::ring mvnsd mvnsc $left $pring_low $right $pring_high
     foreach x $strips {
@@ -456,44 +459,30 @@ proc draw_sense_dac {} {
         [expr {$right + 0.7}] [expr {$pring_high + 0.7}]
 
     # trunks
+    set ports {ib_dac ls_ref ls_far trim0 trim1 trim2 trim3}
     dict for {net x} $trunks {
         if {![info exists spans($net)]} continue
         lassign $spans($net) low high
-        if {$net in {ib_dac ls_ref ls_far trim0 trim1 trim2 trim3}} {
-            set high $top_edge
-        }
-        sense_dac::rect metal3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+        set high [expr {$high + 0.2}]
+        if {$net in $ports} { set high $top_edge }
+        sense_dac::rect metal3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] $high
     }
 
-    # supply pins
-    foreach {net x ring_y} [list vdd 56.0 $pring_high vss 60.0 $nring_high] {
-        foreach dx {-0.6 0.0 0.6} {
-            sense_dac::via1 [expr {$x + $dx}] $ring_y
+    # supply straps from the rings to the top edge
+    foreach {x ring_y} [list $vdd_x $pring_high $vss_x $nring_high] {
+        foreach dx {-0.9 -0.3 0.3 0.9} {
+            sense_dac::via1 [expr {$x + $dx}] [expr {$ring_y - 0.15}]
+            sense_dac::via2 [expr {$x + $dx}] [expr {$ring_y + 0.5}]
         }
-        sense_dac::rect metal2 [expr {$x - 1.0}] [expr {$ring_y - 0.16}] [expr {$x + 1.7}] [expr {$ring_y + 0.16}]
-        sense_dac::via2 [expr {$x + 1.4}] $ring_y
-        sense_dac::rect metal3 [expr {$x - 1.0}] [expr {$ring_y - 0.2}] [expr {$x + 1.6}] $top_edge
+        sense_dac::rect metal2 [expr {$x - 1.1}] [expr {$ring_y - 0.31}] [expr {$x + 1.1}] [expr {$ring_y + 0.66}]
+        sense_dac::rect metal3 [expr {$x - 1.1}] [expr {$ring_y + 0.3}] [expr {$x + 1.1}] $top_edge
     }
 
-    # signal pins
-    foreach net {ib_dac ls_ref ls_far trim0 trim1 trim2 trim3} {
-        set x [dict get $trunks $net]
-        sense_dac::rect metal3 [expr {$x - 0.25}] [expr {$top_edge - 1.0}] [expr {$x + 0.25}] $top_edge
-    }
-    foreach {net x} [list vdd 56.3 vss 60.3] {
-        sense_dac::rect metal3 [expr {$x - 1.3}] [expr {$top_edge - 1.0}] [expr {$x + 1.3}] $top_edge
-    }
-    foreach net {vdd vss ib_dac ls_ref ls_far trim0 trim1 trim2 trim3} {
-        if {$net eq "vdd"} {
-            set x 56.3
-        } elseif {$net eq "vss"} {
-            set x 60.3
-        } else {
-            set x [dict get $trunks $net]
-        }
-        sense_dac::rect metal3 [expr {$x - 0.25}] [expr {$top_edge - 1.0}] [expr {$x + 0.25}] $top_edge
-        label $net n metal3
-        port make
+    # pins
+    sense_dac::pin vdd $vdd_x 2.2 $top_edge
+    sense_dac::pin vss $vss_x 2.2 $top_edge
+    foreach net $ports {
+        sense_dac::pin $net [dict get $trunks $net] 0.5 $top_edge
     }
     select clear
 }
