@@ -89,10 +89,10 @@ proc sense_dac::ring {diffusion contact x1 y1 x2 y2} {
     bar $diffusion $contact $x2 $y1 $x2 $y2
 }
 
-proc sense_dac::pin {net x width top} {
+proc sense_dac::pin {index net x width top} {
     rect metal3 [expr {$x - $width / 2.0}] [expr {$top - 1.0}] [expr {$x + $width / 2.0}] $top
     label $net n metal3
-    port make
+    port make $index
     if {$net eq "vdd"} { port use power }
     if {$net eq "vss"} { port use ground }
 }
@@ -366,7 +366,19 @@ proc draw_sense_dac {} {
         columns columns pitch_y pitch_y
     array unset spans
 
+    # Box values are read back in internal units, as the kit's generators
+    # also expect, so the caller's units and snap are restored at the end.
+    set saved_units [units]
+    set saved_snap  [snap]
+    units internal
+    snap internal
+
+    # Load reads any sense_dac.mag on the search path, so the cell is
+    # emptied first to avoid drawing over an old copy.
     load sense_dac
+    select top cell
+    select area
+    delete
     box 0um 0um 0um 0um
 
     # floorplan (um)
@@ -479,10 +491,14 @@ proc draw_sense_dac {} {
     }
 
     # pins
-    sense_dac::pin vdd $vdd_x 2.2 $top_edge
-    sense_dac::pin vss $vss_x 2.2 $top_edge
+    sense_dac::pin 1 vdd $vdd_x 2.2 $top_edge
+    sense_dac::pin 2 vss $vss_x 2.2 $top_edge
+    set index 3
     foreach net $ports {
-        sense_dac::pin $net [dict get $trunks $net] 0.5 $top_edge
+        sense_dac::pin $index $net [dict get $trunks $net] 0.5 $top_edge
+        incr index
     }
     select clear
+    units {*}$saved_units
+    snap $saved_snap
 }
