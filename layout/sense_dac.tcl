@@ -39,8 +39,7 @@ proc sense_dac::track {y x1 x2} {
                 [expr {max($x1, $x2) + 0.19}] [expr {$y + 0.16}]
 }
 
-# Via1 onto a metal1 contact strip, the strip extended to the via where
-# the via lies beyond its ends; returns the via's x
+# via1 onto a contact strip, extending the strip
 proc sense_dac::land {strip y} {
     lassign $strip x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
@@ -52,7 +51,7 @@ proc sense_dac::land {strip y} {
     return $x
 }
 
-# Via2 from a track up to the net's metal3 trunk; returns the trunk's x
+# via2 from a track to its net's trunk
 proc sense_dac::drop {net y} {
     variable trunks
     variable spans
@@ -67,8 +66,7 @@ proc sense_dac::drop {net y} {
     return $x
 }
 
-# Tap bar on the centre line from (x1, y1) to (x2, y2), one coordinate
-# shared: diffusion, contacts, local interconnect and metal1
+# tap bar along a centre line
 proc sense_dac::bar {diffusion contact x1 y1 x2 y2} {
     foreach layer [list $diffusion locali metal1] {
         rect $layer [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
@@ -101,9 +99,7 @@ proc sense_dac::pin {index net x width top} {
 # Devices
 # -----------------------------------------------------------------------------
 
-# A g5v0d10v5 device from the kit's generator, channel centred on (x, y),
-# gate contact on top only. Returns the metal1 boxes of the left and right
-# diffusion contacts and of the gate contact.
+# g5v0d10v5 device centred on its channel, with its contact boxes
 proc sense_dac::mos {type name w l x y} {
     box 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name \
@@ -136,8 +132,7 @@ proc sense_dac::mos {type name w l x y} {
                     [expr {$x + $edge - 0.02}] [expr {$top + $gate_low + 0.23}]]]
 }
 
-# res_high_po W 1.41 L 18 laid along x, centred on (x, y); returns the
-# metal1 boxes of both ends
+# res_high_po strip along x, with its end boxes
 proc sense_dac::resistor {name x y} {
     box 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1.41 l 18 guard 0
@@ -155,7 +150,7 @@ proc sense_dac::resistor {name x y} {
         right [list [expr {$x + 8.945}] [expr {$y - 0.655}] [expr {$x + 11.05}] [expr {$y + 0.655}]]]
 }
 
-# Source, gate and drain of a dummy tied together in metal1
+# dummy source, gate and drain tied
 proc sense_dac::short_dummy {device} {
     lassign [dict get $device left] x1
     lassign [dict get $device right] - - x2 y2
@@ -169,7 +164,8 @@ proc sense_dac::short_dummy {device} {
 
 # Role of each place in the 5 x 5 core. The four bits are symmetric about
 # the centre in both axes. The mirror groups a and b hold five each, so
-# one place of each lies off the symmetry.
+# one place of each lies off the symmetry. In the PMOS array group b is
+# filled with dummies.
 proc sense_dac::role {row column} {
     if {$row == 2 && $column == 2} { return 0 }
     if {$row == 2 && ($column == 1 || $column == 3)} { return 1 }
@@ -179,10 +175,8 @@ proc sense_dac::role {row column} {
     return b
 }
 
-# A 7 x 7 array of L 8 W 2 devices whose outer places are dummies. Each row
-# has one metal2 track per diffusion net over the channels, and a gate
-# track at the height of the gate contacts.
-proc sense_dac::array {type base ring_left ring_right} {
+# 7 x 7 unit array with dummies on the outer places
+proc sense_dac::unit_array {type base ring_left ring_right} {
     variable columns
     variable pitch_y
     if {$type eq "nfet"} {
@@ -273,8 +267,7 @@ proc sense_dac::array {type base ring_left ring_right} {
 # Switch and inverter rows
 # -----------------------------------------------------------------------------
 
-# Left-edge packing of segments {net low high} onto tracks; returns
-# net -> track index
+# left-edge track assignment
 proc sense_dac::pack {segments} {
     set ends {}
     set result {}
@@ -294,8 +287,7 @@ proc sense_dac::pack {segments} {
     return $result
 }
 
-# Devices {name w left right gate} at L 0.5, bottom-aligned at the given
-# bottom. Diffusion nets run on tracks below the row, gate nets above it.
+# L 0.5 devices, diffusion tracks below and gate tracks above
 proc sense_dac::logic_row {type bottom xs devices rail ring_left ring_right} {
     variable trunks
     set strips {}
@@ -417,8 +409,8 @@ proc draw_sense_dac {} {
     dict set trunks ls_ref [expr {$ros_x + 10.5}]
 
     # unit arrays
-    sense_dac::array nfet $narray_base $left $right
-    sense_dac::array pfet $parray_base $left $right
+    sense_dac::unit_array nfet $narray_base $left $right
+    sense_dac::unit_array pfet $parray_base $left $right
 
     # switches and trim inverters
     set xs {}
@@ -460,7 +452,8 @@ proc draw_sense_dac {} {
         sense_dac::track $y $x $right
     }
 
-    # guard rings, taps inside the arrays and n-well
+    # Guard rings alone leave the middle columns more than 15 um from a tap
+    # (LU.2, LU.3), so each array also gets two tap bars between columns.
     sense_dac::ring mvpsd mvpsc $left $nring_low $right $nring_high
     sense_dac::ring mvnsd mvnsc $left $pring_low $right $pring_high
     foreach x $strips {
