@@ -358,17 +358,19 @@ proc draw_sense_dac {} {
         columns columns pitch_y pitch_y
     array unset spans
 
-    # Box values are read back in internal units, as the kit's generators
-    # also expect, so the caller's units and snap are restored at the end.
+    # Box values are read back in internal units, so the caller's units and
+    # snap are set aside here and restored at the end.
     set saved_units [units]
     set saved_snap  [snap]
     units internal
     snap internal
 
-    # Load reads any sense_dac.mag on the search path, so the cell is
-    # emptied first to avoid drawing over an old copy.
+    # Load reads any sense_dac.mag on the search path, and the cell may be
+    # left from an earlier call, so it is emptied first. Select area takes
+    # in subcells only while they are unexpanded.
     load sense_dac
     select top cell
+    unexpand
     select area
     delete
     box 0um 0um 0um 0um
