@@ -6,8 +6,9 @@ CELLS    := bias linear sense driver power
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/%.spice)
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists run check test signoff clean
+.PHONY: all netlists layout run check test signoff clean
 
 all: netlists
 
@@ -25,6 +26,15 @@ build/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense.tcl
+	@test -s build/sense.gds || { echo "magic wrote no build/sense.gds"; exit 1; }
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
@@ -36,10 +46,11 @@ run: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/sense.toml
 	signoff run signoff/akeso.toml
 
-check: netlists test signoff
+check: netlists test layout signoff
 
 clean:
 	rm -rf build

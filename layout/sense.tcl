@@ -1,0 +1,306 @@
+# -----------------------------------------------------------------------------
+# sense.tcl  Layout of the comparator pair with its offset DAC
+# -----------------------------------------------------------------------------
+
+snap internal
+drc off
+load sense -force
+
+# ---------------------------------------------------------------------------
+# Drawing procs (um in, 5 nm internal units out)
+# ---------------------------------------------------------------------------
+
+proc u {v} { return [expr {int(round($v / 0.005))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# Metal pads go down before the via, so that painting a metal never trims the contact
+proc via {kind x y} {
+    switch $kind {
+        1 {
+            rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+            rect m2 [expr {$x-0.15}] [expr {$y-0.16}] [expr {$x+0.15}] [expr {$y+0.16}]
+            rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+        }
+        2 {
+            rect m2 [expr {$x-0.15}] [expr {$y-0.19}] [expr {$x+0.15}] [expr {$y+0.19}]
+            rect m3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+            rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+        }
+        3 {
+            rect m3 [expr {$x-0.19}] [expr {$y-0.17}] [expr {$x+0.19}] [expr {$y+0.17}]
+            rect m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+            rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Device placement
+# ---------------------------------------------------------------------------
+
+# Half sizes of the generator's fixed box and the offsets of its contacts were
+# read from generated cells: source and drain strips sit 0.03 to 0.26 um
+# beyond the gate edge, the guard ring's top metal is centred on the box edge.
+proc half_width {l} { return [expr {$l / 2.0 + 0.815}] }
+proc half_height {type w} {
+    return [expr {$w / 2.0 + ($type eq "p" ? 1.01 : 0.965)}]
+}
+
+set pins {}
+
+proc place {name type w l drain gate source body cx cy} {
+    global pins
+    set cell sky130::sky130_fd_pr__${type}fet_g5v0d10v5
+    select clear
+    box values 0 0 0 0
+    magic::gencell $cell $name w $w l $l nf 1 guard 1 viagt 100
+    select cell $name
+    set b [box values]
+    set dx [expr {[u $cx] - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {[u $cy] - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    move to [expr {[lindex $b 0] + $dx}] [expr {[lindex $b 1] + $dy}]
+    select clear
+
+    set a [expr {$l / 2.0}]
+    set h [expr {$w / 2.0}]
+    set xs [expr {$cx - $a - 0.145}]
+    set xd [expr {$cx + $a + 0.145}]
+    set xg [expr {$cx - $a - 0.62}]
+    set ysd [expr {$cy + $h - 0.2}]
+    set yg [expr {$cy - $h - ($type eq "p" ? 0.32 : 0.275)}]
+    set yb [expr {$cy + [half_height $type $w]}]
+    foreach {net x y side} [list $source $xs $ysd up $drain $xd $ysd up \
+                                 $body $xg $yb up $gate $cx $yg down] {
+        via 1 $x $y
+        lappend pins [list $net $x $y $side]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Rows, bottom to top: {type gap {name w l drain gate source body} ...}
+# ---------------------------------------------------------------------------
+
+# Pair units with a shared well sit 0.6 um apart so that their n-wells merge
+set rows {
+    {n {
+        {mb0 4 2 ib ib vss vss} {mb1 4 2 pb ib vss vss}
+        {msw1 4 0.5 vgp_in testb vgp vss} {msw3 4 0.5 vgp_in test vgpq vss}
+        {msw5 4 0.5 vgn_in testb vgn vss} {msw7 4 0.5 vgn_in test atest vss}
+        {msw9 4 0.5 hs_ref testb vgnq vss} {msw11 4 0.5 hs_ref test vref vss}
+        {msw13_0 10 0.5 ls_far testb vgnq vss} {msw13_1 10 0.5 ls_far testb vgnq vss}
+        {msw15_0 10 0.5 ls_far test vref vss} {msw15_1 10 0.5 ls_far test vref vss}
+        {i1n 2 0.5 testb test vss vss} {i2n 1 0.5 tselb tsel vss vss}
+    }}
+    {p {
+        {mb2_0 8 2 pb pb vdd vdd} {mb2_1 8 2 pb pb vdd vdd}
+        {msw2 4 0.5 vgp_in test vgp vdd} {msw4 4 0.5 vgp_in testb vgpq vdd}
+        {msw6 4 0.5 vgn_in test vgn vdd} {msw8 4 0.5 vgn_in testb atest vdd}
+        {msw10 4 0.5 hs_ref test vgnq vdd} {msw12 4 0.5 hs_ref testb vref vdd}
+        {msw14_0 10 0.5 ls_far test vgnq vdd} {msw14_1 10 0.5 ls_far test vgnq vdd}
+        {msw16_0 10 0.5 ls_far testb vref vdd} {msw16_1 10 0.5 ls_far testb vref vdd}
+        {i1p 4 0.5 testb test vdd vdd} {i2p 2 0.5 tselb tsel vdd vdd}
+    }}
+    {n {
+        {hdum0 15 1.2 vss vss vss vss}
+        {hm1_0 15 1.2 ha vgp_in htn vss} {hm2_0 15 1.2 hb vgpq htn vss}
+        {hm2_1 15 1.2 hb vgpq htn vss} {hm1_1 15 1.2 ha vgp_in htn vss}
+        {hdum1 15 1.2 vss vss vss vss}
+        {split}
+        {ldum0 15 1.2 vss vss vss vss}
+        {lm1_0 15 1.2 la vgp_in ltn vss} {lm2_0 15 1.2 lb vgpq ltn vss}
+        {lm2_1 15 1.2 lb vgpq ltn vss} {lm1_1 15 1.2 la vgp_in ltn vss}
+        {ldum1 15 1.2 vss vss vss vss}
+    }}
+    {n {
+        {hm22 8 0.5 hs_p hc ht3 vss} {hm15 8 0.5 hc ha ht2 vss}
+        {hm9 3 2 hb hfa vss vss} {hm7 3 2 hfa hfa vss vss}
+        {hm3 4 2 htn ib vss vss} {hm17 4 2 ht2 ib vss vss} {hm24 8 2 ht3 ib vss vss}
+        {hm8 3 2 hfb hfb vss vss} {hm10 3 2 ha hfb vss vss}
+        {hm16 8 0.5 hd hb ht2 vss} {hm23 8 0.5 hs_n hd ht3 vss}
+        {split}
+        {lm31 7 0.5 ls_p ls_n vss vss} {lm29 4 0.5 ls_p ls_p vss vss}
+        {lm22 8 0.5 le lc lt3 vss} {lm15 8 0.5 lc la lt2 vss}
+        {lm9 3 2 lb lfa vss vss} {lm7 3 2 lfa lfa vss vss}
+        {lm3 4 2 ltn ib vss vss} {lm17 4 2 lt2 ib vss vss} {lm24 8 2 lt3 ib vss vss}
+        {lm8 3 2 lfb lfb vss vss} {lm10 3 2 la lfb vss vss}
+        {lm16 8 0.5 ld lb lt2 vss} {lm23 8 0.5 lf ld lt3 vss}
+        {lm30 4 0.5 ls_n ls_n vss vss} {lm32 7 0.5 ls_n ls_p vss vss}
+    }}
+    {p {
+        {hdum2 12 1.5 htp htp htp htp}
+        {hm4_0 12 1.5 hfa vgn_in htp htp} {hm5_0 12 1.5 hfb hs_ref htp htp}
+        {hm5_1 12 1.5 hfb hs_ref htp htp} {hm4_1 12 1.5 hfa vgn_in htp htp}
+        {hm4_2 12 1.5 hfa vgn_in htp htp} {hm5_2 12 1.5 hfb hs_ref htp htp}
+        {hm5_3 12 1.5 hfb hs_ref htp htp} {hm4_3 12 1.5 hfa vgn_in htp htp}
+        {hdum3 12 1.5 htp htp htp htp}
+        {split}
+        {ldum2 12 1.5 ltp ltp ltp ltp}
+        {lm4_0 12 1.5 lfa vgn_in ltp ltp} {lm5_0 12 1.5 lfb ls_ref ltp ltp}
+        {lm5_1 12 1.5 lfb ls_ref ltp ltp} {lm4_1 12 1.5 lfa vgn_in ltp ltp}
+        {lm4_2 12 1.5 lfa vgn_in ltp ltp} {lm5_2 12 1.5 lfb ls_ref ltp ltp}
+        {lm5_3 12 1.5 lfb ls_ref ltp ltp} {lm4_3 12 1.5 lfa vgn_in ltp ltp}
+        {ldum3 12 1.5 ltp ltp ltp ltp}
+    }}
+    {p {
+        {hm25 8 0.5 hs_p hs_p vdd vdd} {hm27 17 0.5 hs_p hs_n vdd vdd}
+        {hm11 8 1.5 ha ha vdd vdd} {hm18 1 0.5 hc hc vdd vdd}
+        {hm6_0 8 2 htp pb vdd vdd} {hm6_1 8 2 htp pb vdd vdd}
+        {hm19 1 0.5 hd hd vdd vdd} {hm12 8 1.5 hb hb vdd vdd}
+        {hm28 17 0.5 hs_n hs_p vdd vdd} {hm26 8 0.5 hs_n hs_n vdd vdd}
+        {split}
+        {lm25 8 0.5 le le vdd vdd} {lm27 8 0.5 ls_p le vdd vdd}
+        {lm11 8 1.5 la la vdd vdd} {lm18 1 0.5 lc lc vdd vdd}
+        {lm6_0 8 2 ltp pb vdd vdd} {lm6_1 8 2 ltp pb vdd vdd}
+        {lm19 1 0.5 ld ld vdd vdd} {lm12 8 1.5 lb lb vdd vdd}
+        {lm28 8 0.5 ls_n lf vdd vdd} {lm26 8 0.5 lf lf vdd vdd}
+    }}
+}
+
+set ports {vdd vss vgp vgn vgpq vgnq vref atest test tsel trim3 trim2 trim1
+           trim0 ib ib_dac hs_p hs_n ls_p ls_n tout}
+
+# ---------------------------------------------------------------------------
+# Placement and channel routing
+# ---------------------------------------------------------------------------
+
+# Every row has a channel below for its gates and one above for its sources,
+# drains and rings; a net met in more than one channel rises to a metal4 spine
+set pitch      0.7
+set gap        0.6
+set split_x    0.0
+set channels   {}
+set y          0.0
+
+proc channel_nets {side} {
+    global pins
+    set nets {}
+    foreach p $pins {
+        if {[lindex $p 3] eq $side && [lindex $p 0] ni $nets} { lappend nets [lindex $p 0] }
+    }
+    return $nets
+}
+
+# column where the comparators' second halves start
+foreach row $rows {
+    set x 0.0
+    foreach dev [lindex $row 1] {
+        if {[lindex $dev 0] eq "split"} { set split_x [expr {max($split_x, $x + 4.0)}]; continue }
+        set x [expr {$x + 2 * [half_width [lindex $dev 2]] + $gap}]
+    }
+}
+
+foreach row $rows {
+    set type [lindex $row 0]
+    set devices {}
+    foreach dev [lindex $row 1] { if {[lindex $dev 0] ne "split"} { lappend devices $dev } }
+
+    set gates {}
+    foreach dev $devices { if {[lindex $dev 4] ni $gates} { lappend gates [lindex $dev 4] } }
+    set half 0.0
+    foreach dev $devices { set half [expr {max($half, [half_height $type [lindex $dev 1]])}] }
+    if {$type eq "p"} { set half [expr {$half + 0.5}] }
+
+    set below [expr {$y + 0.6}]
+    set cy [expr {$below + $pitch * [llength $gates] + 0.6 + $half}]
+
+    set pins {}
+    set x 0.0
+    foreach dev [lindex $row 1] {
+        if {[lindex $dev 0] eq "split"} { set x $split_x; continue }
+        lassign $dev name w l drain gate source body
+        set cx [expr {$x + [half_width $l]}]
+        place $name $type $w $l $drain $gate $source $body $cx $cy
+        set x [expr {$cx + [half_width $l] + $gap}]
+    }
+
+    set above [expr {$cy + $half + 0.6}]
+    set up [channel_nets up]
+    lappend channels [list $below [channel_nets down] $pins down]
+    lappend channels [list $above $up $pins up]
+    set y [expr {$above + $pitch * [llength $up] + 0.6}]
+}
+
+# count the channels of each net
+array set seen {}
+foreach ch $channels {
+    foreach net [lindex $ch 1] { lappend seen($net) 1 }
+}
+set right 0.0
+foreach ch $channels {
+    foreach p [lindex $ch 2] { set right [expr {max($right, [lindex $p 1])}] }
+}
+set spine_x [expr {$right + 3.0}]
+array set spine {}
+foreach net [lsort [concat [array names seen] $ports]] {
+    if {[info exists spine($net)]} continue
+    if {$net in $ports || [llength $seen($net)] > 1} {
+        set spine($net) $spine_x
+        set spine_x [expr {$spine_x + 0.8}]
+    }
+}
+
+array set span {}
+foreach ch $channels {
+    lassign $ch base nets chpins side
+    set i 0
+    foreach net $nets {
+        set ty [expr {$base + $pitch * $i + 0.17}]
+        set xs {}
+        foreach p $chpins {
+            lassign $p pnet px py pside
+            if {$pnet ne $net || $pside ne $side} continue
+            lappend xs $px
+            if {$side eq "up"} {
+                rect m2 [expr {$px-0.15}] [expr {$py-0.16}] [expr {$px+0.15}] [expr {$ty+0.19}]
+            } else {
+                rect m2 [expr {$px-0.15}] [expr {$ty-0.19}] [expr {$px+0.15}] [expr {$py+0.16}]
+            }
+            via 2 $px $ty
+        }
+        if {[info exists spine($net)]} {
+            lappend xs $spine($net)
+            via 3 $spine($net) $ty
+            lappend span($net) $ty
+        }
+        set xs [lsort -real $xs]
+        rect m3 [expr {[lindex $xs 0]-0.2}] [expr {$ty-0.17}] [expr {[lindex $xs end]+0.2}] [expr {$ty+0.17}]
+        incr i
+    }
+}
+
+set top $y
+foreach net [array names spine] {
+    lappend span($net) [expr {$top - 1.0}]
+    set ys [lsort -real $span($net)]
+    set x $spine($net)
+    set y1 [expr {[lindex $ys 0] - 0.2}]
+    set y2 [expr {$net in $ports ? $top : [lindex $ys end] + 0.2}]
+    rect m4 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+}
+
+# ---------------------------------------------------------------------------
+# Ports and output
+# ---------------------------------------------------------------------------
+
+set index 1
+foreach net $ports {
+    if {![info exists spine($net)]} continue
+    set x $spine($net)
+    box values [u [expr {$x-0.2}]] [u [expr {$top-0.4}]] [u [expr {$x+0.2}]] [u $top]
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+# The 5 V marker covers the whole cell so that no device straddles its edge
+select top cell
+set b [box values]
+property MASKHINTS_HVI "[expr {[lindex $b 0]-200}] [expr {[lindex $b 1]-200}] [expr {[lindex $b 2]+200}] [expr {[lindex $b 3]+200}]"
+
+file mkdir build
+gds write build/sense.gds
+quit -noprompt
