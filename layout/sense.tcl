@@ -80,6 +80,27 @@ proc place {name type w l drain gate source body cx cy} {
     }
 }
 
+# Substrate ring, tied to vss, around each comparator
+proc tap_strip {x1 y1 x2 y2} {
+    set horizontal [expr {($x2 - $x1) > ($y2 - $y1)}]
+    rect mvpsubdiff $x1 $y1 $x2 $y2
+    foreach {layer inset} {locali 0.135 metal1 0.13 mvpsubdiffcont 0.215 mcon 0.215} {
+        set end [expr {$inset + 0.1}]
+        if {$horizontal} {
+            rect $layer [expr {$x1+$end}] [expr {$y1+$inset}] [expr {$x2-$end}] [expr {$y2-$inset}]
+        } else {
+            rect $layer [expr {$x1+$inset}] [expr {$y1+$end}] [expr {$x2-$inset}] [expr {$y2-$end}]
+        }
+    }
+}
+
+proc guard_ring {x1 y1 x2 y2} {
+    tap_strip [expr {$x1-0.3}] [expr {$y1-0.3}] [expr {$x2+0.3}] [expr {$y1+0.3}]
+    tap_strip [expr {$x1-0.3}] [expr {$y2-0.3}] [expr {$x2+0.3}] [expr {$y2+0.3}]
+    tap_strip [expr {$x1-0.3}] [expr {$y1-0.3}] [expr {$x1+0.3}] [expr {$y2+0.3}]
+    tap_strip [expr {$x2-0.3}] [expr {$y1-0.3}] [expr {$x2+0.3}] [expr {$y2+0.3}]
+}
+
 # ---------------------------------------------------------------------------
 # Rows, bottom to top: {type gap {name w l drain gate source body} ...}
 # ---------------------------------------------------------------------------
@@ -114,7 +135,7 @@ set rows {
         {lm1_0 15 1.2 la vgp_in ltn vss} {lm2_0 15 1.2 lb vgpq ltn vss}
         {lm2_1 15 1.2 lb vgpq ltn vss} {lm1_1 15 1.2 la vgp_in ltn vss}
         {ldum1 15 1.2 vss vss vss vss}
-    }}
+    } first}
     {n {
         {hm22 8 0.5 hs_p hc ht3 vss} {hm15 8 0.5 hc ha ht2 vss}
         {hm9 3 2 hb hfa vss vss} {hm7 3 2 hfa hfa vss vss}
@@ -157,7 +178,7 @@ set rows {
         {lm6_0 8 2 ltp pb vdd vdd} {lm6_1 8 2 ltp pb vdd vdd}
         {lm19 1 0.5 ld ld vdd vdd} {lm12 8 1.5 lb lb vdd vdd}
         {lm28 8 0.5 ls_n lf vdd vdd} {lm26 8 0.5 lf lf vdd vdd}
-    }}
+    } last}
 }
 
 set ports {vdd vss vgp vgn vgpq vgnq vref atest test tsel trim3 trim2 trim1
@@ -184,19 +205,25 @@ proc channel_nets {side} {
     return $nets
 }
 
-# column where the comparators' second halves start
+# column where the comparators' second halves start, and their right edges
+set left_end  0.0
+set right_end 0.0
 foreach row $rows {
+    if {[lsearch -index 0 [lindex $row 1] split] < 0} continue
     set x 0.0
     foreach dev [lindex $row 1] {
-        if {[lindex $dev 0] eq "split"} { set split_x [expr {max($split_x, $x + 4.0)}]; continue }
+        if {[lindex $dev 0] eq "split"} { set left_end [expr {max($left_end, $x - $gap)}]; set x 0.0; continue }
         set x [expr {$x + 2 * [half_width [lindex $dev 2]] + $gap}]
     }
+    set right_end [expr {max($right_end, $x - $gap)}]
 }
+set split_x [expr {$left_end + 7.0}]
+set right_end [expr {$right_end + $split_x}]
 
 foreach row $rows {
-    set type [lindex $row 0]
+    lassign $row type list ring
     set devices {}
-    foreach dev [lindex $row 1] { if {[lindex $dev 0] ne "split"} { lappend devices $dev } }
+    foreach dev $list { if {[lindex $dev 0] ne "split"} { lappend devices $dev } }
 
     set gates {}
     foreach dev $devices { if {[lindex $dev 4] ni $gates} { lappend gates [lindex $dev 4] } }
@@ -204,12 +231,16 @@ foreach row $rows {
     foreach dev $devices { set half [expr {max($half, [half_height $type [lindex $dev 1]])}] }
     if {$type eq "p"} { set half [expr {$half + 0.5}] }
 
+    if {$ring eq "first"} {
+        set ring_bottom [expr {$y + 0.6}]
+        set y [expr {$y + 2.0}]
+    }
     set below [expr {$y + 0.6}]
     set cy [expr {$below + $pitch * [llength $gates] + 0.6 + $half}]
 
     set pins {}
     set x 0.0
-    foreach dev [lindex $row 1] {
+    foreach dev $list {
         if {[lindex $dev 0] eq "split"} { set x $split_x; continue }
         lassign $dev name w l drain gate source body
         set cx [expr {$x + [half_width $l]}]
@@ -218,6 +249,15 @@ foreach row $rows {
     }
 
     set above [expr {$cy + $half + 0.6}]
+    if {$ring eq "last"} {
+        set ring_top [expr {$cy + $half + 1.0}]
+        guard_ring -2.5 $ring_bottom [expr {$left_end + 1.5}] $ring_top
+        guard_ring [expr {$split_x - 2.5}] $ring_bottom [expr {$right_end + 1.5}] $ring_top
+        via 1 -2.5 $ring_top
+        via 1 [expr {$split_x - 2.5}] $ring_top
+        lappend pins [list vss -2.5 $ring_top up] [list vss [expr {$split_x - 2.5}] $ring_top up]
+        set above [expr {$ring_top + 1.0}]
+    }
     set up [channel_nets up]
     lappend channels [list $below [channel_nets down] $pins down]
     lappend channels [list $above $up $pins up]
