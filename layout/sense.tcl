@@ -108,6 +108,27 @@ proc guard_ring {x1 y1 x2 y2} {
 # Pair units with a shared well sit 0.6 um apart so that their n-wells merge
 set rows {
     {n {
+        {mt1 2 0.5 lx1 ls_p vss vss} {mt2 2 0.5 las ls_n vss vss}
+        {mt7 1 1 hrel hy2 hsnk vss} {mt8 1 1 hy2 hrel hsnk vss} {mt10 1 2 hsnk ib vss vss}
+        {g1n0 2 0.5 sel_hs test g1_0 vss} {g1n1 2 0.5 g1_0 tsel g1_1 vss}
+        {g1n2 2 0.5 g1_1 hrel vss vss}
+        {g2n0 2 0.5 sel_ls test g2_0 vss} {g2n1 2 0.5 g2_0 tselb g2_1 vss}
+        {g2n2 2 0.5 g2_1 las vss vss}
+        {g3n0 2 0.5 tout_a sel_hs g3_0 vss} {g3n1 2 0.5 g3_0 sel_ls vss vss}
+        {i7n 3 0.5 tout_b tout_a vss vss} {i8n 9 0.5 tout tout_b vss vss}
+    }}
+    {p {
+        {mt3 1 1 lx1 las lsrc vdd} {mt4 1 1 las lx1 lsrc vdd} {mt9 4 2 lsrc pb vdd vdd}
+        {mt5 4 0.5 hrel hs_p vdd vdd} {mt6 4 0.5 hy2 hs_n vdd vdd}
+        {g1p0 2 0.5 sel_hs test vdd vdd} {g1p1 2 0.5 sel_hs tsel vdd vdd}
+        {g1p2 2 0.5 sel_hs hrel vdd vdd}
+        {g2p0 2 0.5 sel_ls test vdd vdd} {g2p1 2 0.5 sel_ls tselb vdd vdd}
+        {g2p2 2 0.5 sel_ls las vdd vdd}
+        {g3p0 2 0.5 tout_a sel_hs vdd vdd} {g3p1 2 0.5 tout_a sel_ls vdd vdd}
+        {i7p 6 0.5 tout_b tout_a vdd vdd}
+        {i8p_0 9 0.5 tout tout_b vdd vdd} {i8p_1 9 0.5 tout tout_b vdd vdd}
+    }}
+    {n {
         {mb0 4 2 ib ib vss vss} {mb1 4 2 pb ib vss vss}
         {msw1 4 0.5 vgp_in testb vgp vss} {msw3 4 0.5 vgp_in test vgpq vss}
         {msw5 4 0.5 vgn_in testb vgn vss} {msw7 4 0.5 vgn_in test atest vss}
