@@ -335,7 +335,7 @@ foreach ch $channels {
 
 set top $y
 foreach net [array names spine] {
-    lappend span($net) [expr {$top - 1.0}]
+    if {$net in $ports} { lappend span($net) [expr {$top - 1.0}] }
     set ys [lsort -real $span($net)]
     set x $spine($net)
     set y1 [expr {[lindex $ys 0] - 0.2}]
