@@ -108,6 +108,14 @@ proc guard_ring {x1 y1 x2 y2} {
 # Pair units with a shared well sit 0.6 um apart so that their n-wells merge
 set rows {
     {n {
+        {mb0 4 2 ib ib vss vss} {mb1 4 2 pb ib vss vss}
+        {msw1 4 0.5 vgp_in testb vgp vss} {msw3 4 0.5 vgp_in test vgpq vss}
+        {msw5 4 0.5 vgn_in testb vgn vss} {msw7 4 0.5 vgn_in test atest vss}
+        {msw9 4 0.5 hs_ref testb vgnq vss} {msw11 4 0.5 hs_ref test vref vss}
+        {msw13_0 10 0.5 ls_far testb vgnq vss} {msw13_1 10 0.5 ls_far testb vgnq vss}
+        {msw15_0 10 0.5 ls_far test vref vss} {msw15_1 10 0.5 ls_far test vref vss}
+        {i1n 2 0.5 testb test vss vss} {i2n 1 0.5 tselb tsel vss vss}
+        {space}
         {mt1 2 0.5 lx1 ls_p vss vss} {mt2 2 0.5 las ls_n vss vss}
         {mt7 1 1 hrel hy2 hsnk vss} {mt8 1 1 hy2 hrel hsnk vss} {mt10 1 2 hsnk ib vss vss}
         {g1n0 2 0.5 sel_hs test g1_0 vss} {g1n1 2 0.5 g1_0 tsel g1_1 vss}
@@ -118,6 +126,14 @@ set rows {
         {i7n 3 0.5 tout_b tout_a vss vss} {i8n 9 0.5 tout tout_b vss vss}
     }}
     {p {
+        {mb2_0 8 2 pb pb vdd vdd} {mb2_1 8 2 pb pb vdd vdd}
+        {msw2 4 0.5 vgp_in test vgp vdd} {msw4 4 0.5 vgp_in testb vgpq vdd}
+        {msw6 4 0.5 vgn_in test vgn vdd} {msw8 4 0.5 vgn_in testb atest vdd}
+        {msw10 4 0.5 hs_ref test vgnq vdd} {msw12 4 0.5 hs_ref testb vref vdd}
+        {msw14_0 10 0.5 ls_far test vgnq vdd} {msw14_1 10 0.5 ls_far test vgnq vdd}
+        {msw16_0 10 0.5 ls_far testb vref vdd} {msw16_1 10 0.5 ls_far testb vref vdd}
+        {i1p 4 0.5 testb test vdd vdd} {i2p 2 0.5 tselb tsel vdd vdd}
+        {space}
         {mt3 1 1 lx1 las lsrc vdd} {mt4 1 1 las lx1 lsrc vdd} {mt9 4 2 lsrc pb vdd vdd}
         {mt5 4 0.5 hrel hs_p vdd vdd} {mt6 4 0.5 hy2 hs_n vdd vdd}
         {g1p0 2 0.5 sel_hs test vdd vdd} {g1p1 2 0.5 sel_hs tsel vdd vdd}
@@ -127,24 +143,6 @@ set rows {
         {g3p0 2 0.5 tout_a sel_hs vdd vdd} {g3p1 2 0.5 tout_a sel_ls vdd vdd}
         {i7p 6 0.5 tout_b tout_a vdd vdd}
         {i8p_0 9 0.5 tout tout_b vdd vdd} {i8p_1 9 0.5 tout tout_b vdd vdd}
-    }}
-    {n {
-        {mb0 4 2 ib ib vss vss} {mb1 4 2 pb ib vss vss}
-        {msw1 4 0.5 vgp_in testb vgp vss} {msw3 4 0.5 vgp_in test vgpq vss}
-        {msw5 4 0.5 vgn_in testb vgn vss} {msw7 4 0.5 vgn_in test atest vss}
-        {msw9 4 0.5 hs_ref testb vgnq vss} {msw11 4 0.5 hs_ref test vref vss}
-        {msw13_0 10 0.5 ls_far testb vgnq vss} {msw13_1 10 0.5 ls_far testb vgnq vss}
-        {msw15_0 10 0.5 ls_far test vref vss} {msw15_1 10 0.5 ls_far test vref vss}
-        {i1n 2 0.5 testb test vss vss} {i2n 1 0.5 tselb tsel vss vss}
-    }}
-    {p {
-        {mb2_0 8 2 pb pb vdd vdd} {mb2_1 8 2 pb pb vdd vdd}
-        {msw2 4 0.5 vgp_in test vgp vdd} {msw4 4 0.5 vgp_in testb vgpq vdd}
-        {msw6 4 0.5 vgn_in test vgn vdd} {msw8 4 0.5 vgn_in testb atest vdd}
-        {msw10 4 0.5 hs_ref test vgnq vdd} {msw12 4 0.5 hs_ref testb vref vdd}
-        {msw14_0 10 0.5 ls_far test vgnq vdd} {msw14_1 10 0.5 ls_far test vgnq vdd}
-        {msw16_0 10 0.5 ls_far testb vref vdd} {msw16_1 10 0.5 ls_far testb vref vdd}
-        {i1p 4 0.5 testb test vdd vdd} {i2p 2 0.5 tselb tsel vdd vdd}
     }}
     {n {
         {hdum0 15 1.2 vss vss vss vss}
@@ -244,7 +242,7 @@ set right_end [expr {$right_end + $split_x}]
 foreach row $rows {
     lassign $row type list ring
     set devices {}
-    foreach dev $list { if {[lindex $dev 0] ne "split"} { lappend devices $dev } }
+    foreach dev $list { if {[lindex $dev 0] ni {split space}} { lappend devices $dev } }
 
     set gates {}
     foreach dev $devices { if {[lindex $dev 4] ni $gates} { lappend gates [lindex $dev 4] } }
@@ -263,6 +261,7 @@ foreach row $rows {
     set x 0.0
     foreach dev $list {
         if {[lindex $dev 0] eq "split"} { set x $split_x; continue }
+        if {[lindex $dev 0] eq "space"} { set x [expr {$x + 3.0}]; continue }
         lassign $dev name w l drain gate source body
         set cx [expr {$x + [half_width $l]}]
         place $name $type $w $l $drain $gate $source $body $cx $cy
