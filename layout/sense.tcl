@@ -4,6 +4,24 @@
 
 snap internal
 drc off
+
+# ---------------------------------------------------------------------------
+# Offset DAC subcell and its top-edge pins
+# ---------------------------------------------------------------------------
+
+source layout/sense_dac.tcl
+draw_sense_dac
+select top cell
+set dac_box [box values]
+set dac_pins {}
+foreach net {vdd vss ib_dac ls_ref ls_far trim0 trim1 trim2 trim3} {
+    findlabel $net
+    set pin [box values]
+    select area labels
+    lappend dac_pins $net $pin [setlabel layer]
+    select clear
+}
+
 load sense -force
 
 # ---------------------------------------------------------------------------
@@ -238,6 +256,31 @@ foreach row $rows {
 }
 set split_x [expr {$left_end + 7.0}]
 set right_end [expr {$right_end + $split_x}]
+
+# DAC at the bottom left, its pins lifted to a channel of their own
+box values 0 0 0 0
+getcell sense_dac
+set dac_dx [expr {-[lindex $dac_box 0]}]
+set dac_dy [expr {-[lindex $dac_box 1]}]
+set dac_top [expr {([lindex $dac_box 3] + $dac_dy) * 0.005}]
+set pins {}
+foreach {net pin layer} $dac_pins {
+    lassign $pin x1 y1 x2 y2
+    set x [expr {(($x1 + $x2) / 2 + $dac_dx) * 0.005}]
+    set y [expr {($y2 + $dac_dy) * 0.005}]
+    set stub [expr {$dac_top + 0.8}]
+    if {$layer eq "metal2"} {
+        rect m2 [expr {$x-0.15}] [expr {$y-0.4}] [expr {$x+0.15}] $stub
+    } else {
+        rect m3 [expr {$x-0.17}] [expr {$y-0.4}] [expr {$x+0.17}] $stub
+        via 2 $x $stub
+    }
+    lappend pins [list $net $x $stub up]
+}
+set above [expr {$dac_top + 1.8}]
+set up [channel_nets up]
+lappend channels [list $above $up $pins up]
+set y [expr {$above + $pitch * [llength $up] + 0.6}]
 
 foreach row $rows {
     lassign $row type list ring
