@@ -327,26 +327,10 @@ foreach row $rows {
     set y [expr {$above + $pitch * [llength $up] + 0.6}]
 }
 
-# count the channels of each net
-array set seen {}
-foreach ch $channels {
-    foreach net [lindex $ch 1] { lappend seen($net) 1 }
-}
-set right 0.0
-foreach ch $channels {
-    foreach p [lindex $ch 2] { set right [expr {max($right, [lindex $p 1])}] }
-}
-set spine_x [expr {$right + 3.0}]
-array set spine {}
-foreach net [lsort [concat [array names seen] $ports]] {
-    if {[info exists spine($net)]} continue
-    if {$net in $ports || [llength $seen($net)] > 1} {
-        set spine($net) $spine_x
-        set spine_x [expr {$spine_x + 0.8}]
-    }
-}
-
+# pin columns and tracks of every channel
+set tracks {}
 array set span {}
+array set column {}
 foreach ch $channels {
     lassign $ch base nets chpins side
     set i 0
@@ -364,25 +348,54 @@ foreach ch $channels {
             }
             via 2 $px $ty
         }
-        if {[info exists spine($net)]} {
-            lappend xs $spine($net)
-            via 3 $spine($net) $ty
-            lappend span($net) $ty
-        }
-        set xs [lsort -real $xs]
-        rect m3 [expr {[lindex $xs 0]-0.2}] [expr {$ty-0.17}] [expr {[lindex $xs end]+0.2}] [expr {$ty+0.17}]
+        lappend tracks [list $net $ty $xs]
+        lappend span($net) $ty
+        lappend column($net) {*}$xs
         incr i
     }
 }
-
 set top $y
-foreach net [array names spine] {
-    if {$net in $ports} { lappend span($net) [expr {$top - 1.0}] }
+
+# Each spine sits over the mean of its pins, moved along a 0.8 um grid until
+# it clears every spine that it would overlap; the longest go first
+set order {}
+foreach net [array names span] {
+    if {$net ni $ports && [llength $span($net)] < 2} continue
     set ys [lsort -real $span($net)]
-    set x $spine($net)
     set y1 [expr {[lindex $ys 0] - 0.2}]
     set y2 [expr {$net in $ports ? $top : [lindex $ys end] + 0.2}]
+    lappend order [list $net $y1 $y2 [expr {$y2 - $y1}]]
+}
+array set spine {}
+set placed {}
+foreach item [lsort -real -decreasing -index 3 $order] {
+    lassign $item net y1 y2
+    set mean [expr {[tcl::mathop::+ {*}$column($net)] / [llength $column($net)]}]
+    set home [expr {0.8 * round($mean / 0.8)}]
+    for {set k 0} {1} {incr k} {
+        set x [expr {$home + 0.8 * ($k % 2 ? ($k + 1) / 2 : -$k / 2)}]
+        set clear 1
+        foreach other $placed {
+            lassign $other ox oy1 oy2
+            if {abs($x - $ox) < 0.75 && $y1 < $oy2 + 0.4 && $oy1 < $y2 + 0.4} { set clear 0; break }
+        }
+        if {$clear} break
+    }
+    set spine($net) $x
+    lappend placed [list $x $y1 $y2]
     rect m4 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+}
+
+foreach track $tracks {
+    lassign $track net ty xs
+    if {[info exists spine($net)]} {
+        lappend xs $spine($net)
+        via 3 $spine($net) $ty
+    }
+    set xs [lsort -real $xs]
+    set x1 [expr {min([lindex $xs 0] - 0.2, ([lindex $xs 0] + [lindex $xs end]) / 2 - 0.4)}]
+    set x2 [expr {max([lindex $xs end] + 0.2, ([lindex $xs 0] + [lindex $xs end]) / 2 + 0.4)}]
+    rect m3 $x1 [expr {$ty-0.17}] $x2 [expr {$ty+0.17}]
 }
 
 # ---------------------------------------------------------------------------
