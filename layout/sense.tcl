@@ -189,6 +189,19 @@ set rows {
         {lm30 4 0.5 ls_n ls_n vss vss} {lm32 7 0.5 ls_n ls_p vss vss}
     }}
     {p {
+        {hm25 8 0.5 hs_p hs_p vdd vdd} {hm27 17 0.5 hs_p hs_n vdd vdd}
+        {hm11 8 1.5 ha ha vdd vdd} {hm18 1 0.5 hc hc vdd vdd}
+        {hm6_0 8 2 htp pb vdd vdd} {hm6_1 8 2 htp pb vdd vdd}
+        {hm19 1 0.5 hd hd vdd vdd} {hm12 8 1.5 hb hb vdd vdd}
+        {hm28 17 0.5 hs_n hs_p vdd vdd} {hm26 8 0.5 hs_n hs_n vdd vdd}
+        {split}
+        {lm25 8 0.5 le le vdd vdd} {lm27 8 0.5 ls_p le vdd vdd}
+        {lm11 8 1.5 la la vdd vdd} {lm18 1 0.5 lc lc vdd vdd}
+        {lm6_0 8 2 ltp pb vdd vdd} {lm6_1 8 2 ltp pb vdd vdd}
+        {lm19 1 0.5 ld ld vdd vdd} {lm12 8 1.5 lb lb vdd vdd}
+        {lm28 8 0.5 ls_n lf vdd vdd} {lm26 8 0.5 lf lf vdd vdd}
+    }}
+    {p {
         {hdum2 12 1.5 htp htp htp htp}
         {hm4_0 12 1.5 hfa vgn_in htp htp} {hm5_0 12 1.5 hfb hs_ref htp htp}
         {hm5_1 12 1.5 hfb hs_ref htp htp} {hm4_1 12 1.5 hfa vgn_in htp htp}
@@ -202,19 +215,6 @@ set rows {
         {lm4_2 12 1.5 lfa vgn_in ltp ltp} {lm5_2 12 1.5 lfb ls_ref ltp ltp}
         {lm5_3 12 1.5 lfb ls_ref ltp ltp} {lm4_3 12 1.5 lfa vgn_in ltp ltp}
         {ldum3 12 1.5 ltp ltp ltp ltp}
-    }}
-    {p {
-        {hm25 8 0.5 hs_p hs_p vdd vdd} {hm27 17 0.5 hs_p hs_n vdd vdd}
-        {hm11 8 1.5 ha ha vdd vdd} {hm18 1 0.5 hc hc vdd vdd}
-        {hm6_0 8 2 htp pb vdd vdd} {hm6_1 8 2 htp pb vdd vdd}
-        {hm19 1 0.5 hd hd vdd vdd} {hm12 8 1.5 hb hb vdd vdd}
-        {hm28 17 0.5 hs_n hs_p vdd vdd} {hm26 8 0.5 hs_n hs_n vdd vdd}
-        {split}
-        {lm25 8 0.5 le le vdd vdd} {lm27 8 0.5 ls_p le vdd vdd}
-        {lm11 8 1.5 la la vdd vdd} {lm18 1 0.5 lc lc vdd vdd}
-        {lm6_0 8 2 ltp pb vdd vdd} {lm6_1 8 2 ltp pb vdd vdd}
-        {lm19 1 0.5 ld ld vdd vdd} {lm12 8 1.5 lb lb vdd vdd}
-        {lm28 8 0.5 ls_n lf vdd vdd} {lm26 8 0.5 lf lf vdd vdd}
     } last}
 }
 
@@ -227,7 +227,8 @@ set ports {vdd vss vgp vgn vgpq vgnq vref atest test tsel trim3 trim2 trim1
 
 # Every row has a channel below for its gates and one above for its sources,
 # drains and rings; a net met in more than one channel rises to a metal4 spine
-set pitch      0.7
+set pitch      0.9
+set grid       1.6
 set gap        0.6
 set split_x    0.0
 set channels   {}
@@ -354,43 +355,49 @@ foreach ch $channels {
         incr i
     }
 }
-set top $y
 
-# Each spine sits over the mean of its pins, moved along a 0.8 um grid until
-# it clears every spine that it would overlap; the longest go first
+# Each spine sits over the mean of its pins, moved along the grid until it
+# clears every spine that it would overlap; the longest go first. Outputs
+# keep three grid steps from inputs, so that the latch edges do not kick back
+# into the gates of the linear stage.
 set order {}
 foreach net [array names span] {
     if {$net ni $ports && [llength $span($net)] < 2} continue
     set ys [lsort -real $span($net)]
     set y1 [expr {[lindex $ys 0] - 0.2}]
-    set y2 [expr {$net in $ports ? $top : [lindex $ys end] + 0.2}]
+    set y2 [expr {[lindex $ys end] + ($net in $ports ? 0.6 : 0.2)}]
     lappend order [list $net $y1 $y2 [expr {$y2 - $y1}]]
 }
+set inputs  {vgp vgn vgpq vgnq vgp_in vgn_in hs_ref ls_ref ls_far vref atest}
+set outputs {hs_p hs_n ls_p ls_n}
 array set spine {}
 set placed {}
 foreach item [lsort -real -decreasing -index 3 $order] {
     lassign $item net y1 y2
+    set loud [expr {$net in $outputs ? 1 : ($net in $inputs ? -1 : 0)}]
     set mean [expr {[tcl::mathop::+ {*}$column($net)] / [llength $column($net)]}]
-    set home [expr {0.8 * round($mean / 0.8)}]
+    set home [expr {$grid * round($mean / $grid)}]
     for {set k 0} {1} {incr k} {
-        set x [expr {$home + 0.8 * ($k % 2 ? ($k + 1) / 2 : -$k / 2)}]
+        set x [expr {$home + $grid * ($k % 2 ? ($k + 1) / 2 : -$k / 2)}]
         set clear 1
         foreach other $placed {
-            lassign $other ox oy1 oy2
-            if {abs($x - $ox) < 0.75 && $y1 < $oy2 + 0.4 && $oy1 < $y2 + 0.4} { set clear 0; break }
+            lassign $other ox oy1 oy2 oloud
+            set room [expr {$loud * $oloud < 0 ? 3 * $grid : $grid}]
+            if {abs($x - $ox) < $room - 0.05 && $y1 < $oy2 + 0.4 && $oy1 < $y2 + 0.4} { set clear 0; break }
         }
         if {$clear} break
     }
-    set spine($net) $x
-    lappend placed [list $x $y1 $y2]
+    set spine($net) [list $x $y2]
+    lappend placed [list $x $y1 $y2 $loud]
     rect m4 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
 }
 
 foreach track $tracks {
     lassign $track net ty xs
     if {[info exists spine($net)]} {
-        lappend xs $spine($net)
-        via 3 $spine($net) $ty
+        set x [lindex $spine($net) 0]
+        lappend xs $x
+        via 3 $x $ty
     }
     set xs [lsort -real $xs]
     set x1 [expr {min([lindex $xs 0] - 0.2, ([lindex $xs 0] + [lindex $xs end]) / 2 - 0.4)}]
@@ -405,8 +412,8 @@ foreach track $tracks {
 set index 1
 foreach net $ports {
     if {![info exists spine($net)]} continue
-    set x $spine($net)
-    box values [u [expr {$x-0.2}]] [u [expr {$top-0.4}]] [u [expr {$x+0.2}]] [u $top]
+    lassign $spine($net) x y
+    box values [u [expr {$x-0.2}]] [u [expr {$y-0.4}]] [u [expr {$x+0.2}]] [u $y]
     label $net c metal4
     port make $index
     incr index
