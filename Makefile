@@ -7,8 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KPYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout run check test signoff clean
+.PHONY: all netlists layout layout-png run check test signoff clean
 
 all: netlists
 
@@ -33,6 +34,10 @@ layout:
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense.tcl
 	@test -s build/sense.gds || { echo "magic wrote no build/sense.gds"; exit 1; }
+
+# the datasheet's picture of the drawn cell
+layout-png: layout
+	$(KPYTHON) layout/plot_sense.py build/sense.gds doc/sense_layout.png
 
 # ---------------------------------------------------------------------------
 # Runs
