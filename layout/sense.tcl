@@ -87,12 +87,12 @@ proc place {name type w l drain gate source body cx cy} {
     set h [expr {$w / 2.0}]
     set xs [expr {$cx - $a - 0.145}]
     set xd [expr {$cx + $a + 0.145}]
-    set xg [expr {$cx - $a - 0.62}]
+    set xb [expr {$cx - $a - 0.62}]
     set ysd [expr {$cy + $h - 0.2}]
     set yg [expr {$cy - $h - ($type eq "p" ? 0.32 : 0.275)}]
     set yb [expr {$cy + [half_height $type $w]}]
     foreach {net x y side} [list $source $xs $ysd up $drain $xd $ysd up \
-                                 $body $xg $yb up $gate $cx $yg down] {
+                                 $body $xb $yb up $gate $cx $yg down] {
         via 1 $x $y
         lappend pins [list $net $x $y $side]
     }
@@ -120,10 +120,12 @@ proc guard_ring {x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------------------
-# Rows, bottom to top: {type gap {name w l drain gate source body} ...}
+# Rows from the bottom, each {type devices ring}
 # ---------------------------------------------------------------------------
 
-# Pair units with a shared well sit 0.6 um apart so that their n-wells merge
+# Devices are {name w l drain gate source body}. Neighbours sit 0.6 um apart,
+# so the n-wells of a PMOS row merge: every PMOS in one half of a row must
+# share its body net.
 set rows {
     {n {
         {mb0 4 2 ib ib vss vss} {mb1 4 2 pb ib vss vss}
@@ -243,7 +245,7 @@ proc channel_nets {side} {
     return $nets
 }
 
-# column where the comparators' second halves start, and their right edges
+# split column and right edge of the comparator halves
 set left_end  0.0
 set right_end 0.0
 foreach row $rows {
