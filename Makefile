@@ -30,8 +30,10 @@ build/%.spice: cells/%.sch
 # Layout
 # ---------------------------------------------------------------------------
 
+# magic exits 0 when the script fails, so the old GDS goes first
 layout:
 	@mkdir -p build
+	@rm -f build/sense.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense.tcl
 	@test -s build/sense.gds || { echo "magic wrote no build/sense.gds"; exit 1; }
 

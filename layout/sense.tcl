@@ -68,34 +68,27 @@ proc half_height {type w} {
     return [expr {$w / 2.0 + ($type eq "p" ? 1.01 : 0.965)}]
 }
 
-set pins {}
-
-proc place {name type w l drain gate source body cx cy} {
-    global pins
-    set cell sky130::sky130_fd_pr__${type}fet_g5v0d10v5
+proc place {name type w l cx cy} {
     select clear
     box values 0 0 0 0
-    magic::gencell $cell $name w $w l $l nf 1 guard 1 viagt 100
+    magic::gencell sky130::sky130_fd_pr__${type}fet_g5v0d10v5 $name w $w l $l nf 1 guard 1 viagt 100
     select cell $name
     set b [box values]
     set dx [expr {[u $cx] - ([lindex $b 0] + [lindex $b 2]) / 2}]
     set dy [expr {[u $cy] - ([lindex $b 1] + [lindex $b 3]) / 2}]
     move to [expr {[lindex $b 0] + $dx}] [expr {[lindex $b 1] + $dy}]
     select clear
+}
 
+# contact points {net x dy side} of a device centred on x, dy from its centre
+proc device_pins {type w l drain gate source body cx} {
     set a [expr {$l / 2.0}]
     set h [expr {$w / 2.0}]
-    set xs [expr {$cx - $a - 0.145}]
-    set xd [expr {$cx + $a + 0.145}]
-    set xb [expr {$cx - $a - 0.62}]
-    set ysd [expr {$cy + $h - 0.2}]
-    set yg [expr {$cy - $h - ($type eq "p" ? 0.32 : 0.275)}]
-    set yb [expr {$cy + [half_height $type $w]}]
-    foreach {net x y side} [list $source $xs $ysd up $drain $xd $ysd up \
-                                 $body $xb $yb up $gate $cx $yg down] {
-        via 1 $x $y
-        lappend pins [list $net $x $y $side]
-    }
+    return [list \
+        [list $source [expr {$cx - $a - 0.145}] [expr {$h - 0.2}] up] \
+        [list $drain  [expr {$cx + $a + 0.145}] [expr {$h - 0.2}] up] \
+        [list $body   [expr {$cx - $a - 0.62}]  [half_height $type $w] up] \
+        [list $gate   $cx [expr {-$h - ($type eq "p" ? 0.32 : 0.275)}] down]]
 }
 
 # Substrate ring, tied to vss, around each comparator
@@ -136,14 +129,13 @@ set rows {
         {msw15_0 10 0.5 ls_far test vref vss} {msw15_1 10 0.5 ls_far test vref vss}
         {i1n 2 0.5 testb test vss vss} {i2n 1 0.5 tselb tsel vss vss}
         {space}
-        {mt1 2 0.5 lx1 ls_p vss vss} {mt2 2 0.5 las ls_n vss vss}
-        {mt7 1 1 hrel hy2 hsnk vss} {mt8 1 1 hy2 hrel hsnk vss} {mt10 1 2 hsnk ib vss vss}
         {g1n0 2 0.5 sel_hs test g1_0 vss} {g1n1 2 0.5 g1_0 tsel g1_1 vss}
         {g1n2 2 0.5 g1_1 hrel vss vss}
         {g2n0 2 0.5 sel_ls test g2_0 vss} {g2n1 2 0.5 g2_0 tselb g2_1 vss}
         {g2n2 2 0.5 g2_1 las vss vss}
         {g3n0 2 0.5 tout_a sel_hs g3_0 vss} {g3n1 2 0.5 g3_0 sel_ls vss vss}
         {i7n 3 0.5 tout_b tout_a vss vss} {i8n 9 0.5 tout tout_b vss vss}
+        {mt16 4 2 hbias hbias vss vss} {mt17 4 2 lbias ib vss vss}
     }}
     {p {
         {mb2_0 8 2 pb pb vdd vdd} {mb2_1 8 2 pb pb vdd vdd}
@@ -154,8 +146,6 @@ set rows {
         {msw16_0 10 0.5 ls_far testb vref vdd} {msw16_1 10 0.5 ls_far testb vref vdd}
         {i1p 4 0.5 testb test vdd vdd} {i2p 2 0.5 tselb tsel vdd vdd}
         {space}
-        {mt3 1 1 lx1 las lsrc vdd} {mt4 1 1 las lx1 lsrc vdd} {mt9 4 2 lsrc pb vdd vdd}
-        {mt5 4 0.5 hrel hs_p vdd vdd} {mt6 4 0.5 hy2 hs_n vdd vdd}
         {g1p0 2 0.5 sel_hs test vdd vdd} {g1p1 2 0.5 sel_hs tsel vdd vdd}
         {g1p2 2 0.5 sel_hs hrel vdd vdd}
         {g2p0 2 0.5 sel_ls test vdd vdd} {g2p1 2 0.5 sel_ls tselb vdd vdd}
@@ -163,6 +153,8 @@ set rows {
         {g3p0 2 0.5 tout_a sel_hs vdd vdd} {g3p1 2 0.5 tout_a sel_ls vdd vdd}
         {i7p 6 0.5 tout_b tout_a vdd vdd}
         {i8p_0 9 0.5 tout tout_b vdd vdd} {i8p_1 9 0.5 tout tout_b vdd vdd}
+        {mt15_0 8 2 hbias pb vdd vdd} {mt15_1 8 2 hbias pb vdd vdd}
+        {mt18_0 8 2 lbias lbias vdd vdd} {mt18_1 8 2 lbias lbias vdd vdd}
     }}
     {n {
         {hdum0 15 1.2 vss vss vss vss}
@@ -176,11 +168,13 @@ set rows {
         {ldum1 15 1.2 vss vss vss vss}
     } first}
     {n {
+        {mt12 4 2 hrel hbias vss vss} {mt5 4 1 ha1 hs_p htail vss}
         {hm22 8 0.5 hs_p hc ht3 vss} {hm15 8 0.5 hc ha ht2 vss}
         {hm9 3 2 hb hfa vss vss} {hm7 3 2 hfa hfa vss vss}
         {hm3 4 2 htn ib vss vss} {hm17 4 2 ht2 ib vss vss} {hm24 8 2 ht3 ib vss vss}
         {hm8 3 2 hfb hfb vss vss} {hm10 3 2 ha hfb vss vss}
         {hm16 8 0.5 hd hb ht2 vss} {hm23 8 0.5 hs_n hd ht3 vss}
+        {mt6 4 1 hamp hs_n htail vss} {mt10 2 2 htail ib vss vss}
         {split}
         {lm31 7 0.5 ls_p ls_n vss vss} {lm29 4 0.5 ls_p ls_p vss vss}
         {lm22 8 0.5 le lc lt3 vss} {lm15 8 0.5 lc la lt2 vss}
@@ -189,8 +183,10 @@ set rows {
         {lm8 3 2 lfb lfb vss vss} {lm10 3 2 la lfb vss vss}
         {lm16 8 0.5 ld lb lt2 vss} {lm23 8 0.5 lf ld lt3 vss}
         {lm30 4 0.5 ls_n ls_n vss vss} {lm32 7 0.5 ls_n ls_p vss vss}
+        {mt3 2 1 la1 la1 vss vss} {mt4 2 1 lamp la1 vss vss} {mt13 2 0.5 las lamp vss vss}
     }}
     {p {
+        {mt11 4 0.5 hrel hamp vdd vdd} {mt7 2 1 ha1 ha1 vdd vdd} {mt8 2 1 hamp ha1 vdd vdd}
         {hm25 8 0.5 hs_p hs_p vdd vdd} {hm27 17 0.5 hs_p hs_n vdd vdd}
         {hm11 8 1.5 ha ha vdd vdd} {hm18 1 0.5 hc hc vdd vdd}
         {hm6_0 8 2 htp pb vdd vdd} {hm6_1 8 2 htp pb vdd vdd}
@@ -202,6 +198,8 @@ set rows {
         {lm6_0 8 2 ltp pb vdd vdd} {lm6_1 8 2 ltp pb vdd vdd}
         {lm19 1 0.5 ld ld vdd vdd} {lm12 8 1.5 lb lb vdd vdd}
         {lm28 8 0.5 ls_n lf vdd vdd} {lm26 8 0.5 lf lf vdd vdd}
+        {mt1 4 1 la1 ls_n ltail vdd} {mt2 4 1 lamp ls_p ltail vdd} {mt9 8 2 ltail pb vdd vdd}
+        {mt14_0 8 2 las lbias vdd vdd} {mt14_1 8 2 las lbias vdd vdd}
     }}
     {p {
         {hdum2 12 1.5 htp htp htp htp}
@@ -228,22 +226,12 @@ set ports {vdd vss vgp vgn vgpq vgnq vref atest test tsel trim3 trim2 trim1
 # ---------------------------------------------------------------------------
 
 # Every row has a channel below for its gates and one above for its sources,
-# drains and rings; a net met in more than one channel rises to a metal4 spine
+# drains and rings. A net met in more than one channel rises to a metal4
+# spine, and nets whose spans do not overlap share a track.
 set pitch      0.9
 set grid       1.6
 set gap        0.6
 set split_x    0.0
-set channels   {}
-set y          0.0
-
-proc channel_nets {side} {
-    global pins
-    set nets {}
-    foreach p $pins {
-        if {[lindex $p 3] eq $side && [lindex $p 0] ni $nets} { lappend nets [lindex $p 0] }
-    }
-    return $nets
-}
 
 # split column and right edge of the comparator halves
 set left_end  0.0
@@ -266,12 +254,12 @@ getcell sense_dac
 set dac_dx [expr {-[lindex $dac_box 0]}]
 set dac_dy [expr {-[lindex $dac_box 1]}]
 set dac_top [expr {([lindex $dac_box 3] + $dac_dy) * 0.005}]
+set stub [expr {$dac_top + 0.8}]
 set pins {}
 foreach {net pin layer} $dac_pins {
     lassign $pin x1 y1 x2 y2
     set x [expr {(($x1 + $x2) / 2 + $dac_dx) * 0.005}]
     set y [expr {($y2 + $dac_dy) * 0.005}]
-    set stub [expr {$dac_top + 0.8}]
     if {$layer eq "metal2"} {
         rect m2 [expr {$x-0.15}] [expr {$y-0.4}] [expr {$x+0.15}] $stub
     } else {
@@ -280,29 +268,14 @@ foreach {net pin layer} $dac_pins {
     }
     lappend pins [list $net $x $stub up]
 }
-set above [expr {$dac_top + 1.8}]
-set up [channel_nets up]
-lappend channels [list $above $up $pins up]
-set y [expr {$above + $pitch * [llength $up] + 0.6}]
+set channels [list [list up $pins]]
 
+# x placement of every row and its contact points
+set placed_rows {}
 foreach row $rows {
     lassign $row type list ring
-    set devices {}
-    foreach dev $list { if {[lindex $dev 0] ni {split space}} { lappend devices $dev } }
-
-    set gates {}
-    foreach dev $devices { if {[lindex $dev 4] ni $gates} { lappend gates [lindex $dev 4] } }
     set half 0.0
-    foreach dev $devices { set half [expr {max($half, [half_height $type [lindex $dev 1]])}] }
-    if {$type eq "p"} { set half [expr {$half + 0.5}] }
-
-    if {$ring eq "first"} {
-        set ring_bottom [expr {$y + 0.6}]
-        set y [expr {$y + 2.0}]
-    }
-    set below [expr {$y + 0.6}]
-    set cy [expr {$below + $pitch * [llength $gates] + 0.6 + $half}]
-
+    set devices {}
     set pins {}
     set x 0.0
     foreach dev $list {
@@ -310,101 +283,177 @@ foreach row $rows {
         if {[lindex $dev 0] eq "space"} { set x [expr {$x + 3.0}]; continue }
         lassign $dev name w l drain gate source body
         set cx [expr {$x + [half_width $l]}]
-        place $name $type $w $l $drain $gate $source $body $cx $cy
+        lappend devices [list $name $w $l $cx]
+        lappend pins {*}[device_pins $type $w $l $drain $gate $source $body $cx]
+        set half [expr {max($half, [half_height $type $w])}]
         set x [expr {$cx + [half_width $l] + $gap}]
     }
-
-    set above [expr {$cy + $half + 0.6}]
+    if {$type eq "p"} { set half [expr {$half + 0.5}] }
     if {$ring eq "last"} {
-        set ring_top [expr {$cy + $half + 1.0}]
-        guard_ring -2.5 $ring_bottom [expr {$left_end + 1.5}] $ring_top
-        guard_ring [expr {$split_x - 2.5}] $ring_bottom [expr {$right_end + 1.5}] $ring_top
-        via 1 -2.5 $ring_top
-        via 1 [expr {$split_x - 2.5}] $ring_top
-        lappend pins [list vss -2.5 $ring_top up] [list vss [expr {$split_x - 2.5}] $ring_top up]
-        set above [expr {$ring_top + 1.0}]
+        lappend pins [list vss -2.5 [expr {$half + 1.0}] up] \
+                     [list vss [expr {$split_x - 2.5}] [expr {$half + 1.0}] up]
     }
-    set up [channel_nets up]
-    lappend channels [list $below [channel_nets down] $pins down]
-    lappend channels [list $above $up $pins up]
-    set y [expr {$above + $pitch * [llength $up] + 0.6}]
+    set down {}
+    set up {}
+    foreach p $pins { lappend [lindex $p 3] $p }
+    lappend channels [list down $down] [list up $up]
+    lappend placed_rows [list $type $ring $half $devices $pins]
 }
 
-# pin columns and tracks of every channel
-set tracks {}
-array set span {}
+# channels and pin columns of every net
+array set reach {}
 array set column {}
+set index 0
 foreach ch $channels {
-    lassign $ch base nets chpins side
-    set i 0
-    foreach net $nets {
-        set ty [expr {$base + $pitch * $i + 0.17}]
-        set xs {}
-        foreach p $chpins {
-            lassign $p pnet px py pside
-            if {$pnet ne $net || $pside ne $side} continue
-            lappend xs $px
-            if {$side eq "up"} {
-                rect m2 [expr {$px-0.15}] [expr {$py-0.16}] [expr {$px+0.15}] [expr {$ty+0.19}]
-            } else {
-                rect m2 [expr {$px-0.15}] [expr {$ty-0.19}] [expr {$px+0.15}] [expr {$py+0.16}]
-            }
-            via 2 $px $ty
-        }
-        lappend tracks [list $net $ty $xs]
-        lappend span($net) $ty
-        lappend column($net) {*}$xs
-        incr i
+    foreach p [lindex $ch 1] {
+        set net [lindex $p 0]
+        if {![info exists reach($net)] || [lindex $reach($net) end] != $index} { lappend reach($net) $index }
+        lappend column($net) [lindex $p 1]
     }
+    incr index
 }
 
 # Each spine sits over the mean of its pins, moved along the grid until it
 # clears every spine that it would overlap; the longest go first. Outputs
 # keep three grid steps from inputs, so that the latch edges do not kick back
 # into the gates of the linear stage.
-set order {}
-foreach net [array names span] {
-    if {$net ni $ports && [llength $span($net)] < 2} continue
-    set ys [lsort -real $span($net)]
-    set y1 [expr {[lindex $ys 0] - 0.2}]
-    set y2 [expr {[lindex $ys end] + ($net in $ports ? 0.6 : 0.2)}]
-    lappend order [list $net $y1 $y2 [expr {$y2 - $y1}]]
-}
 set inputs  {vgp vgn vgpq vgnq vgp_in vgn_in hs_ref ls_ref ls_far vref atest}
 set outputs {hs_p hs_n ls_p ls_n}
+set order {}
+foreach net [array names reach] {
+    if {$net ni $ports && [llength $reach($net)] < 2} continue
+    set first [lindex $reach($net) 0]
+    set last [lindex $reach($net) end]
+    lappend order [list $net $first $last [expr {$last - $first}]]
+}
 array set spine {}
-set placed {}
-foreach item [lsort -real -decreasing -index 3 $order] {
-    lassign $item net y1 y2
+set taken {}
+foreach item [lsort -integer -decreasing -index 3 $order] {
+    lassign $item net first last
     set loud [expr {$net in $outputs ? 1 : ($net in $inputs ? -1 : 0)}]
     set mean [expr {[tcl::mathop::+ {*}$column($net)] / [llength $column($net)]}]
     set home [expr {$grid * round($mean / $grid)}]
     for {set k 0} {1} {incr k} {
         set x [expr {$home + $grid * ($k % 2 ? ($k + 1) / 2 : -$k / 2)}]
         set clear 1
-        foreach other $placed {
-            lassign $other ox oy1 oy2 oloud
+        foreach other $taken {
+            lassign $other ox ofirst olast oloud
             set room [expr {$loud * $oloud < 0 ? 3 * $grid : $grid}]
-            if {abs($x - $ox) < $room - 0.05 && $y1 < $oy2 + 0.4 && $oy1 < $y2 + 0.4} { set clear 0; break }
+            if {abs($x - $ox) < $room - 0.05 && $first <= $olast && $ofirst <= $last} { set clear 0; break }
         }
         if {$clear} break
     }
-    set spine($net) [list $x $y2]
-    lappend placed [list $x $y1 $y2 $loud]
-    rect m4 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+    set spine($net) $x
+    lappend taken [list $x $first $last $loud]
 }
 
-foreach track $tracks {
-    lassign $track net ty xs
-    if {[info exists spine($net)]} {
-        set x [lindex $spine($net) 0]
-        lappend xs $x
-        via 3 $x $ty
+# Track spans, packed left edge first with 0.4 um between neighbours
+set packed {}
+set index 0
+foreach ch $channels {
+    set spans {}
+    foreach p [lindex $ch 1] {
+        set net [lindex $p 0]
+        set x [lindex $p 1]
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
     }
-    set xs [lsort -real $xs]
-    set x1 [expr {min([lindex $xs 0] - 0.2, ([lindex $xs 0] + [lindex $xs end]) / 2 - 0.4)}]
-    set x2 [expr {max([lindex $xs end] + 0.2, ([lindex $xs 0] + [lindex $xs end]) / 2 + 0.4)}]
-    rect m3 $x1 [expr {$ty-0.17}] $x2 [expr {$ty+0.17}]
+    set segments {}
+    dict for {net extent} $spans {
+        lassign $extent low high
+        if {[info exists spine($net)]} {
+            set low [expr {min($low, $spine($net))}]
+            set high [expr {max($high, $spine($net))}]
+        }
+        set middle [expr {($low + $high) / 2}]
+        lappend segments [list $net [expr {min($low - 0.2, $middle - 0.4)}] [expr {max($high + 0.2, $middle + 0.4)}]]
+    }
+    set ends {}
+    set slots {}
+    foreach segment [lsort -real -index 1 $segments] {
+        lassign $segment net low high
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] > $low - 0.4} { incr slot }
+        if {$slot == [llength $ends]} { lappend ends $high } else { lset ends $slot $high }
+        lappend slots [list $net $slot $low $high]
+    }
+    lappend packed [list [llength $ends] $slots]
+    incr index
+}
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+
+# rows and their channels, bottom up
+set bases [list [expr {$dac_top + 1.8}]]
+set y [expr {$dac_top + 1.8 + $pitch * [lindex $packed 0 0] + 0.6}]
+set centres {0.0}
+set index 1
+foreach placed_row $placed_rows {
+    lassign $placed_row type ring half devices
+    if {$ring eq "first"} {
+        set ring_bottom [expr {$y + 0.6}]
+        set y [expr {$y + 2.0}]
+    }
+    set below [expr {$y + 0.6}]
+    set cy [expr {$below + $pitch * [lindex $packed $index 0] + 0.6 + $half}]
+    foreach dev $devices {
+        lassign $dev name w l cx
+        place $name $type $w $l $cx $cy
+    }
+    set above [expr {$cy + $half + 0.6}]
+    if {$ring eq "last"} {
+        set ring_top [expr {$cy + $half + 1.0}]
+        guard_ring -2.5 $ring_bottom [expr {$left_end + 1.5}] $ring_top
+        guard_ring [expr {$split_x - 2.5}] $ring_bottom [expr {$right_end + 1.5}] $ring_top
+        set above [expr {$ring_top + 1.0}]
+    }
+    lappend bases $below $above
+    lappend centres $cy $cy
+    set y [expr {$above + $pitch * [lindex $packed [expr {$index + 1}] 0] + 0.6}]
+    incr index 2
+}
+
+# contacts, columns and tracks
+array set span {}
+foreach ch $channels base $bases cy $centres pack $packed {
+    lassign $ch side chpins
+    foreach slot [lindex $pack 1] {
+        lassign $slot net i x1 x2
+        set ty [expr {$base + $pitch * $i + 0.17}]
+        foreach p $chpins {
+            lassign $p pnet px dy
+            if {$pnet ne $net} continue
+            set py [expr {$cy + $dy}]
+            if {$side eq "up"} {
+                if {$cy != 0.0} { via 1 $px $py }
+                rect m2 [expr {$px-0.15}] [expr {$py-0.16}] [expr {$px+0.15}] [expr {$ty+0.19}]
+            } else {
+                via 1 $px $py
+                rect m2 [expr {$px-0.15}] [expr {$ty-0.19}] [expr {$px+0.15}] [expr {$py+0.16}]
+            }
+            via 2 $px $ty
+        }
+        if {[info exists spine($net)]} {
+            via 3 $spine($net) $ty
+            lappend span($net) $ty
+        }
+        rect m3 $x1 [expr {$ty-0.17}] $x2 [expr {$ty+0.17}]
+    }
+}
+
+# spines, ports ending 0.6 um above their last track for the label
+array set spine_top {}
+foreach net [array names spine] {
+    set ys [lsort -real $span($net)]
+    set x $spine($net)
+    set spine_top($net) [expr {[lindex $ys end] + ($net in $ports ? 0.6 : 0.2)}]
+    rect m4 [expr {$x-0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x+0.2}] $spine_top($net)
 }
 
 # ---------------------------------------------------------------------------
@@ -414,7 +463,8 @@ foreach track $tracks {
 set index 1
 foreach net $ports {
     if {![info exists spine($net)]} continue
-    lassign $spine($net) x y
+    set x $spine($net)
+    set y $spine_top($net)
     box values [u [expr {$x-0.2}]] [u [expr {$y-0.4}]] [u [expr {$x+0.2}]] [u $y]
     label $net c metal4
     port make $index
