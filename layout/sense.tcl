@@ -314,11 +314,22 @@ foreach ch $channels {
 }
 
 # Each spine sits over the mean of its pins, moved along the grid until it
-# clears every spine that it would overlap; the longest go first. Outputs
-# keep three grid steps from inputs, so that the latch edges do not kick back
-# into the gates of the linear stage.
-set inputs  {vgp vgn vgpq vgnq vgp_in vgn_in hs_ref ls_ref ls_far vref atest}
-set outputs {hs_p hs_n ls_p ls_n}
+# clears every spine that it would overlap; the longest go first. The groups
+# paired below keep three grid steps apart: latch edges must not kick back
+# into the gates of the linear stage, and a restorer's output must not couple
+# back into its own gate.
+set apart {
+    {hs_p hs_n ls_p ls_n} {vgp vgn vgpq vgnq vgp_in vgn_in hs_ref ls_ref ls_far vref atest}
+    {hrel las}            {hamp lamp}
+}
+proc room {net other} {
+    global apart grid
+    foreach {one two} $apart {
+        if {($net in $one && $other in $two) || ($net in $two && $other in $one)} { return [expr {3 * $grid}] }
+    }
+    return $grid
+}
+
 set order {}
 foreach net [array names reach] {
     if {$net ni $ports && [llength $reach($net)] < 2} continue
@@ -330,21 +341,19 @@ array set spine {}
 set taken {}
 foreach item [lsort -integer -decreasing -index 3 $order] {
     lassign $item net first last
-    set loud [expr {$net in $outputs ? 1 : ($net in $inputs ? -1 : 0)}]
     set mean [expr {[tcl::mathop::+ {*}$column($net)] / [llength $column($net)]}]
     set home [expr {$grid * round($mean / $grid)}]
     for {set k 0} {1} {incr k} {
         set x [expr {$home + $grid * ($k % 2 ? ($k + 1) / 2 : -$k / 2)}]
         set clear 1
         foreach other $taken {
-            lassign $other ox ofirst olast oloud
-            set room [expr {$loud * $oloud < 0 ? 3 * $grid : $grid}]
-            if {abs($x - $ox) < $room - 0.05 && $first <= $olast && $ofirst <= $last} { set clear 0; break }
+            lassign $other onet ox ofirst olast
+            if {abs($x - $ox) < [room $net $onet] - 0.05 && $first <= $olast && $ofirst <= $last} { set clear 0; break }
         }
         if {$clear} break
     }
     set spine($net) $x
-    lappend taken [list $x $first $last $loud]
+    lappend taken [list $net $x $first $last]
 }
 
 # Track spans, packed left edge first with 0.4 um between neighbours
