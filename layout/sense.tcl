@@ -231,7 +231,6 @@ set ports {vdd vss vgp vgn vgpq vgnq vref atest test tsel trim3 trim2 trim1
 set pitch      0.9
 set grid       1.6
 set gap        0.6
-set split_x    0.0
 
 # split column and right edge of the comparator halves
 set left_end  0.0
