@@ -75,8 +75,8 @@ cvgnq    vgnq    vss  0.2p
 
 xsense  vdd vss vgp vgn vgpq vgnq vref atest test tsel trim3 trim2 trim1 trim0
 +       ib sense_dac hs_p hs_n ls_p ls_n tout sense
-xdriver vdd vss hs_p hs_n ls_p ls_n en swen bgood test gp gn damp driver
-xpower  pvdd pgnd gp gn lx vout damp power
+xdriver vdd vss pvdd pgnd hs_p hs_n ls_p ls_n en swen bgood test gp gn damp driver
+xpower  pvdd pgnd vss gp gn lx vout damp power
 ctout   tout  vss 2p
 
 cw_lx   lx   pgnd 1.5p

@@ -7,5 +7,5 @@
 *.PININFO vdd:B vss:B
 .ends
 
-.subckt driver vdd vss hs_p hs_n ls_p ls_n en swen bgood test gp gn damp
+.subckt driver vdd vss pvdd pgnd hs_p hs_n ls_p ls_n en swen bgood test gp gn damp
 .ends
