@@ -6,8 +6,10 @@ CELLS    := bias linear sense driver power
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/%.spice)
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KPYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists run check test signoff clean
+.PHONY: all netlists layout layout-png run check test signoff clean
 
 all: netlists
 
@@ -25,6 +27,21 @@ build/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+# magic exits 0 when the script fails, so the old GDS goes first
+layout:
+	@mkdir -p build
+	@rm -f build/sense.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense.tcl
+	@test -s build/sense.gds || { echo "magic wrote no build/sense.gds"; exit 1; }
+
+# the datasheet's picture of the drawn cell
+layout-png: layout
+	$(KPYTHON) layout/plot_sense.py build/sense.gds doc/sense_layout.png
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
@@ -36,10 +53,11 @@ run: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/sense.toml
 	signoff run signoff/akeso.toml
 
-check: netlists test signoff
+check: netlists test layout signoff
 
 clean:
 	rm -rf build
