@@ -168,13 +168,13 @@ set rows {
         {ldum1 15 1.2 vss vss vss vss}
     } first}
     {n {
-        {mt12 4 2 hrel hbias vss vss} {mt5 4 1 ha1 hs_p htail vss}
+        {mt12_0 4 2 hrel hbias vss vss} {mt12_1 4 2 hrel hbias vss vss} {mt12_2 4 2 hrel hbias vss vss} {mt5 4 1 ha1 hs_p htail vss}
         {hm22 8 0.5 hs_p hc ht3 vss} {hm15 8 0.5 hc ha ht2 vss}
         {hm9 3 2 hb hfa vss vss} {hm7 3 2 hfa hfa vss vss}
         {hm3 4 2 htn ib vss vss} {hm17 4 2 ht2 ib vss vss} {hm24 8 2 ht3 ib vss vss}
         {hm8 3 2 hfb hfb vss vss} {hm10 3 2 ha hfb vss vss}
         {hm16 8 0.5 hd hb ht2 vss} {hm23 8 0.5 hs_n hd ht3 vss}
-        {mt6 4 1 hamp hs_n htail vss} {mt10 2 2 htail ib vss vss}
+        {mt6 4 1 hamp hs_n htail vss} {mt10 4 2 htail ib vss vss}
         {split}
         {lm31 7 0.5 ls_p ls_n vss vss} {lm29 4 0.5 ls_p ls_p vss vss}
         {lm22 8 0.5 le lc lt3 vss} {lm15 8 0.5 lc la lt2 vss}
@@ -198,8 +198,10 @@ set rows {
         {lm6_0 8 2 ltp pb vdd vdd} {lm6_1 8 2 ltp pb vdd vdd}
         {lm19 1 0.5 ld ld vdd vdd} {lm12 8 1.5 lb lb vdd vdd}
         {lm28 8 0.5 ls_n lf vdd vdd} {lm26 8 0.5 lf lf vdd vdd}
-        {mt1 4 1 la1 ls_n ltail vdd} {mt2 4 1 lamp ls_p ltail vdd} {mt9 8 2 ltail pb vdd vdd}
+        {mt1 4 1 la1 ls_n ltail vdd} {mt2 4 1 lamp ls_p ltail vdd} {mt9_0 8 2 ltail pb vdd vdd} {mt9_1 8 2 ltail pb vdd vdd}
         {mt14_0 8 2 las lbias vdd vdd} {mt14_1 8 2 las lbias vdd vdd}
+        {mt14_2 8 2 las lbias vdd vdd} {mt14_3 8 2 las lbias vdd vdd}
+        {mt14_4 8 2 las lbias vdd vdd} {mt14_5 8 2 las lbias vdd vdd}
     }}
     {p {
         {hdum2 12 1.5 htp htp htp htp}
@@ -315,11 +317,14 @@ foreach ch $channels {
 # Each spine sits over the mean of its pins, moved along the grid until it
 # clears every spine that it would overlap; the longest go first. The groups
 # paired below keep three grid steps apart: latch edges must not kick back
-# into the gates of the linear stage, and a restorer's output must not couple
-# back into its own gate.
+# into the gates of the linear stage, a restorer's output must not couple
+# back into its own gate, and the 5 V edges of the TOUT path must not reach
+# the comparators' inputs or their folded nodes.
 set apart {
     {hs_p hs_n ls_p ls_n} {vgp vgn vgpq vgnq vgp_in vgn_in hs_ref ls_ref ls_far vref atest}
     {hrel las}            {hamp lamp}
+    {hrel las hamp lamp sel_hs sel_ls tout_a tout_b tout test testb}
+    {vgp vgn vgpq vgnq vgp_in vgn_in hs_ref ls_ref ls_far vref atest hfa hfb lfa lfb}
 }
 proc room {net other} {
     global apart grid
