@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KPYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout layout-png run check test signoff clean
+.PHONY: all netlists layout layout-png run crossings check test signoff clean
 
 all: netlists
 
@@ -46,9 +46,19 @@ layout-png: layout
 # ---------------------------------------------------------------------------
 
 # the whole modulator at typical, then its waveforms
-run: netlists
+run: netlists layout
 	signoff sim signoff/akeso.toml track --corner tt
 	$(PYTHON) benches/plot_track.py build/signoff/akeso.sim.track/spec/track/tt/track.dat build/run/track.png
+
+# block benches at the crossed corners and track with a forced HS offset,
+# outside CI; the forced runs alter a schematic device by name
+crossings: netlists layout
+	signoff sim benches/crossings.toml bias startup linear -j 1 \
+	  --corner ss_cold_hv,ff_hot_lv,ss_hot_rc_low,ff_cold_rc_high --out build/signoff/crossings_analog
+	signoff sim benches/crossings.toml sense tout driver -j 2 --samples 0 \
+	  --corner ss_cold_hv,ff_hot_lv,ss_hot_rc_low,ff_cold_rc_high,sf_lv,fs_lv --out build/signoff/crossings_switch
+	signoff sim benches/crossings.toml track_hs_high track_hs_low -j 2 --schematic \
+	  --corner tt --out build/signoff/crossings_offset
 
 test:
 	$(PYTHON) -m pytest -q tests
