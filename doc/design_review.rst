@@ -157,8 +157,9 @@ table below lists what that reading found and how each case is covered now.
        limit of the PMOS array.
      - serious
      - PVDD and PGND pins for the arrays, the last driver stages and damped
-       on-chip decoupling. Every bond is modelled in every switching bench,
-       VSS included.
+       on-chip decoupling (1.25 nF on PVDD, 120 pF on VDD). The arrays' gate
+       levels come from rails filtered over 100 ns. Every bond is modelled in
+       every switching bench, VSS included.
      - track bench: vdd_ring_mv, pvdd_ring_mv, ripple_mv, lx_excursion_v and
        each array's largest gate-source voltage, at every corner
    * - Overlap and dead time were judged at 1 V of gate drive, where the NMOS
@@ -172,8 +173,9 @@ table below lists what that reading found and how each case is covered now.
        carried 22 to 58 mA, and the PMOS array while the NMOS array carried
        up to 82 mA (ff_cold).
      - moderate
-     - Detectors referred to each array's own supply release a turn-on only
-       below 5 mA in the other array.
+     - Detectors compare each array's gate with a replica of that array in
+       its own domain and release a turn-on only below 5 mA in the other
+       array.
      - driver bench: current in the other array at each release, at every
        corner
    * - The TOUT restorer was late on one edge by 6.5 mV at tt and 22.5 mV at
@@ -229,14 +231,16 @@ was drawn.
        charge and the switch node's charge, about 0.28 A, and 300 pF moves
        the rail by 0.47 V.
      - serious
-     - About 600 pF between PVDD and PGND with two bonds on each, damped near
-       1.3 ohm.
+     - Two bonds on each of PVDD and PGND and 1.25 nF between them, 1 nF of
+       it damped by 1.0 ohm, larger than the 600 pF first planned because LX
+       and the gate-source voltages needed it at ff_cold.
      - track bench pvdd_ring_mv
    * - At 5.5 V any overshoot of PVDD puts more than 5.5 V across the arrays'
        gates.
      - serious
-     - The last driver stages take their levels from gate-drive rails held
-       inside 5.5 V.
+     - The last driver stages take GN's high level and GP's low level from
+       rails filtered over 100 ns, which follow the mean of PVDD - PGND and
+       not its ring.
      - track bench pmos_vgs_max_v and nmos_vgs_max_v at every corner
    * - With one ground the coil current's steps move the on-chip VSS by about
        0.12 V under the gain-2 divider and the comparators' pairs.

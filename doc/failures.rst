@@ -128,6 +128,40 @@ Start-up overshoot of 3.7 times
    (W/L 0.42/8) and 290 fF on the loop's high-impedance node bring the peak to
    1.0 to 1.8 times the final current.
 
+Interlock detectors added 10 ns to each hand-over
+   The first release detectors were skewed inverters sized to trip at 1.4 to
+   3 mA of array current. Their outputs slewed at 0.25 V/ns, so each
+   hand-over grew by 10 to 12 ns, the body diode carried 19 % of the time and
+   the efficiency at tt fell to 83.4 %. Each detector is now a differential
+   pair that compares the array's gate with a small replica of that array in
+   its own domain (1/12.5 of the PMOS array on PVDD, 1/20 of the NMOS array
+   on PGND), with a tail switched by the driver's enable.
+
+Gate-drive rails back at the supply between edges
+   Rails filtered with 10 to 20 ns recovered before the next turn-off, and
+   the last stage's gate-drain feedthrough pushed GP 25 to 30 mV below PGND
+   and GN 20 mV above PVDD. The filters now hold 100 ns (500 ohm with 200 pF
+   for GN, 330 ohm with 300 pF for GP), and switched bleeds of 75 and 160 uA
+   keep the rails inside PVDD - PGND after a pause in switching.
+
+Gate-source voltage above 5.5 V at ff_cold
+   With the last stages straight on PVDD and PGND and 600 pF of decoupling,
+   the PMOS array saw 5.632 V and the NMOS array 5.555 V at ff_cold, and LX
+   went 1.012 V below ground. Three recorded attempts on the track bench at
+   ff_cold followed. Filtered rails of 50 ohm with 200 pF and 34 ohm with
+   300 pF gave 5.515 and 5.518 V. Rails of 100 and 50 ohm with a 240 um GN
+   hold device gave 5.515 and 5.521 V. Rails at 100 ns with 1.25 nF of PVDD
+   decoupling and 1.0 ohm of damping gave 5.416 and 5.460 V with LX at
+   0.981 V, and the switched bleeds brought the final figures to 5.347 and
+   5.407 V. The PVDD decoupling grew to about 0.25 mm2 of MIM capacitor on
+   the way, against 0.1 mm2 in the architecture.
+
+LX 1.01 V below ground at ff_cold
+   At -40 C the NMOS body diode drops about 0.9 V while it carries the off
+   phase at the top of the envelope, and the PGND ring after a PMOS-array
+   turn-off adds 0.1 V. The larger PVDD decoupling brings LX to 0.98 V below
+   ground.
+
 1.4 Trim routine and measurements
 ---------------------------------
 
@@ -151,6 +185,54 @@ Reverse channel conduction read as overlap
    both arrays as on while the PMOS array turned off, though no path from
    PVDD to PGND existed. Overlap now counts only while LX lies between the
    on-chip rails, where both currents must flow from PVDD to PGND.
+
+Mode-change recovery never ended
+   The mode bench first fitted delay and gain over its whole run, which took
+   in the collapse of VOUT while EN was low (the gain came out at 1.54), so
+   no change ever counted as recovered. The fit now comes from a quiet
+   stretch, 1.5 to 2.1 us, before the first change.
+
+Step vectors in a WHEN measure
+   ngspice's ``meas ... when`` on a 0/1 vector returned -inf and stopped the
+   driver bench's dead-time loop. The bench measures on the array currents
+   themselves.
+
+1.5 Layout of the sense cell
+----------------------------
+
+Latch-up rule errors in the DAC array
+   With guard rings alone, Magic's full rules gave 48 errors (LU.2 and LU.3),
+   because the middle columns of each 7 by 7 array lay more than 15 um from a
+   tap. Two tap bars across each array, joined to its ring, clear them.
+
+Stale DAC cell redrawn over
+   The DAC procedure loaded a sense_dac.mag left in the working folder, the
+   generator then named the new devices differently, and a rotation hit the
+   old resistor, for 16 DRC errors. The procedure now empties the cell
+   before it draws.
+
+Comparator outputs coupled into the inputs
+   The first routing put 10 to 17 fF between hs_n and vgn_in and between
+   hs_p and vgn. The output spines now keep three grid steps (4.8 um) from
+   the input nets, which leaves under 2 fF.
+
+TOUT late on the extracted cell
+   The restorers' current-limited edges met about 40 fF of wiring, so las
+   rose 11 ns after the comparator switched (3.5 ns on the schematic) and the
+   tout row read 0.62 mV at tt against 0.5 mV. Three layout attempts at tt
+   gave 0.742 mV (select gates beside the restorer outputs), 0.793 mV (the
+   restorers in the load row) and 0.714 mV (the outputs kept off their own
+   gates), all within the 0.1 mV noise of the bench's time step. The fix is
+   in the circuit: the pull devices carry 60 uA and the amplifier tails
+   20 uA.
+
+TOUT edges kicked the HS reference
+   With the faster restorers, the HS falling edge at ff_cold read 1.9 mV,
+   because hrel ran 6.3 fF against hs_ref and 2.9 fF against the folded node
+   hfa. Each TOUT edge pushed ATEST - VREF by 0.7 then -2.5 mV and the
+   comparator flipped back. The spines of the TOUT path now keep three grid
+   steps from the comparator inputs and folded nodes, which leaves 1.25 fF,
+   and the row reads 0.38 to 0.44 mV on the extracted cell at every corner.
 
 
 2. Budgets not met
@@ -183,3 +265,145 @@ missed. They are listed here because they narrow the margins of later work.
      - 8.5 MHz at ss_hot to 28 MHz at ff_cold, in bursts where the envelope
        turns, with 0.93 ns as the shortest dead time
      - track bench, whole sign-off run, schematic
+
+
+3. Crossed corners and mismatch
+===============================
+
+3.1 Crossed corners
+-------------------
+
+Each block's own bench was run once outside CI at the crossings that the
+specification's ranges allow, with the corners below (``make crossings``,
+configuration benches/crossings.toml).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_hv
+     - ss
+     - 5.5 V
+     - -40 C
+     - typical
+   * - ff_hot_lv
+     - ff
+     - 4.5 V
+     - 85 C
+     - typical
+   * - ss_hot_rc_low
+     - ss
+     - 4.5 V
+     - 85 C
+     - low
+   * - ff_cold_rc_high
+     - ff
+     - 5.5 V
+     - -40 C
+     - high
+   * - sf_lv, fs_lv
+     - sf, fs
+     - 4.5 V
+     - 27 C
+     - typical
+
+The table below gives the figures that the rows read, in the order of the
+corners above. The bias, start-up and linear figures come from
+``signoff sim benches/crossings.toml bias startup linear -j 1 --corner
+ss_cold_hv,ff_hot_lv,ss_hot_rc_low,ff_cold_rc_high`` on the schematic. The
+sense and tout figures come from the same command for those benches at all
+six corners, with the sense cell extracted from its final layout, and the
+driver figures from the driver bench on the final driver schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Values
+   * - start-up (us)
+     - at most 5
+     - 0.88, 1.01, 1.10, 0.83
+   * - DAC drift (ppm/K)
+     - at most 1000
+     - 43, 54, 47, 27
+   * - linear bandwidth (MHz)
+     - at least 8
+     - 21.4, 12.4, 15.6, 15.8
+   * - linear phase margin (deg)
+     - at least 50
+     - 72.7, 72.6, 70.0, 75.3
+   * - linear-only headroom (V)
+     - at least 3.98
+     - 3.9990, 3.9973, 3.9977, 3.9986
+   * - threshold gap (mV)
+     - at least 0
+     - 41.1, 37.9, 40.6, 39.7, 35.4, 39.5
+   * - hand-over overlap (ns)
+     - at most 0
+     - 0 at every crossing
+   * - TOUT trip error (mV)
+     - at most 0.5
+     - 0.40, 0.45, 0.40, 0.46, 0.44, 0.42
+   * - interlock overlap (ns)
+     - at most 0
+     - 0 at every crossing
+   * - current at each release (mA)
+     - at most 5
+     - 0.97, 0.42, 0.25, 2.01, 0.38, 0.37
+
+No block stopped working and no row was missed at a crossing, so none of them
+became a row of its own. Two block budgets moved: the bias current overshoots
+2.41 times its final value at ff_cold_rc_high on the 10 us ramp, and BGOOD
+rises at 67 % of the final current at ff_hot_lv on the 100 us ramp. The
+comparator delays on the extracted cell reach 17.0 ns (HS) and 10.0 ns (LS)
+at ff_hot_lv.
+
+3.2 Mismatch
+------------
+
+The sense bench (bias cell, both comparators, driver and arrays) ran over 30
+fixed-seed samples at tt before the final sizing of the TOUT restorers, on the
+schematic (``signoff sim signoff/akeso.toml sense --corner tt --samples 30``).
+The threshold gap was 21.4 mV at its smallest and no sample left both arrays
+conducting. The HS trip centre has a sigma of 6.38 mV and the LS trip centre,
+at code 10, 7.56 mV, which includes the bias cell's own mismatch in the DAC
+current. The rows threshold_order_mismatch and handover_mismatch hold the
+final circuit to the same in every CI run.
+
+3.3 Forced HS offset
+--------------------
+
+The track bench ran at tt with the HS offset forced to 3 sigma either way, by
+a threshold shift of 21.8 mV on one device of the HS VGN pair (Xhm4), set from
+the bench with ngspice's alter (``make crossings``, benches track_hs_high and
+track_hs_low, schematic sense cell). A 10 mV shift there moves the HS trip
+centre by 8.8 mV, so the runs stand for +19.1 and -19.1 mV. The table below
+gives their figures. They were run before the final sizing of the TOUT
+restorers, which sit outside the switching loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - HS +19.1 mV
+     - HS -19.1 mV
+   * - overlap with LX between the rails (ns)
+     - 0
+     - 0
+   * - shortest dead time (ns)
+     - 0.135
+     - 0.138
+   * - body-diode share (%)
+     - 5.9
+     - 9.3
+   * - efficiency (%)
+     - 85.7
+     - 84.7
+   * - tracking error (mV)
+     - 42.5
+     - 43.8
