@@ -65,12 +65,16 @@ rtrim0   trim0_s trim0 1k
 vsweep sweep 0 pwl(0 -0.5  0.3u -0.5  0.6u -0.05  3.6u 0.1  3.9u 0.5
 + 4.2u 0.5  4.5u 0.1  7.5u -0.05  7.8u -0.5)
 
-* steps of 20 mV overdrive past each measured trip point, 100 ps edges
+* Steps of 20 mV overdrive past each measured trip point, 100 ps edges. Where
+* the two comparators' trips lie under 40 mV apart, the steps between them
+* stop halfway, so that the switching edges cannot trip the other one early.
+.param hs_over = {min(0.02, 0.5 * (ls_up - hs_up))}
+.param ls_over = {min(0.02, 0.5 * (ls_dn - hs_dn))}
 vstep  step 0 pwl(0 -0.1
-+ 0.3u  -0.1           0.3001u {hs_up + 0.02}
-+ 0.5u  {hs_up + 0.02} 0.5001u {ls_up + 0.02}
-+ 0.7u  {ls_up + 0.02} 0.7001u {ls_dn - 0.02}
-+ 0.9u  {ls_dn - 0.02} 0.9001u {hs_dn - 0.02})
++ 0.3u  -0.1                0.3001u {hs_up + hs_over}
++ 0.5u  {hs_up + hs_over}   0.5001u {ls_up + 0.02}
++ 0.7u  {ls_up + 0.02}      0.7001u {ls_dn - ls_over}
++ 0.9u  {ls_dn - ls_over}   0.9001u {hs_dn - 0.02})
 
 bs    s      0 v = {phase} * v(step) + (1 - {phase}) * v(sweep)
 bvgp  vgp_s  0 v = {vgp0} + 0.5 * v(s)
@@ -176,7 +180,7 @@ alterparam ls_dn = $&ls_dn_v
 reset
 save v(hs_p) v(hs_n) v(ls_p) v(ls_n) v(gp) v(gn) v(pvdd) v(pgnd) v(lx)
 + @m.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 20p 1.1u
+tran 0.1n 1.1u
 let hs_rel = v(hs_n) - v(hs_p)
 let ls_asrt = v(ls_p) - v(ls_n)
 let vtop = v(pvdd)[0]

@@ -162,6 +162,14 @@ LX 1.01 V below ground at ff_cold
    turn-off adds 0.1 V. The larger PVDD decoupling brings LX to 0.98 V below
    ground.
 
+Detector output floating in test mode
+   With the switcher held off, the PMOS release detector's tail is off and
+   its output gpnh floated at 4.6 V, so the inverter after it drew 24 uA
+   from PVDD at ff_cold and 12 uA at tt, and the test_mode_switcher row
+   failed at those corners. A 1 um PMOS holds gpnh at PVDD while the tail is
+   off, which gives the inverter the state it had anyway, and the arrays'
+   supply then draws 6 to 9 nA in test mode.
+
 1.4 Trim routine and measurements
 ---------------------------------
 
@@ -196,6 +204,13 @@ Step vectors in a WHEN measure
    ngspice's ``meas ... when`` on a 0/1 vector returned -inf and stopped the
    driver bench's dead-time loop. The bench measures on the array currents
    themselves.
+
+Sense bench steps tripped the other comparator
+   In 4 of 30 mismatch samples the falling trips of the two comparators lay
+   only 24 mV apart, so the step that releases LS left S 4 mV above the HS
+   trip and the switching edge tripped HS early. The following delay measure
+   found nothing and the bench failed. Where the trips lie under 40 mV apart
+   the steps between them now stop halfway.
 
 1.5 Layout of the sense cell
 ----------------------------
@@ -238,33 +253,46 @@ TOUT edges kicked the HS reference
 2. Budgets not met
 ==================
 
-The first cut meets its rows with some of the architecture's block budgets
-missed. They are listed here because they narrow the margins of later work.
+The design meets its rows with some of the architecture's block budgets and
+some expected figures missed. They are listed here because they narrow the
+margins of later work. The track figures come from the whole sign-off run of
+CI with the sense cell extracted.
 
 .. list-table::
    :header-rows: 1
 
-   * - Budget
+   * - Budget or expected figure
      - Figure
      - Run
    * - LS random offset under 4 mV sigma
-     - 4.95 mV (20 samples, sense bench), 7.6 mV untrimmed in test mode (30
-       samples, trim bench at tt)
-     - schematic
-   * - comparator delay 5 ns at 20 mV overdrive
-     - HS 10 ns when recovering from 100 mV below its threshold, 4.5 ns on the
-       other edge
+     - 7.56 mV at code 10 with the bias cell's own mismatch in the DAC
+       current (30 samples); the trimmed offset holds over 30 samples
      - sense bench at tt, schematic
+   * - comparator delay 5 ns at 20 mV overdrive
+     - HS 10.8 ns and LS 5.4 ns on the schematic, HS 15.3 ns and LS 9.2 ns
+       on the extracted cell, where the wiring adds about 2 pF
+     - sense bench at tt
    * - BGOOD at 80 % of the final bias current
-     - 69 to 76 % on a 100 us supply ramp, where BGOOD watches the Vgs/R leg
-     - startup bench, schematic
+     - 67 to 76 % on a 100 us supply ramp, where BGOOD watches the Vgs/R leg
+     - startup bench, schematic, locked and crossed corners
    * - start-up without overshoot
-     - up to 1.81 times the final current at ff_cold (10 us ramp)
-     - startup bench, schematic
+     - up to 2.41 times the final current at ff_cold_rc_high (10 us ramp)
+     - startup bench, schematic, crossed corner
    * - average switching frequency 6 to 12 MHz
-     - 8.5 MHz at ss_hot to 28 MHz at ff_cold, in bursts where the envelope
-       turns, with 0.93 ns as the shortest dead time
-     - track bench, whole sign-off run, schematic
+     - 5.0 MHz at ss_hot to 17.5 MHz at ff_cold
+     - track bench
+   * - output ripple under 200 mV peak to peak after the supply repairs
+     - 264, 337, 203 and 187 mV at tt, ss_hot, ss_cold and ff_cold. The VDD
+       ring is down to 11 to 24 mV, and what remains is the switching ripple
+       through the linear stage, which grows with the loop delay
+     - track bench
+   * - tracking error under 45 mV at every corner (the row is 60 mV)
+     - 53.4 mV at ss_hot, 42.7 mV at tt
+     - track bench
+   * - PVDD decoupling of about 0.1 mm2
+     - about 0.34 mm2 with the gate-drive rail filters and the VDD
+       decoupling, 0.25 mm2 of it MIM on PVDD
+     - estimate from the capacitor sizes in the power and driver cells
 
 
 3. Crossed corners and mismatch
