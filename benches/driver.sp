@@ -123,7 +123,7 @@ xdrv_n   vdd_n vss_n pvdd_n pgnd_n hs_p_n hs_n_n ls_p_n ls_n_n en swen bgood tes
 +        gp_n gn_n damp_n driver
 xpow_n   pvdd_n pgnd_n vss_n gp_n gn_n lx_n lx_n damp_n power
 vlx_n    lx_n   0 0
-vgp_n    gpf_n  0 pwl(0 {vdd-2.5} 200n {vdd-2.5} 1500n {vdd})
+vgp_n    gpf_n  0 pwl(0 {vdd-2.5} 200n {vdd-2.5} 1500n {vdd} 1800n {vdd})
 rgp_n    gpf_n  gp_n 0.1
 cw_gn_n  gn_n   pgnd_n 0.3p
 
@@ -139,7 +139,7 @@ xdrv_p   vdd_p vss_p pvdd_p pgnd_p hs_p_p hs_n_p ls_p_p ls_n_p en swen bgood tes
 +        gp_p gn_p damp_p driver
 xpow_p   pvdd_p pgnd_p vss_p gp_p gn_p lx_p lx_p damp_p power
 vlx_p    lx_p   0 {vdd}
-vgn_p    gnf_p  0 pwl(0 2.5 200n 2.5 1500n 0)
+vgn_p    gnf_p  0 pwl(0 2.5 200n 2.5 1500n 0 1800n 0)
 rgn_p    gnf_p  gn_p 0.1
 cw_gp_p  gp_p   pgnd_p 0.4p
 
@@ -150,7 +150,7 @@ save v(vdd) v(pvdd) v(pgnd) v(gp) v(gn) v(damp) v(lx) v(hs_d) v(ls_d)
 + @m.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
 + v(gp_n) v(xdrv_n.gphigh) @m.xpow_n.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
 + v(gn_p) v(xdrv_p.gnlow) @m.xpow_p.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 20p 1810n
+tran 20p 1800n
 
 * Each array is on while its own channel carries more than 5 mA. Both on
 * is a shoot-through path only with LX between PGND and PVDD; beyond a rail

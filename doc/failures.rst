@@ -212,6 +212,16 @@ Sense bench steps tripped the other comparator
    found nothing and the bench failed. Where the trips lie under 40 mV apart
    the steps between them now stop halfway.
 
+Planted driver fault aborts at tt
+   The planted fault draws the release detector's reference sink at L 2
+   instead of L 20. It raises the release current to 9.3 mA at ff_cold, so
+   the interlock_release row fails there, but since the detector's output
+   got its hold-off PMOS the patched driver bench stops at tt with a time
+   step too small at the very end of its run, after its figures were taken
+   (3.6 mA). Moving the stop time by 10 ns and removing the ramps' last
+   breakpoint moved the abort with it. A crash is no catch, so the fault
+   stays in and is listed in signoff/pending.
+
 1.5 Layout of the sense cell
 ----------------------------
 

@@ -130,6 +130,15 @@ do, and that item is open in `signoff/pending`. The crossed corners, the mismatc
 figures and the runs with a forced HS offset are in doc/failures.rst,
 section 3, and the budgets that are missed in section 2.
 
+Two faults are planted as patches in tests/faults/, each applied by the
+sign-off to a copy of the project. The layout fault (a drain of the HS input
+pair routed to the wrong side) is caught by LVS. The circuit fault in the
+driver (the release detector's reference sink drawn short) raises the release
+current to 9.3 mA at ff_cold, but its driver run aborts at tt, which counts as
+no catch, so that item is open in `signoff/pending`. In the run named above
+this abort made `signoff run signoff/akeso.toml` end in SIGNOFF FAIL before the
+item was listed.
+
 ## 3. Drawn comparator pair
 
 The sense cell is drawn by layout/sense.tcl, which places the kit's devices
