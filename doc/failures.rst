@@ -292,7 +292,7 @@ CI with the sense cell extracted.
      - 5.0 MHz at ss_hot to 17.5 MHz at ff_cold
      - track bench
    * - output ripple under 200 mV peak to peak after the supply repairs
-     - 264, 337, 203 and 187 mV at tt, ss_hot, ss_cold and ff_cold. The VDD
+     - 264, 337, 203 and 181 mV at tt, ss_hot, ss_cold and ff_cold. The VDD
        ring is down to 11 to 24 mV, and what remains is the switching ripple
        through the linear stage, which grows with the loop delay
      - track bench
