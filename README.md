@@ -42,9 +42,8 @@ The figures below come from one whole run of `make check` by `.ci/run` on a
 clean clone of commit 0cf8ec4. In every track, trim, sense and tout run the
 sense cell is the netlist extracted from its layout, with its wiring
 capacitance, and the other four cells are schematics with estimated wire
-loads. The model is not built
-yet, so no figure comes from it. Rows that are not met are listed in
-`signoff/pending`.
+loads. The model is not built yet, so no figure comes from it. Rows that are
+not met are listed in `signoff/pending`.
 
 The waveforms of the tracking bench at tt in that run are below, drawn by
 benches/plot_track.py (trim code 9). The switcher follows the slow part
