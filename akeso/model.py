@@ -2,7 +2,25 @@
 # model.py  Behavioural model of the modulator's errors and losses
 # -----------------------------------------------------------------------------
 
+import bisect
+import dataclasses
+import json
+import math
+from collections import deque
 from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure
+
+STEP = 0.1e-9
+SETTLE = 1e-6
+MEASURED = 2e-6
+LONGEST_DELAY = 200e-9
+
+
+class ParameterError(ValueError):
+    """A parameter set that the model cannot run on."""
 
 
 # ---------------------------------------------------------------------------
@@ -54,3 +72,545 @@ class Parameters:
     coil_ohm: float = 1.0
     gain: float = 2.0
     bond_h: float = 0.5e-9         # two wires on PVDD, the same on PGND
+
+    # channel current rise and fall at a switch edge
+    switch_edge_s: float = 1.5e-9
+
+
+SCALARS = [field.name for field in dataclasses.fields(Parameters)
+           if field.name not in ("sense_current_a", "sense_voltage_v")]
+POSITIVE = ("supply_v", "bandwidth_hz", "load_ohm", "coil_h", "gain")
+
+
+def check(parameters):
+    """The same parameters, or a ParameterError naming the first bad field."""
+    for name in SCALARS:
+        value = getattr(parameters, name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ParameterError(f"{name} is {value!r}, not a number")
+        if not math.isfinite(value):
+            raise ParameterError(f"{name} is {value}, not a finite number")
+    for name in POSITIVE:
+        if getattr(parameters, name) <= 0:
+            raise ParameterError(f"{name} must be positive, not {getattr(parameters, name):g}")
+    for name in SCALARS:
+        if name.startswith(("hs_", "ls_")) or name in POSITIVE:
+            continue
+        if getattr(parameters, name) < 0:
+            raise ParameterError(f"{name} must not be negative, not {getattr(parameters, name):g}")
+
+    # hysteresis of each comparator
+    if parameters.hs_on_v >= parameters.hs_off_v:
+        raise ParameterError(f"HS turns the PMOS array on at {parameters.hs_on_v:g} V, "
+                             f"not below its release at {parameters.hs_off_v:g} V")
+    if parameters.ls_off_v >= parameters.ls_on_v:
+        raise ParameterError(f"LS releases the NMOS array at {parameters.ls_off_v:g} V, "
+                             f"not below its turn-on at {parameters.ls_on_v:g} V")
+
+    # sense curve
+    try:
+        current = np.asarray(parameters.sense_current_a, dtype=float)
+        voltage = np.asarray(parameters.sense_voltage_v, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ParameterError(f"sense curve is not a list of numbers: {error}") from None
+    if current.ndim != 1 or current.shape != voltage.shape or current.size < 2:
+        raise ParameterError(f"sense curve has {current.size} currents and {voltage.size} "
+                             "voltages, at least two equal in number needed")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(voltage))):
+        raise ParameterError("sense curve holds NaN or infinite values")
+    order = np.argsort(current)
+    if np.any(np.diff(current[order]) <= 0):
+        raise ParameterError("sense curve repeats a current")
+    if np.any(np.diff(voltage[order]) >= 0):
+        raise ParameterError("S must fall as the linear stage sources more, "
+                             "and the sense curve does not")
+    return parameters
+
+
+def read_parameters(path):
+    """Parameters from a JSON file of {"field": {"value": ..., "source": ...}}."""
+    with open(path) as file:
+        entries = json.load(file)
+    known = {field.name for field in dataclasses.fields(Parameters)}
+    unknown = sorted(set(entries) - known)
+    if unknown:
+        raise ParameterError(f"{path} names unknown fields: {', '.join(unknown)}")
+    values = {}
+    for name, entry in entries.items():
+        value = entry["value"] if isinstance(entry, dict) else entry
+        values[name] = tuple(value) if isinstance(value, list) else value
+    try:
+        parameters = Parameters(**values)
+    except TypeError as error:
+        raise ParameterError(f"{path}: {error}") from None
+    return check(parameters)
+
+
+# ---------------------------------------------------------------------------
+# Envelopes
+# ---------------------------------------------------------------------------
+
+def sine(frequency=1e6, settle=SETTLE, measured=MEASURED, step=STEP, offset=1.25, amplitude=0.75):
+    """Time and VREF of a sine envelope, which the gain-2 stage maps to VOUT."""
+    time = np.arange(int(round((settle + measured) / step)) + 1) * step
+    return time, offset + amplitude * np.sin(2 * math.pi * frequency * time)
+
+
+# ---------------------------------------------------------------------------
+# Hysteretic loop in the time domain
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Waveform:
+    """Samples of the loop on its fixed step; coil has one sample more."""
+
+    step: float
+    time: np.ndarray
+    vref: np.ndarray
+    vout: np.ndarray
+    lx: np.ndarray
+    coil: np.ndarray
+    linear: np.ndarray
+    sense: np.ndarray
+    pmos: np.ndarray
+    nmos: np.ndarray
+
+
+class SenseCurve:
+    """S against linear-stage current, linear between points and beyond the ends."""
+
+    def __init__(self, parameters):
+        pairs = sorted(zip(parameters.sense_current_a, parameters.sense_voltage_v))
+        self.current = [float(current) for current, _ in pairs]
+        self.voltage = [float(voltage) for _, voltage in pairs]
+
+    def __call__(self, current):
+        index = bisect.bisect_right(self.current, current) - 1
+        index = min(max(index, 0), len(self.current) - 2)
+        low, high = self.current[index], self.current[index + 1]
+        fraction = (current - low) / (high - low)
+        return self.voltage[index] + fraction * (self.voltage[index + 1] - self.voltage[index])
+
+
+class TransportDelay:
+    """A switch request reaching its array after the on or the off delay, in steps.
+
+    A request pulse shorter than the difference of the two delays is lost, as in
+    a real gate chain, instead of arriving after its own end.
+    """
+
+    def __init__(self, on_steps, off_steps):
+        self.on_steps = max(1, on_steps)
+        self.off_steps = max(1, off_steps)
+        self.queue = deque()
+        self.state = False
+
+    def request(self, index, state):
+        due = index + (self.on_steps if state else self.off_steps)
+        if self.queue and self.queue[-1][0] >= due:
+            self.queue.pop()
+        else:
+            self.queue.append((due, state))
+
+    def at(self, index):
+        while self.queue and self.queue[0][0] <= index:
+            self.state = self.queue.popleft()[1]
+        return self.state
+
+
+def simulate(parameters, time, vref, step=STEP):
+    """The loop of the modulator on a fixed step, from a VREF record.
+
+    After the behavioural model of the dissertation on wideband envelope
+    tracking and hybrid EER power amplifiers for WLAN 802.11g OFDM signals,
+    Chapter 4, Figure 4.6: the coil integrates LX - VOUT, the linear stage holds
+    VOUT and carries the difference to the load, and the comparators switch on
+    the linear-stage current, here read through S at the class-AB gates.
+    """
+    p = check(parameters)
+    time = np.asarray(time, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    if time.ndim != 1 or time.shape != vref.shape or time.size < 2:
+        raise ParameterError("VREF record needs equal time and value arrays of two samples or more")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(vref)):
+        raise ParameterError("VREF record has a time that does not rise or a value that is not finite")
+    if not step > 0:
+        raise ParameterError(f"step must be positive, not {step:g}")
+    count = int(math.floor((time[-1] - time[0]) / step * (1 + 1e-12))) + 1
+    grid = time[0] + step * np.arange(count)
+    reference = np.interp(grid, time, vref)
+
+    # first-order filters on the step: closed-loop bandwidth and sense lag
+    follow = 1.0 - math.exp(-2 * math.pi * p.bandwidth_hz * step)
+    lag = 1.0 - math.exp(-step / p.sense_lag_s) if p.sense_lag_s > 0 else 1.0
+
+    # The output inductance of the closed loop is solved implicitly, so it
+    # needs no step finer than L/R_load.
+    reactance = p.output_inductance_h / step
+    impedance = p.output_resistance_ohm + reactance
+    divisor = 1.0 + impedance / p.load_ohm
+
+    supply, ron_p, ron_n, diode = p.supply_v, p.pmos_ron_ohm, p.nmos_ron_ohm, p.diode_drop_v
+    slope, coil_ohm = step / p.coil_h, p.coil_ohm
+    hs_on, hs_off, ls_on, ls_off = p.hs_on_v, p.hs_off_v, p.ls_on_v, p.ls_off_v
+    curve = SenseCurve(p)
+    high_side = TransportDelay(round(p.pmos_on_delay_s / step), round(p.pmos_off_delay_s / step))
+    low_side = TransportDelay(round(p.nmos_on_delay_s / step), round(p.nmos_off_delay_s / step))
+
+    vout_out = [0.0] * count
+    lx_out = [0.0] * count
+    coil_out = [0.0] * (count + 1)
+    linear_out = [0.0] * count
+    sense_out = [0.0] * count
+    pmos_out = [False] * count
+    nmos_out = [False] * count
+
+    # start at the operating point, with the coil carrying the load
+    target = p.gain * float(reference[0])
+    coil = target / p.load_ohm
+    linear = 0.0
+    sensed = 0.0
+    hs_state = ls_state = False
+    pmos = nmos = False
+
+    for index in range(count):
+        target += follow * (p.gain * reference[index] - target)
+
+        # driver with its interlock
+        pmos_request = high_side.at(index)
+        nmos_request = low_side.at(index)
+        pmos = pmos and pmos_request
+        nmos = nmos and nmos_request
+        if pmos_request and not pmos and not nmos:
+            pmos = True
+        if nmos_request and not nmos and not pmos:
+            nmos = True
+
+        # linear stage: VOUT = gain VREF - (R + sL) i_lin, i_lin = VOUT/R_load - i_coil
+        vout = (target + impedance * coil + reactance * linear) / divisor
+        linear = vout / p.load_ohm - coil
+
+        # switch node
+        if pmos:
+            lx = supply - coil * ron_p
+        elif nmos:
+            lx = -coil * ron_n
+        elif coil > 0:
+            lx = -diode
+        elif coil < 0:
+            lx = supply + diode
+        else:
+            lx = vout
+
+        vout_out[index] = vout
+        lx_out[index] = lx
+        coil_out[index] = coil
+        linear_out[index] = linear
+        pmos_out[index] = pmos
+        nmos_out[index] = nmos
+
+        # comparators on the lagged sense voltage
+        sensed += lag * (linear - sensed)
+        s = curve(sensed)
+        sense_out[index] = s
+        if s < hs_on and not hs_state:
+            hs_state = True
+            high_side.request(index, True)
+        elif s > hs_off and hs_state:
+            hs_state = False
+            high_side.request(index, False)
+        if s > ls_on and not ls_state:
+            ls_state = True
+            low_side.request(index, True)
+        elif s < ls_off and ls_state:
+            ls_state = False
+            low_side.request(index, False)
+
+        # coil, which stops at zero once both arrays are off
+        following = coil + slope * (lx - coil * coil_ohm - vout)
+        if not pmos and not nmos and coil != 0 and (following > 0) != (coil > 0):
+            following = 0.0
+        coil = following
+
+    coil_out[count] = coil
+    return Waveform(step=step, time=grid, vref=reference, vout=np.array(vout_out),
+                    lx=np.array(lx_out), coil=np.array(coil_out), linear=np.array(linear_out),
+                    sense=np.array(sense_out), pmos=np.array(pmos_out), nmos=np.array(nmos_out))
+
+
+# ---------------------------------------------------------------------------
+# Switch edges
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Edges:
+    """Indices of the switch edges inside a window, each array's own."""
+
+    pmos_on: np.ndarray
+    pmos_off: np.ndarray
+    nmos_on: np.ndarray
+    nmos_off: np.ndarray
+
+
+def edges(waveform, first, last):
+    start = max(first, 1)
+    found = {}
+    for name in ("pmos", "nmos"):
+        state = getattr(waveform, name)
+        now, before = state[start:last], state[start - 1:last - 1]
+        found[f"{name}_on"] = np.nonzero(now & ~before)[0] + start
+        found[f"{name}_off"] = np.nonzero(~now & before)[0] + start
+    return Edges(**found)
+
+
+def swing(waveform, index):
+    """How far LX moves at the edges of the given indices, in V."""
+    return np.abs(waveform.lx[index] - waveform.lx[index - 1])
+
+
+def pvdd_current(parameters, waveform):
+    """Current drawn from PVDD by the arrays: the PMOS channel or its body diode."""
+    pmos_diode = ~waveform.pmos & ~waveform.nmos & (waveform.coil[:-1] < 0)
+    return np.where(waveform.pmos | pmos_diode, waveform.coil[:-1], 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Loss terms, each in W averaged over the window
+# ---------------------------------------------------------------------------
+
+def conduction_loss(p, waveform, first, last):
+    """Switch conduction, integrated on the waveform.
+
+    Kwak, "High efficiency wideband envelope tracking power amplifier for
+    next-generation wireless communications", Chapter 2, eq. 2.2:
+    D Ion^2 Ronp + (1 - D) Ion^2 Ronn, with D and Ion taken sample by sample.
+    """
+    coil = waveform.coil[first:last]
+    ron = np.where(waveform.pmos[first:last], p.pmos_ron_ohm,
+                   np.where(waveform.nmos[first:last], p.nmos_ron_ohm, 0.0))
+    return float(np.mean(ron * coil ** 2))
+
+
+def crossover_energy(p, waveform, found):
+    """Channel current and LX voltage overlapping at the edges, in J.
+
+    Kwak, "High efficiency wideband envelope tracking power amplifier for
+    next-generation wireless communications", Chapter 2, eq. 2.4:
+    Vdmax Ion tcross fsw / alpha with alpha = 2, summed edge by edge.
+
+    A turn-on is hard when the coil current holds LX at the other rail (PMOS
+    with the coil current positive, NMOS with it negative). The array then
+    takes the whole coil current over the edge time while the opposite body
+    diode holds LX, which gives Vdmax Ion tcross / 2.
+
+    At the turn-off of the array that carries the coil current, the switch
+    node capacitance takes that current while the channel current falls
+    linearly over the edge time tf. LX moves by I t^2 / (2 C tf), so the
+    overlap is I^2 tf^2 / (24 C) while LX needs longer than tf / 2 to swing
+    (its transition time C V / I), and tends to V I tf / 2 (alpha = 2) as C
+    vanishes. Any other edge lets the current pass to the array's own body
+    diode at a drop of Vd and counts no overlap.
+    """
+    edge = p.switch_edge_s
+    coil = waveform.coil
+    energy = 0.0
+
+    # hard turn-on
+    for index, sign in ((found.pmos_on, 1.0), (found.nmos_on, -1.0)):
+        current = sign * coil[index]
+        hard = current > 0
+        energy += float(np.sum(swing(waveform, index[hard]) * current[hard] * edge / 2))
+
+    # turn-off with the capacitance snubbing LX
+    capacitance = p.lx_capacitance_f
+    for index, sign in ((found.pmos_off, 1.0), (found.nmos_off, -1.0)):
+        current = sign * coil[index]
+        carried = current > 0
+        current, volts = current[carried], swing(waveform, index[carried])
+        if capacitance == 0 or edge == 0:
+            energy += float(np.sum(volts * current * edge / 2))
+            continue
+        reach = np.sqrt(2 * capacitance * volts * edge / current)
+        early = reach >= edge
+        snubbed = current ** 2 * edge ** 2 / (24 * capacitance)
+        reach = np.minimum(reach, edge)
+        clamped = (current ** 2 / (2 * capacitance * edge) * (reach ** 3 / 3 - reach ** 4 / (4 * edge))
+                   + volts * current * (edge - reach) ** 2 / (2 * edge))
+        energy += float(np.sum(np.where(early, snubbed, clamped)))
+    return energy
+
+
+def switch_node_energy(p, waveform, found):
+    """Charge of the switch node capacitance at the turn-on edges, in J.
+
+    Kwak, "High efficiency wideband envelope tracking power amplifier for
+    next-generation wireless communications", Chapter 2, eq. 2.5:
+    Cd Vdmax^2 fsw, which counts both edges of a cycle as hard.
+
+    Only a turn-on moves LX through a channel. The hard one (PMOS with the coil
+    current positive) charges Clx from -Vd to the supply and loses half of
+    Clx dV^2 in the channel. The half that Clx stores goes back to the coil at
+    the following turn-off, where the coil current itself carries LX down, so
+    that edge loses nothing here. A turn-on after the array's own body diode
+    moves LX by about Vd only.
+    """
+    index = np.concatenate([found.pmos_on, found.nmos_on])
+    return float(np.sum(0.5 * p.lx_capacitance_f * swing(waveform, index) ** 2))
+
+
+def gate_drive_energy(p, found):
+    """Gate drive, in J.
+
+    Kwak, "High efficiency wideband envelope tracking power amplifier for
+    next-generation wireless communications", Chapter 2, eq. 2.6: Cg Vgs^2 fsw,
+    here the energy per on/off cycle of both arrays from the block simulation.
+    A cycle counts half for each array's turn-on, so a PMOS cycle with no NMOS
+    pulse (where the switcher saturates) costs half the energy.
+    """
+    return p.drive_energy_j * 0.5 * (found.pmos_on.size + found.nmos_on.size)
+
+
+def damping_energy(p, supply_current, found):
+    """Ring of the bonds after each step of the arrays' supply current, in J.
+
+    An estimate: the on-chip decoupling takes every step of the PVDD current,
+    and the loop of the PVDD and PGND bonds (2 bond_h) is left with
+    0.5 L dI^2, which its damping resistor dissipates before the next edge.
+    Only the PMOS edges step that current, since the NMOS channel and its body
+    diode both return through PGND.
+    """
+    index = np.concatenate([found.pmos_on, found.pmos_off, found.nmos_on, found.nmos_off])
+    step = supply_current[index] - supply_current[index - 1]
+    return float(np.sum(0.5 * 2 * p.bond_h * step ** 2))
+
+
+def diode_loss(p, waveform, first, last):
+    """Body diode while both arrays are off: Vd |i_coil|."""
+    off = ~waveform.pmos[first:last] & ~waveform.nmos[first:last]
+    return float(np.mean(np.where(off, p.diode_drop_v * np.abs(waveform.coil[first:last]), 0.0)))
+
+
+def coil_loss(p, waveform, first, last):
+    return float(np.mean(p.coil_ohm * waveform.coil[first:last] ** 2))
+
+
+def linear_loss(p, waveform, first, last):
+    """Output devices of the linear stage, on the waveform.
+
+    Kwak, "High efficiency wideband envelope tracking power amplifier for
+    next-generation wireless communications", Chapter 4, eq. 4.2 (MN sinks
+    Isw - Iload at Vout) and eq. 4.3 (MP sources Iload - Isw across VDD - Vout).
+    Sourcing draws i_lin from the supply, sinking draws nothing.
+    """
+    linear, vout = waveform.linear[first:last], waveform.vout[first:last]
+    sinking = np.maximum(-linear, 0.0) * vout
+    sourcing = np.maximum(linear, 0.0) * (p.supply_v - vout)
+    return float(np.mean(sinking + sourcing))
+
+
+def quiescent_loss(p):
+    return p.quiescent_a * p.supply_v
+
+
+# ---------------------------------------------------------------------------
+# Predictions
+# ---------------------------------------------------------------------------
+
+LOSSES = ["conduction", "crossover", "switch_node", "gate_drive", "body_diode", "coil",
+          "linear_stage", "quiescent", "damping"]
+
+
+@dataclass
+class Prediction:
+    """Figures of one model run over its measured window; powers in mW."""
+
+    efficiency_pct: float
+    fsw_mhz: float
+    tracking_error_mv: float       # waveform error and .noise in quadrature
+    waveform_error_mv: float
+    noise_mv: float
+    ripple_mv: float
+    switcher_share_pct: float
+    diode_pct: float
+    load_mw: float
+    supply_mw: float               # load plus every loss term
+    losses: dict
+    supply_from_currents_mw: float
+    stored_mw: float               # rise of the coil's energy over the window
+    waveform: Waveform = dataclasses.field(repr=False, default=None)
+
+    def table(self):
+        """The loss table as aligned text."""
+        lines = [f"{'Loss':<14}{'mW':>9}"]
+        lines += [f"{name:<14}{value:9.2f}" for name, value in self.losses.items()]
+        lines.append(f"{'total':<14}{sum(self.losses.values()):9.2f}")
+        lines.append(f"{'load':<14}{self.load_mw:9.2f}")
+        lines.append(f"{'supply':<14}{self.supply_mw:9.2f}")
+        return "\n".join(lines)
+
+
+def window(waveform, settle, measured):
+    first = int(round(settle / waveform.step))
+    last = first + int(round(measured / waveform.step))
+    if measured <= 0 or first < 0 or last > waveform.time.size:
+        raise ParameterError(f"window of {settle:g} s settle and {measured:g} s measured "
+                             f"lies outside the record of {waveform.time.size} steps")
+    return first, last
+
+
+def predict(parameters, time, vref, settle, measured, step=STEP, longest_delay=LONGEST_DELAY):
+    """Run the loop on a VREF record and read its figures over the measured window."""
+    p = check(parameters)
+    waveform = simulate(p, time, vref, step)
+    first, last = window(waveform, settle, measured)
+    duration = (last - first) * step
+    found = edges(waveform, first, last)
+    supply_current = pvdd_current(p, waveform)
+
+    # loss terms
+    watts = {
+        "conduction":   conduction_loss(p, waveform, first, last),
+        "crossover":    crossover_energy(p, waveform, found) / duration,
+        "switch_node":  switch_node_energy(p, waveform, found) / duration,
+        "gate_drive":   gate_drive_energy(p, found) / duration,
+        "body_diode":   diode_loss(p, waveform, first, last),
+        "coil":         coil_loss(p, waveform, first, last),
+        "linear_stage": linear_loss(p, waveform, first, last),
+        "quiescent":    quiescent_loss(p),
+        "damping":      damping_energy(p, supply_current, found) / duration,
+    }
+    load = float(np.mean(waveform.vout[first:last] ** 2) / p.load_ohm)
+    supply = load + sum(watts.values())
+
+    # the same supply from the currents on the waveform and the edge energies
+    linear_draw = np.maximum(waveform.linear[first:last], 0.0)
+    core = p.supply_v * (p.quiescent_a + float(np.mean(linear_draw)))
+    edge_watts = sum(watts[name] for name in ("crossover", "switch_node", "gate_drive", "damping"))
+    from_currents = p.supply_v * float(np.mean(supply_current[first:last])) + edge_watts + core
+    stored = 0.5 * p.coil_h * (waveform.coil[last] ** 2 - waveform.coil[first] ** 2) / duration
+
+    # tracking against VREF, as the transistor bench reads it
+    span = slice(first, last)
+    error = measure.tracking_error_mv(waveform.time[span], waveform.vref[span], waveform.vout[span],
+                                      longest_delay, step)
+    ripple = measure.ripple_mv(waveform.time[span], waveform.vref[span], waveform.vout[span],
+                               longest_delay, step)
+    noise = 1e3 * p.noise_vrms
+
+    off = ~waveform.pmos[span] & ~waveform.nmos[span] & (waveform.coil[span] != 0)
+    return Prediction(
+        efficiency_pct=100.0 * load / supply,
+        fsw_mhz=1e-6 * found.pmos_on.size / duration,
+        tracking_error_mv=math.hypot(error, noise),
+        waveform_error_mv=error,
+        noise_mv=noise,
+        ripple_mv=ripple,
+        switcher_share_pct=100.0 * (supply - core) / supply,
+        diode_pct=100.0 * float(np.mean(off)),
+        load_mw=1e3 * load,
+        supply_mw=1e3 * supply,
+        losses={name: 1e3 * value for name, value in watts.items()},
+        supply_from_currents_mw=1e3 * from_currents,
+        stored_mw=1e3 * stored,
+        waveform=waveform,
+    )
