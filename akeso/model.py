@@ -536,7 +536,7 @@ class Prediction:
     supply_mw: float               # load plus every loss term
     losses: dict
     supply_from_currents_mw: float
-    stored_mw: float               # rise of the coil's energy over the window
+    stored_mw: float               # energy taken by the coil over the window
     waveform: Waveform = dataclasses.field(repr=False, default=None)
 
     def table(self):
@@ -587,7 +587,10 @@ def predict(parameters, time, vref, settle, measured, step=STEP, longest_delay=L
     core = p.supply_v * (p.quiescent_a + float(np.mean(linear_draw)))
     edge_watts = sum(watts[name] for name in ("crossover", "switch_node", "gate_drive", "damping"))
     from_currents = p.supply_v * float(np.mean(supply_current[first:last])) + edge_watts + core
-    stored = 0.5 * p.coil_h * (waveform.coil[last] ** 2 - waveform.coil[first] ** 2) / duration
+    # energy into the coil's inductance on the step, L i di, so that the
+    # check holds to rounding instead of to the step's truncation
+    coil = waveform.coil
+    stored = p.coil_h * float(np.sum(coil[first:last] * np.diff(coil[first:last + 1]))) / duration
 
     # tracking against VREF, as the transistor bench reads it
     span = slice(first, last)
@@ -614,3 +617,86 @@ def predict(parameters, time, vref, settle, measured, step=STEP, longest_delay=L
         stored_mw=1e3 * stored,
         waveform=waveform,
     )
+
+
+def ofdm(parameters, step=STEP):
+    """The model on the synthesised OFDM envelope."""
+    from . import envelope
+    time, vref = envelope.ofdm(step)
+    return predict(parameters, time, vref, envelope.SETTLE, envelope.MEASURED, step)
+
+
+# ---------------------------------------------------------------------------
+# Envelope frequency
+# ---------------------------------------------------------------------------
+
+@dataclass
+class FrequencyPoint:
+    frequency_hz: float
+    efficiency_pct: float
+    tracking_error_mv: float
+
+
+@dataclass
+class BandwidthNeed:
+    """Closed-loop bandwidth at which the error meets the limit, or the highest tried."""
+
+    bandwidth_hz: float
+    tracking_error_mv: float
+    met: bool
+
+
+def sine_prediction(parameters, frequency, step=STEP):
+    time, vref = sine(frequency, step=step)
+    # One delay search shorter than a period, since every period fits equally well.
+    longest = min(LONGEST_DELAY, 0.75 / frequency)
+    return predict(parameters, time, vref, SETTLE, MEASURED, step, longest)
+
+
+def frequency_record(parameters, frequencies=(1e6, 2e6, 5e6, 10e6, 20e6), step=STEP):
+    """Efficiency and tracking error of the sine envelope at each frequency."""
+    record = []
+    for frequency in frequencies:
+        prediction = sine_prediction(parameters, frequency, step)
+        record.append(FrequencyPoint(frequency, prediction.efficiency_pct,
+                                     prediction.tracking_error_mv))
+    return record
+
+
+def with_bandwidth(parameters, bandwidth):
+    """The linear stage scaled to another closed-loop bandwidth.
+
+    The output inductance and the sense lag both come from the same loop, so
+    they scale inversely with its bandwidth.
+    """
+    ratio = parameters.bandwidth_hz / bandwidth
+    return dataclasses.replace(parameters, bandwidth_hz=bandwidth,
+                               output_inductance_h=parameters.output_inductance_h * ratio,
+                               sense_lag_s=parameters.sense_lag_s * ratio)
+
+
+def bandwidth_needed(parameters, frequency, limit_mv=60.0, lowest=None, highest=1e9,
+                     iterations=16, step=STEP):
+    """Bisection, on a log scale, for the bandwidth that meets limit_mv at frequency."""
+    check(parameters)
+    lowest = parameters.bandwidth_hz / 10 if lowest is None else lowest
+    if not 0 < lowest < highest:
+        raise ParameterError(f"bandwidth search from {lowest:g} to {highest:g} Hz is empty")
+
+    def error(bandwidth):
+        return sine_prediction(with_bandwidth(parameters, bandwidth), frequency, step).tracking_error_mv
+
+    top = error(highest)
+    if top > limit_mv:
+        return BandwidthNeed(highest, top, False)
+    bottom = error(lowest)
+    if bottom <= limit_mv:
+        return BandwidthNeed(lowest, bottom, True)
+    for _ in range(iterations):
+        middle = math.sqrt(lowest * highest)
+        value = error(middle)
+        if value <= limit_mv:
+            highest, top = middle, value
+        else:
+            lowest = middle
+    return BandwidthNeed(highest, top, True)
