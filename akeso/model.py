@@ -6,6 +6,7 @@ import bisect
 import dataclasses
 import json
 import math
+import numbers
 from collections import deque
 from dataclasses import dataclass
 
@@ -86,7 +87,7 @@ def check(parameters):
     """The same parameters, or a ParameterError naming the first bad field."""
     for name in SCALARS:
         value = getattr(parameters, name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
             raise ParameterError(f"{name} is {value!r}, not a number")
         if not math.isfinite(value):
             raise ParameterError(f"{name} is {value}, not a finite number")
@@ -251,7 +252,7 @@ def simulate(parameters, time, vref, step=STEP):
     divisor = 1.0 + impedance / p.load_ohm
 
     supply, ron_p, ron_n, diode = p.supply_v, p.pmos_ron_ohm, p.nmos_ron_ohm, p.diode_drop_v
-    slope, coil_ohm = step / p.coil_h, p.coil_ohm
+    slope, coil_ohm, load, gain = step / p.coil_h, p.coil_ohm, p.load_ohm, p.gain
     hs_on, hs_off, ls_on, ls_off = p.hs_on_v, p.hs_off_v, p.ls_on_v, p.ls_off_v
     curve = SenseCurve(p)
     high_side = TransportDelay(round(p.pmos_on_delay_s / step), round(p.pmos_off_delay_s / step))
@@ -266,15 +267,16 @@ def simulate(parameters, time, vref, step=STEP):
     nmos_out = [False] * count
 
     # start at the operating point, with the coil carrying the load
-    target = p.gain * float(reference[0])
-    coil = target / p.load_ohm
+    levels = reference.tolist()
+    target = gain * levels[0]
+    coil = target / load
     linear = 0.0
     sensed = 0.0
     hs_state = ls_state = False
     pmos = nmos = False
 
     for index in range(count):
-        target += follow * (p.gain * reference[index] - target)
+        target += follow * (gain * levels[index] - target)
 
         # driver with its interlock
         pmos_request = high_side.at(index)
@@ -286,9 +288,10 @@ def simulate(parameters, time, vref, step=STEP):
         if nmos_request and not nmos and not pmos:
             nmos = True
 
-        # linear stage: VOUT = gain VREF - (R + sL) i_lin, i_lin = VOUT/R_load - i_coil
+        # linear stage: VOUT = gain VREF filtered, less (R + sL) i_lin, with
+        # i_lin = VOUT/R_load - i_coil
         vout = (target + impedance * coil + reactance * linear) / divisor
-        linear = vout / p.load_ohm - coil
+        linear = vout / load - coil
 
         # switch node
         if pmos:
@@ -408,8 +411,8 @@ def crossover_energy(p, waveform, found):
     linearly over the edge time tf. LX moves by I t^2 / (2 C tf), so the
     overlap is I^2 tf^2 / (24 C) while LX needs longer than tf / 2 to swing
     (its transition time C V / I), and tends to V I tf / 2 (alpha = 2) as C
-    vanishes. Any other edge lets the current pass to the array's own body
-    diode at a drop of Vd and counts no overlap.
+    vanishes. Every other edge hands the current between an array and its own
+    body diode, across Vd only, and counts no overlap.
     """
     edge = p.switch_edge_s
     coil = waveform.coil
@@ -476,10 +479,10 @@ def damping_energy(p, supply_current, found):
     An estimate: the on-chip decoupling takes every step of the PVDD current,
     and the loop of the PVDD and PGND bonds (2 bond_h) is left with
     0.5 L dI^2, which its damping resistor dissipates before the next edge.
-    Only the PMOS edges step that current, since the NMOS channel and its body
-    diode both return through PGND.
+    With the coil current positive only the PMOS edges step that current,
+    since the NMOS channel and its body diode both return through PGND.
     """
-    index = np.concatenate([found.pmos_on, found.pmos_off, found.nmos_on, found.nmos_off])
+    index = np.unique(np.concatenate([found.pmos_on, found.pmos_off, found.nmos_on, found.nmos_off]))
     step = supply_current[index] - supply_current[index - 1]
     return float(np.sum(0.5 * 2 * p.bond_h * step ** 2))
 
@@ -526,9 +529,9 @@ class Prediction:
 
     efficiency_pct: float
     fsw_mhz: float
-    tracking_error_mv: float       # waveform error and .noise in quadrature
+    tracking_error_mv: float       # waveform error and noise in quadrature
     waveform_error_mv: float
-    noise_mv: float
+    noise_mv: float                # an estimate from .noise, since transient is silent
     ripple_mv: float
     switcher_share_pct: float
     diode_pct: float
@@ -538,6 +541,15 @@ class Prediction:
     supply_from_currents_mw: float
     stored_mw: float               # energy taken by the coil over the window
     waveform: Waveform = dataclasses.field(repr=False, default=None)
+
+    def figures(self):
+        """Scalar figures by name, the loss terms as loss_<term>_mw."""
+        names = ["efficiency_pct", "fsw_mhz", "tracking_error_mv", "waveform_error_mv", "noise_mv",
+                 "ripple_mv", "switcher_share_pct", "diode_pct", "load_mw", "supply_mw",
+                 "supply_from_currents_mw", "stored_mw"]
+        figures = {name: float(getattr(self, name)) for name in names}
+        figures.update({f"loss_{name}_mw": value for name, value in self.losses.items()})
+        return figures
 
     def table(self):
         """The loss table as aligned text."""
