@@ -9,9 +9,15 @@ import numpy as np
 # ---------------------------------------------------------------------------
 # Signal
 # ---------------------------------------------------------------------------
-# A 20 MHz-class OFDM signal shaped like 802.11g: 52 of 64 subcarriers at
-# 312.5 kHz, 16-QAM, 3.2 us symbols with a 0.8 us cyclic prefix.
+# A 20 MHz-class OFDM signal shaped like the 802.11g signal of the
+# dissertation on wideband envelope tracking and hybrid EER power amplifiers
+# for WLAN 802.11g OFDM signals, Chapter 4: 52 of 64 subcarriers at 312.5 kHz,
+# 16-QAM, 3.2 us symbols with a 0.8 us cyclic prefix. The envelope is the
+# magnitude of the complex baseband, interpolated without added bandwidth onto
+# the model step and clipped to the PAR of the specification's OFDM row.
 
+# Seed 1 is the first whose record peaks above 7.7 dB (8.16 dB), so clipping
+# alone sets the PAR.
 SEED         = 1
 SUBCARRIERS  = 52
 FFT_SIZE     = 64
@@ -24,7 +30,8 @@ LENGTH_S     = SYMBOLS * SYMBOL_S             # 20 us
 
 PAR_DB       = 7.7
 
-# envelope zero to peak onto VREF, so VOUT runs from 1 to 4 V at gain 2
+# VREF = VREF_LOW + (VREF_HIGH - VREF_LOW) A / A_peak, so VOUT runs from 1 to
+# 4 V at gain 2
 VREF_LOW     = 0.5
 VREF_HIGH    = 2.0
 

@@ -98,6 +98,9 @@ def test_losses_sum_to_supply_less_load():
         prediction.supply_mw - prediction.load_mw, rel=1e-12)
     assert prediction.efficiency_pct == pytest.approx(
         100 * prediction.load_mw / prediction.supply_mw, rel=1e-12)
+    figures = prediction.figures()
+    assert figures["loss_linear_stage_mw"] == prediction.losses["linear_stage"]
+    assert figures["efficiency_pct"] == prediction.efficiency_pct
 
 
 def test_supply_currents_agree_with_loss_sum():
