@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# plot_datasheet.py  Typical curves of the datasheet from doc/data
+# -----------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+SIZE = (6.0, 4.0)
+DPI = 100
+OFFSET_LIMITS = (32.0, 48.0)
+
+
+class TableError(Exception):
+    pass
+
+
+def read_table(path):
+    """Rows of a whitespace table as dicts; a trailing reason may hold spaces."""
+    lines = [line for line in Path(path).read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    if len(lines) < 2:
+        raise TableError(f"{path} holds no rows")
+    names = lines[0].split()
+    rows = []
+    for line in lines[1:]:
+        words = line.split(maxsplit=len(names) - 1)
+        if len(words) < len(names) - 1:
+            raise TableError(f"{path}: short row '{line}'")
+        rows.append(dict(zip(names, words)))
+    return rows
+
+
+def column(rows, name, only_passed=True):
+    chosen = [row for row in rows if not only_passed or row.get("status", "ok") == "ok"]
+    try:
+        return np.array([float(row[name]) for row in chosen])
+    except (KeyError, ValueError) as error:
+        raise TableError(f"column {name}: {error}") from None
+
+
+def failed(rows):
+    return [row for row in rows if row.get("status", "ok") != "ok"]
+
+
+def new_axes():
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.grid(True, color="0.85", linewidth=0.6)
+    return figure, axes
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def twin_error_axis(axes, x, error, marker):
+    right = axes.twinx()
+    right.plot(x, error, marker, color="tab:red", label="tracking error")
+    right.set_ylabel("tracking error (mV rms)", color="tab:red")
+    right.tick_params(axis="y", colors="tab:red")
+    return right
+
+
+# -----------------------------------------------------------------------------
+# Curves
+# -----------------------------------------------------------------------------
+
+def plot_code(table, path):
+    rows = read_table(table)
+    code = column(rows, "code")
+    figure, axes = new_axes()
+    axes.plot(code, column(rows, "efficiency_pct"), "o-", color="tab:blue")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("efficiency (%)", color="tab:blue")
+    axes.set_xticks(range(0, 16))
+    twin_error_axis(axes, code, column(rows, "tracking_error_mv"), "s--")
+    for row in failed(rows):
+        axes.axvline(float(row["code"]), color="0.5", linestyle=":")
+        axes.annotate("failed", (float(row["code"]), axes.get_ylim()[0]), rotation=90,
+                      va="bottom", ha="right", fontsize=8, color="0.4")
+    axes.set_title("Efficiency and tracking error against trim code, tt", fontsize=10)
+    save(figure, path)
+
+
+def plot_supply(table, path):
+    rows = read_table(table)
+    supply = column(rows, "vdd_v")
+    figure, axes = new_axes()
+    axes.plot(supply, column(rows, "efficiency_pct"), "o-", color="tab:blue")
+    axes.set_xlabel("supply VDD = PVDD (V)")
+    axes.set_ylabel("efficiency (%)", color="tab:blue")
+    twin_error_axis(axes, supply, column(rows, "tracking_error_mv"), "s--")
+    axes.set_title("Efficiency and tracking error against supply, tt process, 27 C",
+                   fontsize=10)
+    save(figure, path)
+
+
+def plot_frequency(table, model, path):
+    rows = read_table(table)
+    frequency = column(rows, "frequency_mhz")
+    figure, axes = new_axes()
+    axes.plot(frequency, column(rows, "efficiency_pct"), "o", color="tab:blue",
+              label="efficiency, transistors")
+    right = twin_error_axis(axes, frequency, column(rows, "tracking_error_mv"), "s")
+    right.lines[-1].set_label("tracking error, transistors")
+    if model is not None:
+        model_rows = read_table(model)
+        model_frequency = column(model_rows, "frequency_mhz")
+        axes.plot(model_frequency, column(model_rows, "efficiency_pct"), "-",
+                  color="tab:blue", label="efficiency, model")
+        right.plot(model_frequency, column(model_rows, "tracking_error_mv"), "--",
+                   color="tab:red", label="tracking error, model")
+    axes.set_xscale("log")
+    ticks = [0.5, 1, 2, 4, 10, 20] if model is not None else [0.5, 1, 2, 4]
+    axes.set_xticks(ticks)
+    axes.set_xticklabels([f"{tick:g}" for tick in ticks])
+    axes.minorticks_off()
+    axes.set_xlabel("envelope frequency (MHz)")
+    axes.set_ylabel("efficiency (%)", color="tab:blue")
+    handles, labels = axes.get_legend_handles_labels()
+    right_handles, right_labels = right.get_legend_handles_labels()
+    figure.legend(handles + right_handles, labels + right_labels, fontsize=8,
+                  loc="lower center", ncol=2, frameon=False)
+    axes.set_title("Efficiency and tracking error against envelope frequency, tt",
+                   fontsize=10)
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def plot_loop_gain(table, path):
+    rows = read_table(table)
+    frequency = column(rows, "frequency_hz")
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI)
+    magnitude.semilogx(frequency, column(rows, "gain_db"), color="tab:blue")
+    magnitude.axhline(0, color="0.5", linewidth=0.6)
+    magnitude.set_ylabel("loop gain (dB)")
+    phase.semilogx(frequency, column(rows, "phase_deg"), color="tab:green")
+    phase.axhline(-180, color="0.5", linewidth=0.6)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axes in (magnitude, phase):
+        axes.grid(True, which="both", color="0.88", linewidth=0.5)
+
+    # crossover and margin read from the table itself
+    gain = column(rows, "gain_db")
+    below = np.flatnonzero(gain < 0)
+    if below.size and below[0] > 0:
+        k = below[0]
+        share = gain[k - 1] / (gain[k - 1] - gain[k])
+        crossover = 10 ** (np.log10(frequency[k - 1])
+                           + share * np.log10(frequency[k] / frequency[k - 1]))
+        angle = column(rows, "phase_deg")
+        margin = 180 + angle[k - 1] + share * (angle[k] - angle[k - 1])
+        for axes in (magnitude, phase):
+            axes.axvline(crossover, color="0.4", linestyle=":", linewidth=0.8)
+        phase.annotate(f"{crossover / 1e6:.1f} MHz, margin {margin:.1f} deg",
+                       (crossover, margin - 180), xytext=(6, 6), textcoords="offset points",
+                       fontsize=8)
+    magnitude.set_title("Linear stage loop gain at its lowest-bandwidth point, ss_hot",
+                        fontsize=10)
+    save(figure, path)
+
+
+def plot_offset(table, path):
+    rows = read_table(table)
+    trimmed = column(rows, "offset_trimmed_mv")
+    order = np.argsort(trimmed)
+    offsets = trimmed[order]
+    untrimmed = column(rows, "offset_untrimmed_mv")[order]
+    rank = np.arange(1, offsets.size + 1)
+    figure, axes = new_axes()
+    axes.axhspan(*OFFSET_LIMITS, color="tab:green", alpha=0.12, label="32 to 48 mV")
+    axes.plot(rank, untrimmed, "x", color="0.45", label="before trim, code 10")
+    axes.plot(rank, offsets, "o", color="tab:blue", label="after trim")
+    axes.set_xlabel("sample, sorted by trimmed offset")
+    axes.set_ylabel("LS offset (mV)")
+    axes.legend(fontsize=8, loc="upper left")
+    axes.set_title(f"LS offset over {offsets.size} mismatch samples, tt", fontsize=10)
+    if failed(rows):
+        axes.text(0.99, 0.02, f"{len(failed(rows))} samples failed, not drawn",
+                  transform=axes.transAxes, ha="right", fontsize=8)
+    save(figure, path)
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="typical curves of the datasheet")
+    parser.add_argument("--data", default="doc/data", help="folder of the sweep tables")
+    parser.add_argument("--out", default="doc", help="folder for the PNGs")
+    parser.add_argument("--model", default=None,
+                        help="model table against envelope frequency "
+                             "(default DATA/model_frequency.txt where it exists)")
+    arguments = parser.parse_args()
+
+    data, out = Path(arguments.data), Path(arguments.out)
+    model = Path(arguments.model) if arguments.model else data / "model_frequency.txt"
+    if arguments.model and not model.is_file():
+        parser.error(f"{model} does not exist")
+
+    plot_code(data / "sweep_code.txt", out / "curve_code.png")
+    plot_supply(data / "sweep_supply.txt", out / "curve_supply.png")
+    plot_frequency(data / "sweep_frequency.txt", model if model.is_file() else None,
+                   out / "curve_frequency.png")
+    plot_loop_gain(data / "loop_gain.txt", out / "curve_loop_gain.png")
+    plot_offset(data / "offset_samples.txt", out / "curve_offset.png")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, TableError) as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
