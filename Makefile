@@ -9,7 +9,9 @@ NETLISTS := $(CELLS:%=build/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KPYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout layout-png run crossings check test signoff clean
+.PHONY: all netlists layout layout-png run crossings check test signoff clean \
+        sweep-code sweep-supply sweep-frequency loop-gain offset-samples \
+        datasheet-plots area-estimate
 
 all: netlists
 
@@ -59,6 +61,59 @@ crossings: netlists layout
 	  --corner ss_cold_hv,ff_hot_lv,ss_hot_rc_low,ff_cold_rc_high,sf_lv,fs_lv --out build/signoff/crossings_switch
 	signoff sim benches/crossings.toml track_hs_high track_hs_low -j 2 --schematic \
 	  --corner tt --out build/signoff/crossings_offset
+
+# ---------------------------------------------------------------------------
+# Datasheet sweeps, outside CI
+# ---------------------------------------------------------------------------
+
+# Each writes its table into doc/data with the command that made it. A run
+# that fails stays in the table with its reason, so signoff's own exit status
+# is ignored and the table script judges every run.
+SWEEP_CODE      := signoff sim benches/sweeps.toml code0 code2 code4 code6 code8 \
+                   code10 code12 code14 code15 -j 3 --samples 0 --corner tt \
+                   --out build/signoff/sweep_code
+SWEEP_SUPPLY    := signoff sim benches/sweeps.toml track -j 3 --samples 0 \
+                   --corner tt_4v5,tt,tt_5v5 --out build/signoff/sweep_supply
+SWEEP_FREQUENCY := signoff sim benches/sweeps.toml envelope_0p5mhz envelope_1mhz \
+                   envelope_2mhz envelope_4mhz -j 3 --samples 0 --corner tt \
+                   --out build/signoff/sweep_frequency
+LOOP_GAIN       := signoff sim benches/sweeps.toml loop_gain -j 1 --samples 0 \
+                   --corner ss_hot --out build/signoff/loop_gain
+OFFSET_SAMPLES  := signoff sim signoff/akeso.toml trim --corner tt -j 3 --samples 30 \
+                   --out build/signoff/offset_samples
+
+sweep-code: netlists layout
+	-$(SWEEP_CODE)
+	$(PYTHON) doc/sweep_table.py code build/signoff/sweep_code doc/data/sweep_code.txt \
+	  --command "$(SWEEP_CODE)"
+
+sweep-supply: netlists layout
+	-$(SWEEP_SUPPLY)
+	$(PYTHON) doc/sweep_table.py supply build/signoff/sweep_supply doc/data/sweep_supply.txt \
+	  --command "$(SWEEP_SUPPLY)"
+
+sweep-frequency: netlists layout
+	-$(SWEEP_FREQUENCY)
+	$(PYTHON) doc/sweep_table.py frequency build/signoff/sweep_frequency \
+	  doc/data/sweep_frequency.txt --command "$(SWEEP_FREQUENCY)"
+
+loop-gain: netlists layout
+	-$(LOOP_GAIN)
+	$(PYTHON) doc/sweep_table.py loop-gain build/signoff/loop_gain doc/data/loop_gain.txt \
+	  --command "$(LOOP_GAIN)"
+
+offset-samples: netlists layout
+	-$(OFFSET_SAMPLES)
+	$(PYTHON) doc/sweep_table.py offset-samples build/signoff/offset_samples \
+	  doc/data/offset_samples.txt --command "$(OFFSET_SAMPLES)"
+
+# curves of the datasheet from the committed tables
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py --data doc/data --out doc
+
+area-estimate: netlists
+	$(PYTHON) doc/area_estimate.py --build build > build/area_estimate.txt
+	mv build/area_estimate.txt doc/data/area_estimate.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
