@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,8 @@ import numpy as np  # noqa: E402
 SIZE = (6.0, 4.0)
 DPI = 100
 OFFSET_LIMITS = (32.0, 48.0)
+EFFICIENCY_SPAN = 6.0
+ERROR_SPAN = 20.0
 
 
 class TableError(Exception):
@@ -63,11 +66,22 @@ def save(figure, path):
     print(f"wrote {path}")
 
 
+def widen(axes, values, span):
+    """Keep small changes from filling the whole axis."""
+    low, high = float(np.min(values)), float(np.max(values))
+    if high - low < span:
+        middle = (high + low) / 2
+        low, high = middle - span / 2, middle + span / 2
+    margin = 0.08 * (high - low)
+    axes.set_ylim(low - margin, high + margin)
+
+
 def twin_error_axis(axes, x, error, marker):
     right = axes.twinx()
     right.plot(x, error, marker, color="tab:red", label="tracking error")
     right.set_ylabel("tracking error (mV rms)", color="tab:red")
     right.tick_params(axis="y", colors="tab:red")
+    widen(right, error, ERROR_SPAN)
     return right
 
 
@@ -79,7 +93,9 @@ def plot_code(table, path):
     rows = read_table(table)
     code = column(rows, "code")
     figure, axes = new_axes()
-    axes.plot(code, column(rows, "efficiency_pct"), "o-", color="tab:blue")
+    efficiency = column(rows, "efficiency_pct")
+    axes.plot(code, efficiency, "o-", color="tab:blue")
+    widen(axes, efficiency, EFFICIENCY_SPAN)
     axes.set_xlabel("trim code")
     axes.set_ylabel("efficiency (%)", color="tab:blue")
     axes.set_xticks(range(0, 16))
@@ -96,7 +112,9 @@ def plot_supply(table, path):
     rows = read_table(table)
     supply = column(rows, "vdd_v")
     figure, axes = new_axes()
-    axes.plot(supply, column(rows, "efficiency_pct"), "o-", color="tab:blue")
+    efficiency = column(rows, "efficiency_pct")
+    axes.plot(supply, efficiency, "o-", color="tab:blue")
+    widen(axes, efficiency, EFFICIENCY_SPAN)
     axes.set_xlabel("supply VDD = PVDD (V)")
     axes.set_ylabel("efficiency (%)", color="tab:blue")
     twin_error_axis(axes, supply, column(rows, "tracking_error_mv"), "s--")
@@ -108,18 +126,25 @@ def plot_supply(table, path):
 def plot_frequency(table, model, path):
     rows = read_table(table)
     frequency = column(rows, "frequency_mhz")
+    efficiency = column(rows, "efficiency_pct")
+    error = column(rows, "tracking_error_mv")
     figure, axes = new_axes()
-    axes.plot(frequency, column(rows, "efficiency_pct"), "o", color="tab:blue",
-              label="efficiency, transistors")
-    right = twin_error_axis(axes, frequency, column(rows, "tracking_error_mv"), "s")
+    axes.plot(frequency, efficiency, "o", color="tab:blue", label="efficiency, transistors")
+    right = twin_error_axis(axes, frequency, error, "s")
     right.lines[-1].set_label("tracking error, transistors")
     if model is not None:
         model_rows = read_table(model)
         model_frequency = column(model_rows, "frequency_mhz")
-        axes.plot(model_frequency, column(model_rows, "efficiency_pct"), "-",
-                  color="tab:blue", label="efficiency, model")
-        right.plot(model_frequency, column(model_rows, "tracking_error_mv"), "--",
-                   color="tab:red", label="tracking error, model")
+        model_efficiency = column(model_rows, "efficiency_pct")
+        model_error = column(model_rows, "tracking_error_mv")
+        axes.plot(model_frequency, model_efficiency, "-", color="tab:blue",
+                  label="efficiency, model")
+        right.plot(model_frequency, model_error, "--", color="tab:red",
+                   label="tracking error, model")
+        efficiency = np.concatenate([efficiency, model_efficiency])
+        error = np.concatenate([error, model_error])
+    widen(axes, efficiency, EFFICIENCY_SPAN)
+    widen(right, error, ERROR_SPAN)
     axes.set_xscale("log")
     ticks = [0.5, 1, 2, 4, 10, 20] if model is not None else [0.5, 1, 2, 4]
     axes.set_xticks(ticks)
@@ -168,8 +193,13 @@ def plot_loop_gain(table, path):
         phase.annotate(f"{crossover / 1e6:.1f} MHz, margin {margin:.1f} deg",
                        (crossover, margin - 180), xytext=(6, 6), textcoords="offset points",
                        fontsize=8)
-    magnitude.set_title("Linear stage loop gain at its lowest-bandwidth point, ss_hot",
-                        fontsize=10)
+    found = re.search(r"corner (\S+); table of point v([\dp]+)_(\w+)", Path(table).read_text())
+    where = ""
+    if found:
+        volts = found[2].replace("p", ".")
+        load = {"idle": "at idle", "src": "sourcing 30 mA", "sink": "sinking 30 mA"}
+        where = f", {found[1]}, VOUT {volts} V {load.get(found[3], found[3])}"
+    magnitude.set_title(f"Linear stage loop gain{where}", fontsize=10)
     save(figure, path)
 
 
