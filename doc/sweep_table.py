@@ -126,7 +126,8 @@ def track_row(folder, wanted, base):
 
 TRACK_DIGITS = {"efficiency_pct": 2, "tracking_error_mv": 2, "overlap_ns": 2,
                 "deadtime_min_ns": 3, "fsw_mhz": 2, "switcher_share_pct": 2,
-                "diode_pct": 2, "ripple_mv": 1, "code": 0}
+                "diode_pct": 2, "ripple_mv": 1, "code": 0, "pmos_vgs_max_v": 3,
+                "nmos_vgs_max_v": 3}
 
 
 def option_value(command, option):
@@ -155,7 +156,7 @@ def sweep_code(config, out, command, path):
 
 def sweep_supply(config, out, command, path):
     wanted = ["code", "efficiency_pct", "tracking_error_mv", "switcher_share_pct", "fsw_mhz",
-              "overlap_ns", "deadtime_min_ns"]
+              "overlap_ns", "diode_pct", "pmos_vgs_max_v", "nmos_vgs_max_v"]
     supplies = {corner["name"]: corner["vdd"] for corner in config["corner"]}
     rows = []
     for folder in corner_folders(out, "track"):
