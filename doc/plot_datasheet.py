@@ -115,6 +115,7 @@ def plot_supply(table, path):
     efficiency = column(rows, "efficiency_pct")
     axes.plot(supply, efficiency, "o-", color="tab:blue")
     widen(axes, efficiency, EFFICIENCY_SPAN)
+    axes.set_xticks(supply)
     axes.set_xlabel("supply VDD = PVDD (V)")
     axes.set_ylabel("efficiency (%)", color="tab:blue")
     twin_error_axis(axes, supply, column(rows, "tracking_error_mv"), "s--")

@@ -16,6 +16,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 CELLS = ("sense cell extracted from its layout (build/sense.gds); "
          "bias, linear, driver and power cells from their schematics")
 LOOP_ROWS = 200
+ROOT = Path(__file__).resolve().parents[1]
+SEED = re.compile(r"\bseed (\d+)")
 
 
 class SweepError(Exception):
@@ -39,14 +41,15 @@ def printed_figures(text):
 
 
 def failure_reason(text):
-    """The bench's own complaint, else ngspice's, else the last line."""
+    """The last complaint in the log, else the bench's last word."""
     lines = [line.strip() for line in text.splitlines() if line.strip()]
-    for pattern in (r"^\w+: ", r"(?i)error|abort|timestep|failed|time-out|timed out"):
+    for pattern in (r"(?i)error|abort|timestep|failed|time-out|timed out|too small",
+                    r"^\w+: "):
         picked = [line for line in lines if re.search(pattern, line)
                   and not FIGURE.match(line)]
         if picked:
-            return picked[-1]
-    return lines[-1] if lines else "no output"
+            return picked[-1].replace(f"{ROOT}/", "")
+    return lines[-1].replace(f"{ROOT}/", "") if lines else "no output"
 
 
 def run_record(folder, wanted):
@@ -72,14 +75,12 @@ def corner_folders(out, bench):
     return sorted(path for path in folder.iterdir() if path.is_dir())
 
 
-def sample_folders(corner_folder):
-    """The corner's own run first, then its mismatch samples by number."""
-    def number(path):
-        digits = re.findall(r"\d+", path.name)
-        return int(digits[-1]) if digits else -1
-    samples = [path for path in corner_folder.iterdir() if path.is_dir()
-               and re.search(r"\d", path.name)]
-    return sorted(samples, key=number)
+def sample_folders(folders, corner):
+    """Mismatch samples of one corner by number; signoff names them CORNER_sample_N."""
+    pattern = re.compile(rf"^{re.escape(corner)}_sample_(\d+)$")
+    numbered = [(int(match[1]), path) for path in folders
+                if (match := pattern.match(path.name))]
+    return [path for _, path in sorted(numbered)]
 
 
 # -----------------------------------------------------------------------------
@@ -227,27 +228,38 @@ def loop_gain(config, out, command, path):
                 {"gain_db": 3, "phase_deg": 2}, notes)
 
 
-def offset_samples(config, out, command, path):
+def offset_samples(config, out, command, path, corner="tt"):
     wanted = ["offset_untrimmed_mv", "code", "offset_trimmed_mv", "hs_offset_mv"]
     folders = corner_folders(out, "trim")
-    if len(folders) != 1:
-        raise SweepError(f"trim ran at {len(folders)} corners, one expected")
-    samples = sample_folders(folders[0])
+    samples = sample_folders(folders, corner)
     if not samples:
-        raise SweepError(f"no sample folders under {folders[0]}")
+        raise SweepError(f"no {corner}_sample_N folders under {out}/spec/trim")
     rows = []
-    for number, folder in enumerate(samples, start=1):
-        rows.append(track_row(folder, wanted, {"sample": number, "folder": folder.name}))
+    for folder in samples:
+        number = int(folder.name.rsplit("_", 1)[1])
+        seeds = SEED.findall((folder / "command.log").read_text(errors="replace")
+                             if (folder / "command.log").is_file() else "")
+        rows.append(track_row(folder, wanted,
+                              {"sample": number, "seed": seeds[0] if seeds else "-"}))
     digits = {"offset_untrimmed_mv": 2, "code": 0, "offset_trimmed_mv": 2, "hs_offset_mv": 2,
               "sample": 0}
+
     passed = [row["offset_trimmed_mv"] for row in rows if row["status"] == "ok"]
-    notes = [f"corner {folders[0].name}, {len(rows)} fixed-seed mismatch samples, "
-             f"{len(rows) - len(passed)} failed"]
-    if passed:
+    notes = [f"corner {corner}, {len(rows)} fixed-seed mismatch samples "
+             f"(signoff folders {corner}_sample_N), {len(rows) - len(passed)} failed"]
+    if len(passed) > 1:
         notes.append(f"trimmed offset {min(passed):.2f} to {max(passed):.2f} mV, "
                      f"mean {np.mean(passed):.2f} mV, sigma {np.std(passed, ddof=1):.2f} mV")
-    write_table(path, "Trim bench at tt over the mismatch samples, LS offset in mV", command,
-                ["sample", "folder"] + wanted + ["status"], rows, digits, notes)
+    nominal = Path(out) / "spec" / "trim" / corner
+    if nominal.is_dir():
+        figures, reason = run_record(nominal, wanted)
+        if figures is None:
+            notes.append(f"run without mismatch: failed, {reason}")
+        else:
+            notes.append("run without mismatch: " + ", ".join(
+                f"{name} {figures[name]:.{digits[name]}f}" for name in wanted))
+    write_table(path, "Trim bench at tt over the mismatch samples, LS and HS offsets in mV",
+                command, ["sample", "seed"] + wanted + ["status"], rows, digits, notes)
 
 
 SWEEPS = {"code": sweep_code, "supply": sweep_supply, "frequency": sweep_frequency,

@@ -1,0 +1,820 @@
+========================================================
+akeso-tracker hybrid envelope-tracking supply modulator
+========================================================
+
+1. Description
+==============
+
+akeso-tracker supplies the power amplifier of a handset transmitter from an
+envelope reference. It is a hard macro on SKY130 built from the 5 V
+g5v0d10v5 devices, for 4.5 to 5.5 V and -40 to 85 C. A class-AB linear
+amplifier at gain 2 sets the PA supply VOUT from VREF, and a synchronous buck
+stage delivers most of the load current through an external 4.7 uH coil. The
+switcher follows the slow part of the envelope and the linear stage supplies
+the rest.
+
+The buck stage needs no clock and no dead-time line. Two comparators read
+the linear stage's output current at the gates of its class-AB output
+devices and switch the buck stage. Both see the same sense signal. The low-side comparator carries a positive offset, set by a 4-bit DAC
+current through a resistor and trimmed at test, so the two switch drives stay
+apart at every corner. A gate interlock in the driver releases a turn-on only
+when the other switch array carries under 5 mA.
+
+The block diagram is below.
+
+::
+
+                    TRIM[3:0] TEST TSEL ATEST          EN  SWEN
+                            |     |    |                |    |
+   VREF --> [linear] --VGP,VGN,VGPQ,VGNQ--> [sense] --HS,LS--> [driver] --GP,GN--> [power] --> LX
+                |  ^                           |  ^  TOUT          ^   |  DAMP          |   |
+                |  |                           |  +--- IB_DAC      |   +----------------+  coil
+                |  +-------- VOUT <------------------------------------------------------+--+
+                |             |                |                   |
+                +--------- 25 ohm PA      [bias] --- IB_LIN, IB_SENSE ---+--- BGOOD
+
+The macro contains the five cells below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Cell
+     - Contents
+   * - bias
+     - weak-inversion beta multiplier with start-up, Vgs/R leg for a flat DAC
+       reference, bias-good detector BGOOD
+   * - linear
+     - folded-cascode first stage, class-AB control, output devices MP and MN,
+       gain-2 divider, VGPQ and VGNQ replicas
+   * - sense
+     - HS and LS comparators on S = (VGP - VGPQ) + (VGN - VGNQ), 4-bit offset
+       DAC, test path and TOUT (drawn in Magic)
+   * - driver
+     - level restorers, EN, SWEN, BGOOD and TEST gating, interlock with release
+       detectors in the arrays' own domains, tapered gate drivers, filtered
+       gate-drive rails, VDD decoupling
+   * - power
+     - PMOS (7 mm) and NMOS (4 mm) switch arrays, switched damper from LX to
+       VOUT, PVDD decoupling
+
+
+2. Pins
+=======
+
+The macro has the pins below. Logic inputs are CMOS levels referred to VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 20 54
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 4.5 to 5.5 V
+     - bias, linear stage, comparators, driver logic
+   * - PVDD
+     - supply
+     - equal to VDD
+     - switch arrays, last driver stages, decoupling
+   * - PGND
+     - ground
+     - 0 V
+     - return of the arrays and the last driver stages
+   * - VSS
+     - ground
+     - 0 V
+     - analog ground and substrate
+   * - VREF
+     - analog input
+     - 0.5 to 2.0 V
+     - envelope reference
+   * - VOUT
+     - analog output
+     - 1.0 to 4.0 V
+     - PA supply, linear-stage output, coil return
+   * - LX
+     - analog output
+     - -0.7 to VDD + 0.7 V
+     - switch node, to the coil
+   * - EN
+     - logic input
+     - 0 or VDD
+     - bias and linear stage on
+   * - SWEN
+     - logic input
+     - 0 or VDD
+     - switcher on, else both switches held off (linear-only mode)
+   * - TRIM[3:0]
+     - logic input
+     - 0 or VDD
+     - offset DAC code, 4 mV a step, static in operation
+   * - TEST
+     - logic input
+     - 0 or VDD
+     - test mode, both switches held off
+   * - TSEL
+     - logic input
+     - 0 or VDD
+     - comparator shown on TOUT in test mode, 0 selects LS
+   * - ATEST
+     - analog input
+     - 0 to 2.0 V
+     - trim ramp, compared with VREF in test mode
+   * - TOUT
+     - logic output
+     - 0 or VDD
+     - state of the selected comparator in test mode
+
+The modes follow from EN, SWEN and TEST. With EN low the bias is off and both
+switches are held off by static CMOS that needs no bias. The comparators reach
+the switches only while EN, SWEN and BGOOD are high and TEST is low. Whenever
+the switches are held off, the damper ties LX to VOUT through about 700 ohm so
+the coil's ring dies away. With EN high and SWEN low (linear-only mode) the
+linear stage alone drives VOUT.
+
+
+3. Operating conditions
+=======================
+
+The macro is specified and simulated under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply VDD, PVDD tied on the board
+     - 4.5
+     - 5.0
+     - 5.5
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - VREF
+     - 0.5
+     - 1.25
+     - 2.0
+     - V
+   * - envelope frequency, specified
+     -
+     - 1
+     -
+     - MHz
+   * - load resistance (PA)
+     -
+     - 25
+     -
+     - ohm
+   * - coil, with 1 ohm series resistance
+     -
+     - 4.7
+     -
+     - uH
+
+The four sign-off corners are tt (5.0 V, 27 C), ss_hot (4.5 V, 85 C,
+resistors and capacitors high), ss_cold (4.5 V, -40 C, high) and ff_cold
+(5.5 V, -40 C, low).
+
+The g5v0d10v5 gate oxide is allowed at most 5.5 V in this design, the top of
+the supply range. The last driver stages take the arrays' gate levels from
+rails filtered from PVDD and PGND, so the arrays' gates follow the mean supply
+and not its ring. The table below gives the stress figures of the whole
+sign-off run named in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench
+   * - PMOS array source-gate voltage (V)
+     - 5.5
+     - 4.945
+     - 4.467
+     - 4.455
+     - 5.381
+     - track
+   * - NMOS array gate-source voltage (V)
+     - 5.5
+     - 4.935
+     - 4.439
+     - 4.427
+     - 5.416
+     - track
+   * - LX beyond the board rails (V)
+     - 1.0
+     - 0.917
+     - 0.832
+     - 0.988
+     - 0.980
+     - track
+   * - on-chip PVDD - PGND peak in mode changes (V)
+     -
+     - 5.12
+     -
+     -
+     - 5.64
+     - modes
+
+The on-chip PVDD peaks at 5.64 V at ff_cold during a mode change. The arrays'
+gates do not see it, but the driver's PVDD stages and the MOS decoupling do,
+so this stress is above the 5.5 V allowed and stays an open item.
+
+
+4. Electrical characteristics
+=============================
+
+The figures below come from one whole run of ``make check`` on a clean clone
+of commit 0cf8ec4, which ran ``signoff run`` on signoff/sense.toml and
+signoff/akeso.toml. Every row of the transistor benches was met in that run.
+Its verdict was SIGNOFF FAIL all the same, because the patched driver bench
+of the planted driver fault aborted at tt, and that fault is now an open
+item. Typical is the tt corner, and minimum and maximum are taken over tt,
+ss_hot, ss_cold and ff_cold. Every bench that holds the comparator pair
+(track, trim, sense, tout, linear, quiescent and modes) simulates the sense
+cell as extracted from its layout, with its wiring capacitance, marked E
+below. The bias, startup and driver benches hold schematics only, marked S.
+Every other cell is simulated from its schematic with estimated wire loads.
+Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into 25
+ohm, with the trim code found by the production search at 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 8 8 8 8 14 16
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - average efficiency
+     - 82.5
+     - 85.2
+     - 87.0
+     - %
+     - at least 60
+     - track, E
+   * - rms tracking error after best-fit delay and gain
+     - 30.1
+     - 42.7
+     - 53.4
+     - mV
+     - at most 60
+     - track, E
+   * - share of supply power through the switch arrays
+     - 85.7
+     - 92.3
+     - 92.5
+     - %
+     - at least 70
+     - track, E
+   * - average switching frequency
+     - 5.0
+     - 10.5
+     - 17.5
+     - MHz
+     -
+     - track, E
+   * - output ripple, peak to peak
+     - 181
+     - 264
+     - 337
+     - mV
+     -
+     - track, E
+   * - body-diode share of time
+     - 5.2
+     - 7.1
+     - 10.6
+     - %
+     -
+     - track, E
+   * - shortest dead time, by channel current
+     - 0.12
+     - 0.13
+     - 0.18
+     - ns
+     -
+     - track, E
+   * - both arrays above 5 mA with LX between the rails
+     - 0
+     - 0
+     - 0
+     - ns
+     - at most 0
+     - track, E
+   * - VDD ring, peak to peak
+     - 11
+     - 16
+     - 24
+     - mV
+     -
+     - track, E
+   * - PVDD ring, peak to peak
+     - 254
+     - 286
+     - 286
+     - mV
+     -
+     - track, E
+   * - linear stage closed-loop bandwidth, worst of nine points
+     - 9.4
+     - 15.7
+     - 27.9
+     - MHz
+     - at least 8
+     - linear, E
+   * - linear stage phase margin, worst of nine points
+     - 70.1
+     - 72.4
+     - 75.2
+     - deg
+     - at least 50
+     - linear, E
+   * - VOUT in linear-only mode, VREF 2.0 V, 160 mA
+     - 3.998
+     - 3.999
+     - 3.999
+     - V
+     - at least 3.98
+     - linear, E
+   * - linear-only bandwidth at 160 mA
+     - 3.8
+     - 33.1
+     - 58.5
+     - MHz
+     -
+     - linear, E
+   * - quiescent current, switcher idle (tt only)
+     -
+     - 2.37
+     -
+     - mA
+     - at most 2.6
+     - quiescent, E
+   * - LS offset before trim, code 10
+     - 46.7
+     - 46.7
+     - 47.2
+     - mV
+     -
+     - trim, E
+   * - LS offset after trim at 27 C, measured at the corner
+     - 38.0
+     - 42.0
+     - 42.6
+     - mV
+     - 32 to 48
+     - trim, E
+   * - same, 30 mismatch samples at tt
+     - 37.8
+     -
+     - 42.3
+     - mV
+     - 32 to 48
+     - trim, E
+   * - trim code found
+     - 8
+     - 9
+     - 9
+     -
+     -
+     - track, E
+   * - HS offset
+     - -0.01
+     - 0.00
+     - 0.06
+     - mV
+     -
+     - trim, E
+   * - LS hysteresis in test mode
+     - 13.7
+     - 18.2
+     - 22.2
+     - mV
+     -
+     - trim, E
+   * - gap between LS and HS thresholds
+     - 37.3
+     - 38.3
+     - 41.2
+     - mV
+     - at least 0
+     - sense, E
+   * - same, 30 mismatch samples at tt
+     - 21.3
+     -
+     - 52.9
+     - mV
+     - at least 0
+     - sense, E
+   * - HS comparator delay
+     - 13.5
+     - 15.3
+     - 17.9
+     - ns
+     -
+     - sense, E
+   * - LS comparator delay
+     - 8.1
+     - 9.2
+     - 11.2
+     - ns
+     -
+     - sense, E
+   * - comparator and driver to the array gates
+     - 16.2
+     - 18.5
+     - 21.7
+     - ns
+     -
+     - sense, E
+   * - TOUT trip error against the comparator
+     - 0.38
+     - 0.44
+     - 0.44
+     - mV
+     - at most 0.5
+     - tout, E
+   * - DAC current times R_os, drift over -40 to 85 C
+     - 28
+     - 58
+     - 99
+     - ppm/K
+     - at most 1000
+     - bias, S
+   * - bias start-up from enable
+     - 0.79
+     - 0.95
+     - 1.15
+     - us
+     - at most 5
+     - startup, S
+   * - PMOS switch on-resistance
+     - 0.62
+     - 0.80
+     - 1.01
+     - ohm
+     -
+     - driver, S
+   * - NMOS switch on-resistance
+     - 0.38
+     - 0.47
+     - 0.59
+     - ohm
+     -
+     - driver, S
+   * - driver delay, worst edge
+     - 2.10
+     - 2.29
+     - 2.67
+     - ns
+     -
+     - driver, S
+   * - interlock overlap
+     - 0
+     - 0
+     - 0
+     - ns
+     - at most 0
+     - driver, S
+   * - other array's current at each release
+     - 0.25
+     - 0.54
+     - 2.01
+     - mA
+     - at most 5
+     - driver, S
+   * - mode-change overlap (tt and ff_cold)
+     - 0
+     - 0
+     - 0
+     - ns
+     - at most 0
+     - modes, E
+   * - mode-change recovery (tt and ff_cold)
+     - 0.46
+     - 0.53
+     - 0.53
+     - us
+     - at most 1
+     - modes, E
+   * - LX swing through a trim ramp with SWEN high
+     - 66
+     - 77
+     - 91
+     - uV
+     - at most 100000
+     - trim, E
+   * - arrays' supply current through that ramp
+     - 6.4
+     - 9.3
+     - 98.0
+     - nA
+     - at most 10000
+     - trim, E
+
+In linear-only mode at 160 mA the output PMOS works in triode, which is why
+the bandwidth there falls to 3.8 MHz at ss_hot. The bandwidth and phase
+margin rows read the nine tracking points, where the linear stage carries at
+most 30 mA.
+
+The drawn sense cell alone passed its own sign-off in the same run (DRC clean
+in KLayout's deck and in Magic's full rules, LVS match). Its low-side offset
+after trim, simulated on the extracted cell alone, is 41.9, 42.7, 40.4 and
+39.9 mV at tt, ss_hot, ss_cold and ff_cold. The extracted cell is slower than
+its schematic, because its wiring adds about 2 pF (HS delay 15.3 against
+10.8 ns and LS 9.2 against 5.4 ns at tt on the sense bench).
+
+
+5. Typical curves
+=================
+
+The curves below come from the sweeps that ``make sweep-code``,
+``make sweep-supply``, ``make sweep-frequency``, ``make loop-gain`` and
+``make offset-samples`` run outside CI, on the same circuits and layout as
+the run of section 4. Each writes a table under doc/data with the command
+that made it, failed runs included, and ``make datasheet-plots`` draws the
+curves from those tables with doc/plot_datasheet.py. Every point holds the
+sense cell extracted from its layout and the other cells as schematics.
+
+.. figure:: track_tt.png
+   :width: 600px
+
+   VREF, VOUT, LX and the coil current at tt (trim code 9), from the track
+   bench of the whole sign-off run of section 4, drawn by
+   benches/plot_track.py.
+
+5.1 Trim code
+-------------
+
+The trim code sets the gap between the two comparators' thresholds, and so
+the dead time at each hand-over. The figure below holds the tracking bench
+at tt at each code in place of the trim search. Efficiency peaks at 86.0 %
+near codes 4 to 6 and falls to 84.5 % at code 15, because a wider gap leaves
+the coil longer in the NMOS body diode (3.8 % of the time at code 0 and 9.3 %
+at code 15). At the small codes the switching frequency rises to 12 MHz,
+which costs efficiency on the other side. The tracking error stays between
+42.8 and 43.5 mV, and no code left both arrays conducting with LX between
+the rails. Without mismatch, code 0 still leaves an offset of about 7 mV, so
+these runs do not show the cross-conduction that a negative offset would
+cause.
+
+.. figure:: curve_code.png
+   :width: 600px
+
+   Efficiency and tracking error against the trim code at tt
+   (``make sweep-code``, table doc/data/sweep_code.txt).
+
+5.2 Supply
+----------
+
+The figure below holds the tracking bench at the tt process and 27 C with
+VDD and PVDD at 4.5, 5.0 and 5.5 V, each with its own trim search. A higher
+supply steepens the coil current's rise, so the switching frequency grows
+from 6.5 to 12.5 MHz and the efficiency falls from 86.3 to 82.8 %. The
+tracking error grows from 38.9 to 45.9 mV. At 5.5 V the arrays' gates see
+5.377 V (PMOS) and 5.424 V (NMOS), under the 5.5 V allowed.
+
+.. figure:: curve_supply.png
+   :width: 600px
+
+   Efficiency and tracking error against supply at the tt process and 27 C
+   (``make sweep-supply``, table doc/data/sweep_supply.txt).
+
+5.3 Envelope frequency
+----------------------
+
+The figure below holds the tracking bench at tt with the envelope at 0.5, 1,
+2 and 4 MHz, each run with its own trim search (code 9 in all four). Up to
+1 MHz the switcher runs hysteretically at 10.5 to 14.5 MHz and carries 92 to
+93 % of the supply power. At 2 MHz the load current changes faster (up to
+0.75 A/us) than the coil can follow with the supply across it, and the
+switcher changes state only once in each envelope period. Its share of the
+supply power then falls to 75 % at 2 MHz and 65 % at 4 MHz, and the
+efficiency to 80.3 and 77.2 %. The tracking error is 49.2, 42.7, 29.7 and
+57.8 mV at 0.5, 1, 2 and 4 MHz. It is lowest at 2 MHz, where the switcher
+no longer switches at about 10 MHz. The 2 us window of the bench holds a
+single envelope period at 0.5 MHz.
+
+.. figure:: curve_frequency.png
+   :width: 600px
+
+   Efficiency and tracking error against envelope frequency at tt
+   (``make sweep-frequency``, table doc/data/sweep_frequency.txt).
+
+5.4 Linear stage loop gain
+--------------------------
+
+The linear stage's bandwidth is lowest at ss_hot, and there at VOUT 4 V with
+the stage idle, where the output devices' transconductance is least. The
+figure below gives its loop gain, taken by a Tian probe between the drains of
+the output devices and the gain-2 divider with the coil's DC current forced
+as in the linear bench. At that point the closed-loop bandwidth is 9.39 MHz,
+the loop crosses unity at 7.60 MHz and the phase margin is 94.5 degrees. Over
+the nine points at ss_hot the bandwidth lies between 9.39 and 31.05 MHz and
+the phase margin between 75.9 and 94.7 degrees. The loop gain below 1 MHz
+reads only about 15 dB, because the coil's far end is at AC ground in the
+bench and its 1 ohm loads VOUT.
+
+.. figure:: curve_loop_gain.png
+   :width: 600px
+
+   Loop gain magnitude and phase of the linear stage at ss_hot, VOUT 4 V at
+   idle (``make loop-gain``, deck benches/loop_gain.sp, table
+   doc/data/loop_gain.txt, 201 of the 253 points of the AC run).
+
+
+6. Trim procedure
+=================
+
+The low-side offset is trimmed once at test, at 27 C, through the test pins.
+TEST high holds both switches off, ties each comparator's VGP pair to VGPQ,
+and feeds each VGN pair from ATEST against VREF, so the trip point of the
+selected comparator, read on TOUT, lies at VREF plus its offset. The steps
+are below.
+
+#. Hold EN high, TEST high and TSEL low (LS on TOUT), apply the supply and
+   wait 1.5 us for the bias to settle.
+#. Hold VREF at 0.9 V and set the nominal code 10 on TRIM[3:0].
+#. Ramp ATEST at 0.1 mV/ns from VREF - 50 mV to VREF + 120 mV and back, and
+   take the rising and falling trip points from TOUT. The offset is the mean
+   of the two minus VREF, and the hysteresis is their difference.
+#. Predict the code nearest 40 mV from the step of 4 mV, measure it, and
+   step the code by one until two measured codes bracket 40 mV. Later ramps
+   cover plus or minus 25 mV around the predicted trip-point centre, and a
+   ramp that misses repeats with the wide window.
+#. Keep the measured code whose offset lies nearest 40 mV, the lower code on
+   a tie, and hold it on TRIM[3:0] in operation.
+
+The ramp's delay cancels in the mean of the two trip points, and the offset
+before trim is the one at code 10. The
+tester drives VREF and ATEST through 100 ohm and loads TOUT with 2 pF. The HS
+offset can be read the same way with TSEL high on a ramp from VREF - 100 mV
+to VREF + 100 mV, and needs no trim. A record that is truncated, not
+monotonic, starts on the wrong side or never crosses is rejected, and the
+search stops with an error.
+
+
+7. Application notes
+====================
+
+The coil is 4.7 uH with 1 ohm of series resistance (a Q of 30 at 1 MHz),
+from LX to VOUT, and the PA load sits from VOUT to ground. PVDD is tied to
+VDD and PGND to VSS on the board. All figures of this datasheet assume a board
+supply that is stiff at the far end of the bond wires, and a VREF source of
+50 ohm.
+
+The bonds below are modelled in every bench that switches the arrays, each
+wire as 20 milliohm and 1 nH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Pin
+     - Wires
+     - Carries
+   * - PVDD
+     - 2
+     - the arrays' current, the last driver stages and their decoupling
+   * - PGND
+     - 2
+     - the return of the same
+   * - VDD
+     - 1
+     - bias, linear stage, comparators and driver logic
+   * - VSS
+     - 1
+     - their return and the substrate
+
+The switched current never flows through VDD or VSS, so the comparators'
+references and the gain-2 divider do not ride on the arrays' edges. The
+on-chip decoupling is sized for the loop inductance of two wires on each of
+PVDD and PGND, with which the on-chip PVDD rings by 254 to 286 mV peak to
+peak while tracking.
+
+The decoupling is on chip and is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 20 52
+
+   * - Between
+     - Capacitance
+     - Construction
+   * - PVDD and PGND
+     - 1.25 nF
+     - 250 pF of MOS capacitance undamped, and 1 nF of stacked MIM
+       capacitance in series with 1.0 ohm (near the square root of 1 nH over
+       1.25 nF)
+   * - VDD and VSS
+     - 120 pF
+     - about 20 pF of MOS capacitance undamped, and about 100 pF of stacked
+       MIM capacitance in series with 3 ohm (near the square root of 1 nH
+       over 100 pF)
+   * - GN rail to PGND
+     - 200 pF
+     - filtered from PVDD through 500 ohm
+   * - GP rail to PVDD
+     - 300 pF
+     - filtered from PGND through 330 ohm
+
+The gate-drive rails follow the mean of PVDD - PGND less the drop of the gate
+charge and of a small bleed (75 uA and 160 uA at tt, on only while the
+switcher is enabled). Each rail has a time constant of about 100 ns, so the
+arrays' gate drive follows a supply step that slowly.
+
+TRIM[3:0] must be static while the switcher runs. The code found at test
+applies over the whole temperature range, because the DAC current times R_os
+drifts by under 100 ppm/K.
+
+
+8. Area
+=======
+
+The drawn sense cell measures 38,362 um2 (about 125 by 310 um), from the
+sense.toml run of section 4. The other four cells are not drawn yet.
+
+The whole macro is estimated by doc/area_estimate.py (``make
+area-estimate``, table doc/data/area_estimate.txt) from the device sizes in
+the schematic netlists. It sums the footprint of every device as the kit's
+Magic generators draw it without a guard ring, with each m copy counted. The
+MIM capacitors of the second layer sit over their first-layer twins and over
+the MOS capacitors beside them, so each such stack counts once at its largest
+footprint. Wells, guard rings, dummies, the spacing between devices, routing
+and pads are left out. The estimate is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Cell
+     - Transistors (um2)
+     - Resistors (um2)
+     - Capacitors (um2)
+     - Total (um2)
+   * - bias
+     - 2,188
+     - 2,053
+     - 237
+     - 4,479
+   * - linear
+     - 9,369
+     - 419
+     - 395
+     - 10,184
+   * - sense
+     - 3,225
+     - 73
+     - 0
+     - 3,298
+   * - driver
+     - 2,515
+     - 2,343
+     - 120,072
+     - 124,930
+   * - power
+     - 10,190
+     - 6,532
+     - 284,684
+     - 301,406
+   * - macro
+     - 27,487
+     - 11,421
+     - 405,389
+     - 444,297
+
+The device footprints of the macro add up to about 0.44 mm2, of which the
+decoupling and rail-filter stacks take 0.41 mm2. The drawn sense cell is
+11.6 times its own device footprint, because its matched pairs, DAC arrays,
+dummies and substrate rings are spread out for matching. With the drawn sense
+cell in place of its footprint, the estimate of the macro is about 0.48 mm2.
+The other cells will add their own wells, rings and routing to this figure,
+least of all the capacitor stacks, which tile densely.
+
+
+9. Logic
+========
+
+The macro has no clocked logic. The gating of EN, SWEN, BGOOD and TEST in
+the driver is static CMOS, so no logic bench, reset test or digital flow
+applies.
