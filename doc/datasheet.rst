@@ -642,6 +642,24 @@ bench and its 1 ohm loads VOUT.
    idle (``make loop-gain``, deck benches/loop_gain.sp, table
    doc/data/loop_gain.txt, 201 of the 253 points of the AC run).
 
+5.5 Trimmed offset over mismatch
+--------------------------------
+
+The figure below gives the low-side offset of the trim bench at tt over the
+30 fixed-seed mismatch samples (seeds 1 to 30), before trim at code 10 and
+after the search. Before trim the offset spreads from 37.24 to 58.53 mV
+(sigma 5.80 mV). The search picks codes 6 to 11, and the trimmed offset lies
+between 37.83 and 42.33 mV (mean 40.46 mV, sigma 1.33 mV), inside the
+specification's 32 to 48 mV. The HS offset, which is not trimmed, spreads
+from -10.04 to 14.41 mV (sigma 6.79 mV) over the same samples.
+
+.. figure:: curve_offset.png
+   :width: 600px
+
+   LS offset before and after trim over 30 mismatch samples at tt, sorted by
+   the trimmed offset (``make offset-samples``, table
+   doc/data/offset_samples.txt).
+
 
 6. Trim procedure
 =================
@@ -753,6 +771,12 @@ drifts by under 100 ppm/K.
 
 The drawn sense cell measures 38,362 um2 (about 125 by 310 um), from the
 sense.toml run of section 4. The other four cells are not drawn yet.
+
+.. figure:: sense_layout.png
+   :width: 600px
+
+   Layout of the sense cell, drawn by layout/plot_sense.py (``make
+   layout-png``) from the GDS that layout/sense.tcl builds.
 
 The whole macro is estimated by doc/area_estimate.py (``make
 area-estimate``, table doc/data/area_estimate.txt) from the device sizes in

@@ -59,8 +59,19 @@ def new_axes():
     return figure, axes
 
 
-def save(figure, path):
-    figure.tight_layout()
+def save(figure, path, legend_axes=()):
+    """Legends of the given axes go under the plot, clear of the points."""
+    handles, labels = [], []
+    for axes in legend_axes:
+        more_handles, more_labels = axes.get_legend_handles_labels()
+        handles += more_handles
+        labels += more_labels
+    if handles:
+        figure.legend(handles, labels, fontsize=8, loc="lower center",
+                      ncol=min(len(handles), 3), frameon=False)
+        figure.tight_layout(rect=(0, 0.1, 1, 1))
+    else:
+        figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     print(f"wrote {path}")
@@ -153,16 +164,9 @@ def plot_frequency(table, model, path):
     axes.minorticks_off()
     axes.set_xlabel("envelope frequency (MHz)")
     axes.set_ylabel("efficiency (%)", color="tab:blue")
-    handles, labels = axes.get_legend_handles_labels()
-    right_handles, right_labels = right.get_legend_handles_labels()
-    figure.legend(handles + right_handles, labels + right_labels, fontsize=8,
-                  loc="lower center", ncol=2, frameon=False)
     axes.set_title("Efficiency and tracking error against envelope frequency, tt",
                    fontsize=10)
-    figure.tight_layout(rect=(0, 0.1, 1, 1))
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    print(f"wrote {path}")
+    save(figure, path, (axes, right))
 
 
 def plot_loop_gain(table, path):
@@ -217,12 +221,11 @@ def plot_offset(table, path):
     axes.plot(rank, offsets, "o", color="tab:blue", label="after trim")
     axes.set_xlabel("sample, sorted by trimmed offset")
     axes.set_ylabel("LS offset (mV)")
-    axes.legend(fontsize=8, loc="upper left")
     axes.set_title(f"LS offset over {offsets.size} mismatch samples, tt", fontsize=10)
     if failed(rows):
         axes.text(0.99, 0.02, f"{len(failed(rows))} samples failed, not drawn",
                   transform=axes.transAxes, ha="right", fontsize=8)
-    save(figure, path)
+    save(figure, path, (axes,))
 
 
 # -----------------------------------------------------------------------------
