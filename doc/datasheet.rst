@@ -13,12 +13,13 @@ stage delivers most of the load current through an external 4.7 uH coil. The
 switcher follows the slow part of the envelope and the linear stage supplies
 the rest.
 
-The buck stage needs no clock and no dead-time line. Two comparators read
-the linear stage's output current at the gates of its class-AB output
-devices and switch the buck stage. Both see the same sense signal. The low-side comparator carries a positive offset, set by a 4-bit DAC
-current through a resistor and trimmed at test, so the two switch drives stay
-apart at every corner. A gate interlock in the driver releases a turn-on only
-when the other switch array carries under 5 mA.
+The buck stage needs no clock and no dead-time line. Two comparators read the
+linear stage's output current at the gates of its class-AB output devices and
+switch the buck stage. Both see the same sense signal. The low-side
+comparator carries a positive offset, set by a 4-bit DAC current through a
+resistor and trimmed at test, so the two switch drives stay apart at every
+corner. A gate interlock in the driver releases a turn-on only when the other
+switch array carries under 5 mA.
 
 The block diagram is below.
 
@@ -571,12 +572,11 @@ the dead time at each hand-over. The figure below holds the tracking bench
 at tt at each code in place of the trim search. Efficiency peaks at 86.0 %
 near codes 4 to 6 and falls to 84.5 % at code 15, because a wider gap leaves
 the coil longer in the NMOS body diode (3.8 % of the time at code 0 and 9.3 %
-at code 15). At the small codes the switching frequency rises to 12 MHz,
-which costs efficiency on the other side. The tracking error stays between
-42.8 and 43.5 mV, and no code left both arrays conducting with LX between
-the rails. Without mismatch, code 0 still leaves an offset of about 7 mV, so
-these runs do not show the cross-conduction that a negative offset would
-cause.
+at code 15). Toward code 0 the switching frequency rises to 12 MHz and the
+efficiency falls again, to 85.0 %. The tracking error stays between 42.8 and
+43.5 mV, and no code left both arrays conducting with LX between the rails.
+These runs hold no mismatch, so code 0 still leaves an offset of about 7 mV
+(46.7 mV at code 10 less ten steps of 4 mV).
 
 .. figure:: curve_code.png
    :width: 600px
@@ -684,12 +684,11 @@ are below.
    a tie, and hold it on TRIM[3:0] in operation.
 
 The ramp's delay cancels in the mean of the two trip points, and the offset
-before trim is the one at code 10. The
-tester drives VREF and ATEST through 100 ohm and loads TOUT with 2 pF. The HS
-offset can be read the same way with TSEL high on a ramp from VREF - 100 mV
-to VREF + 100 mV, and needs no trim. A record that is truncated, not
-monotonic, starts on the wrong side or never crosses is rejected, and the
-search stops with an error.
+before trim is the one at code 10. The tester drives VREF and ATEST through
+100 ohm and loads TOUT with 2 pF. The HS offset can be read the same way with
+TSEL high on a ramp from VREF - 100 mV to VREF + 100 mV, and needs no trim. A
+record that is truncated, not monotonic, starts on the wrong side or never
+crosses is rejected, and the search stops with an error.
 
 
 7. Application notes
@@ -697,9 +696,9 @@ search stops with an error.
 
 The coil is 4.7 uH with 1 ohm of series resistance (a Q of 30 at 1 MHz),
 from LX to VOUT, and the PA load sits from VOUT to ground. PVDD is tied to
-VDD and PGND to VSS on the board. All figures of this datasheet assume a board
-supply that is stiff at the far end of the bond wires, and a VREF source of
-50 ohm.
+VDD and PGND to VSS on the board. All figures of this datasheet assume a
+board supply that is stiff at the far end of the bond wires, and a VREF
+source of 50 ohm.
 
 The bonds below are modelled in every bench that switches the arrays, each
 wire as 20 milliohm and 1 nH.
