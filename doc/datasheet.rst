@@ -830,9 +830,9 @@ The device footprints of the macro add up to about 0.44 mm2, of which the
 decoupling and rail-filter stacks take 0.41 mm2. The drawn sense cell is
 11.6 times its own device footprint, because its matched pairs, DAC arrays,
 dummies and substrate rings are spread out for matching. With the drawn sense
-cell in place of its footprint, the estimate of the macro is about 0.48 mm2.
-The other cells will add their own wells, rings and routing to this figure,
-least of all the capacitor stacks, which tile densely.
+cell in place of its footprint, the estimate of the macro is about 0.48 mm2,
+to which the other four cells will add their own wells, rings and routing
+once drawn.
 
 
 9. Logic
