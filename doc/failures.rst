@@ -219,8 +219,12 @@ Planted driver fault aborts at tt
    got its hold-off PMOS the patched driver bench stops at tt with a time
    step too small at the very end of its run, after its figures were taken
    (3.6 mA). Moving the stop time by 10 ns and removing the ramps' last
-   breakpoint moved the abort with it. A crash is no catch, so the fault
-   stays in and is listed in signoff/pending.
+   breakpoint moved the abort with it, and a largest time step of 20 ps
+   (the output step) left it in place. The waveforms of the same run are
+   quiet over its last 50 ns, so the abort comes from the simulator's last
+   step and not from the circuit. A crash is no catch, so the fault stays in
+   and is listed in signoff/pending. A second driver fault on a short bench
+   is caught instead (section 4).
 
 1.5 Layout of the sense cell
 ----------------------------
