@@ -155,7 +155,8 @@ meas tran vn find drop_n at = 345n
 meas tran in find in_r at = 345n
 meas tran vd find diode_drop at = 95n
 
-* Energy over the cycle less the same span at rest. The gate rails refill
+* Energy over the cycle less the same span at rest, with the switcher
+* enabled and the NMOS array on. The gate rails refill
 * through 500 and 330 ohm with a 100 ns time constant, so the span runs
 * 440 ns past the last edge.
 let supply_w = -v(vsrc_e) * i(venergy)
@@ -209,6 +210,8 @@ let ron_n_ohm = vn / in
 let diode_v = vd
 let drive_energy_nj = 1e9 * drive_j
 let ring_current_ma = 1e3 * max(ip_peak, in_peak)
+let enabled_rest_mw = 1e3 * rest_j / 200e-9
 print ron_p_ohm ron_n_ohm lx_cap_pf lx_cap_1mhz_pf drive_energy_nj diode_v ring_current_ma
+print enabled_rest_mw
 .endc
 .end
