@@ -1,0 +1,223 @@
+# -----------------------------------------------------------------------------
+# test_blocks.py  Figures of the block simulations on known records
+# -----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from akeso import blocks
+from akeso.blocks import PMOS_ARRAY, NMOS_ARRAY
+from akeso.measure import MeasurementError
+
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+
+def sense_of(current):
+    """A sense curve steepest at idle, falling throughout."""
+    return -0.05 * np.arcsinh(current / 1e-3)
+
+
+def curve():
+    current = np.linspace(-0.15, 0.15, 301)
+    return current, sense_of(current)
+
+
+def trip_record(trips, step=2e-9):
+    """The slow sweep with ideal comparators at the given trips."""
+    hs_on, hs_off, ls_on, ls_off = trips
+    points = blocks.sweep_points()
+    time = np.arange(0, points[-1][0], step)
+    sense = np.interp(time, [t for t, _ in points], [v for _, v in points])
+    hs_release = np.empty_like(time)
+    ls_request = np.empty_like(time)
+    released, requested = False, False
+    for k, level in enumerate(sense):
+        if level > hs_off:
+            released = True
+        elif level < hs_on:
+            released = False
+        if level > ls_on:
+            requested = True
+        elif level < ls_off:
+            requested = False
+        hs_release[k] = 1.0 if released else -1.0
+        ls_request[k] = 1.0 if requested else -1.0
+    return {"time": time, "sense": sense, "hs_release": hs_release, "ls_request": ls_request}
+
+
+# ---------------------------------------------------------------------------
+# Linear stage
+# ---------------------------------------------------------------------------
+
+def test_sense_curve_joins_and_orders_the_sweeps():
+    first = {"current": np.array([0.15, 0.1, 0.05]), "sense": sense_of(np.array([0.15, 0.1, 0.05]))}
+    second = {"current": np.linspace(0.0, -0.15, 31), "sense": sense_of(np.linspace(0.0, -0.15, 31))}
+    current, sense = blocks.sense_curve([first, second])
+    assert np.all(np.diff(current) > 0)
+    assert current[0] == pytest.approx(-0.15) and current[-1] == pytest.approx(0.15)
+    assert np.all(np.diff(sense) < 0)
+
+
+def test_sense_curve_that_turns_back_is_refused():
+    current = np.linspace(-0.15, 0.15, 31)
+    sense = sense_of(current)
+    sense[12] = sense[10]
+    with pytest.raises(MeasurementError, match="does not fall"):
+        blocks.sense_curve([{"current": current, "sense": sense}])
+
+
+def test_sense_curve_short_of_the_span_is_refused():
+    current = np.linspace(-0.05, 0.15, 41)
+    with pytest.raises(MeasurementError, match="covers"):
+        blocks.sense_curve([{"current": current, "sense": sense_of(current)}])
+
+
+def test_bandwidth_of_a_single_pole():
+    frequency = np.logspace(3, 9, 121)
+    gain = 1.8 / np.sqrt(1 + (frequency / 15e6) ** 2)
+    assert blocks.bandwidth_hz({"frequency": frequency, "gain": gain}) == pytest.approx(15e6, rel=0.01)
+
+
+def test_bandwidth_that_never_falls_is_refused():
+    frequency = np.logspace(3, 9, 121)
+    with pytest.raises(MeasurementError, match="never falls"):
+        blocks.bandwidth_hz({"frequency": frequency, "gain": np.full(frequency.size, 2.0)})
+
+
+def test_output_impedance_fit_returns_r_and_l():
+    frequency = np.logspace(6, math.log10(20e6), 14)
+    table = {"frequency": frequency, "resistance": np.full(frequency.size, 0.4),
+             "reactance": 2 * math.pi * frequency * 230e-9}
+    resistance, inductance = blocks.output_impedance(table)
+    assert resistance == pytest.approx(0.4)
+    assert inductance == pytest.approx(230e-9)
+
+
+def test_output_impedance_needs_its_fitting_frequencies():
+    frequency = np.logspace(6, 7, 11)
+    table = {"frequency": frequency, "resistance": np.ones(11), "reactance": np.ones(11)}
+    with pytest.raises(MeasurementError, match="no impedance point"):
+        blocks.output_impedance(table)
+
+
+def test_sense_lag_of_a_delayed_curve():
+    ramp = blocks.lag_ramp(5.0)
+    time = np.arange(0, ramp[-1][0], 0.1e-9)
+    pushed = np.interp(time, [t for t, _ in ramp], [v for _, v in ramp])
+    current = blocks.LAG_SWING - pushed
+    lag = 3e-9
+    sense = sense_of(np.interp(time - lag, time, current))
+    table = {"time": time, "current": current + pushed, "sense": sense}
+    lags = blocks.sense_lag_s(table, curve(), ramp)
+    assert lags == pytest.approx([lag, lag], abs=0.1e-9)
+
+
+def test_noise_from_the_log():
+    log = "\n".join(["onoise_total = 1.0e-08",
+                     "onoise_total.m.xdut.x1.msky130_fd_pr__nfet_g5v0d10v5 = 2.0e-09",
+                     "onoise_total.m.xdut.x1.msky130_fd_pr__nfet_g5v0d10v5.id = -1.0e-09",
+                     "onoise_total_r.xdut.xr.rbody = 3.0e-09",
+                     "onoise_total.m.xdut.x2.msky130_fd_pr__nfet_g5v0d10v5 = -1.0e-12"])
+    vrms, negative = blocks.noise_vrms(log)
+    assert vrms == pytest.approx(1e-4)
+    assert negative == pytest.approx(-1e-12)
+
+
+def test_noise_with_a_large_negative_device_is_refused():
+    log = "onoise_total = 1.0e-08\nonoise_total.m.x3.msky130_fd_pr__nfet_g5v0d10v5 = -5.0e-10\n"
+    with pytest.raises(MeasurementError, match="negative"):
+        blocks.noise_vrms(log)
+
+
+def test_noise_missing_from_the_log_is_refused():
+    with pytest.raises(MeasurementError):
+        blocks.noise_vrms("no noise here\n")
+
+
+# ---------------------------------------------------------------------------
+# Comparators
+# ---------------------------------------------------------------------------
+
+def test_trip_levels_of_ideal_comparators():
+    trips = (-0.006, 0.005, 0.042, 0.028)
+    levels = blocks.trip_levels(trip_record(trips))
+    assert levels == pytest.approx(trips, abs=0.2e-3)
+
+
+def test_trip_that_never_comes_is_refused():
+    record = trip_record((-0.006, 0.005, 0.042, 0.028))
+    record["ls_request"] = np.full(record["time"].size, -1.0)
+    with pytest.raises(MeasurementError, match="ls_request"):
+        blocks.trip_levels(record)
+
+
+def test_step_points_cross_every_trip_each_way():
+    trips = (-0.006, 0.005, 0.042, 0.028)
+    points, current_points = blocks.step_points(curve(), trips, 5.0)
+    time = np.array([t for t, _ in points])
+    sense = np.array([v for _, v in points])
+    assert np.all(np.diff(time) > 0)
+    turn = current_points[2][0]
+    rising, falling = sense[time <= turn], sense[time >= turn]
+    assert np.all(np.diff(rising) >= 0) and np.all(np.diff(falling) <= 0)
+    assert rising[0] < min(trips) and rising[-1] > max(trips)
+    # the stage's current falls at the PMOS phase's coil slope
+    slope = (current_points[1][1] - current_points[2][1]) / (current_points[2][0] - current_points[1][0])
+    assert slope == pytest.approx(2.5 / blocks.COIL_H)
+
+
+def delayed_currents(trips, delay, array):
+    points, current_points = blocks.step_points(curve(), trips, 5.0)
+    time = np.arange(0, points[-1][0], 0.1e-9)
+    sense = np.interp(time, [t for t, _ in points], [v for _, v in points])
+    hs_on, hs_off, ls_on, ls_off = trips
+    turn = current_points[2][0]
+    rising = time < turn
+    pmos = np.where(rising, sense < hs_off, sense < hs_on).astype(float)
+    nmos = np.where(rising, sense > ls_on, sense > ls_off).astype(float)
+    shift = int(round(delay / 0.1e-9))
+    pmos = 0.1 * np.concatenate([np.full(shift, pmos[0]), pmos[:-shift]])
+    nmos = 0.1 * np.concatenate([np.full(shift, nmos[0]), nmos[:-shift]])
+    table = {"time": time, "sense": sense, PMOS_ARRAY: pmos, NMOS_ARRAY: -nmos}
+    return table, current_points
+
+
+@pytest.mark.parametrize("array", ["pmos", "nmos"])
+def test_switch_delays_from_each_trip(array):
+    trips = (-0.006, 0.005, 0.042, 0.028)
+    table, current_points = delayed_currents(trips, 12e-9, array)
+    delays = blocks.switch_delays(table, trips, current_points, array)
+    assert sorted(delays) == sorted(f"{array}_{edge}_delay_s" for edge in ("on", "off"))
+    for value in delays.values():
+        assert value == pytest.approx(12e-9, abs=0.3e-9)
+
+
+def test_switch_that_never_turns_is_refused():
+    trips = (-0.006, 0.005, 0.042, 0.028)
+    table, current_points = delayed_currents(trips, 12e-9, "pmos")
+    table[PMOS_ARRAY] = np.full(table["time"].size, 0.1)
+    with pytest.raises(MeasurementError, match="never crossed"):
+        blocks.switch_delays(table, trips, current_points, "pmos")
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def test_pins_carry_the_code():
+    lines = blocks.pins(9, True).splitlines()
+    assert "vtrim0  trim0_s 0 {vdd}" in lines
+    assert "vtrim1  trim1_s 0 0" in lines
+    assert "vtrim3  trim3_s 0 {vdd}" in lines
+    assert any(line.startswith("vswen") and line.endswith("{vdd}") for line in lines)
+
+
+def test_printed_reads_the_last_value():
+    log = "ron_p_ohm = 1.0\nother = 2\nron_p_ohm = 8.1e-01\n"
+    assert blocks.printed(log, "ron_p_ohm") == pytest.approx(0.81)
+    with pytest.raises(MeasurementError):
+        blocks.printed(log, "ron_n_ohm")
