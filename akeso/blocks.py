@@ -642,16 +642,17 @@ def switch_delays(table, trips, current_points, array):
     return delays
 
 
-def turn_on_edge_s(table, current_points, array):
-    """Rise of an array's channel current from 10 to 90 % of the coil's, at its turn-on."""
+def lx_rise_s(table, current_points):
+    """LX rising from 10 to 90 % of its swing as the PMOS array turns on hard from the diode."""
     time = np.asarray(table["time"])
-    current = np.abs(np.asarray(table[PMOS_ARRAY if array == "pmos" else NMOS_ARRAY]))
-    turn = current_points[2][0]
-    # the PMOS array turns on as S falls, the NMOS array as it rises
-    span = (time >= turn) if array == "pmos" else (time < turn)
-    coil = abs(EDGE_COIL_CURRENT[array])
-    low = measure.crossings(time[span], current[span], 0.1 * coil, True)
-    high = measure.crossings(time[span], current[span], 0.9 * coil, True)
-    if low.size == 0 or high.size == 0 or high[0] < low[0]:
-        raise MeasurementError(f"the {array.upper()} array's turn-on edge was not found")
-    return float(high[0] - low[0])
+    lx = np.asarray(table["v(lx)"])
+    span = time >= current_points[2][0]
+    time, lx = time[span], lx[span]
+    low, high = float(lx.min()), float(lx[-1])
+    if not (low < 0 < high):
+        raise MeasurementError(f"LX runs from {low:g} to {high:g} V, not from the diode to the supply")
+    start = measure.crossings(time, lx, low + 0.1 * (high - low), True)
+    stop = measure.crossings(time, lx, low + 0.9 * (high - low), True)
+    if start.size == 0 or stop.size == 0 or stop[0] < start[0]:
+        raise MeasurementError("the LX edge at the PMOS array's turn-on was not found")
+    return float(stop[0] - start[0])

@@ -111,7 +111,8 @@ def comparators(folder, code, gates, curve, supply):
         table = ngspice.read_table(where / array / "delays.dat", STEP_COLUMNS)
         for name, value in blocks.switch_delays(table, trips, current_points, array).items():
             values[name] = blocks.checked_figure(value, name, 0, 200e-9)
-        extra[f"{array}_on_edge_ns"] = 1e9 * blocks.turn_on_edge_s(table, current_points, array)
+        if array == "pmos":
+            extra["lx_rise_ns"] = 1e9 * blocks.lx_rise_s(table, current_points)
     return values, extra
 
 

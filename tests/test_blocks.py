@@ -221,3 +221,11 @@ def test_printed_reads_the_last_value():
     assert blocks.printed(log, "ron_p_ohm") == pytest.approx(0.81)
     with pytest.raises(MeasurementError):
         blocks.printed(log, "ron_n_ohm")
+
+
+def test_lx_rise_from_the_diode():
+    time = np.arange(0, 200e-9, 0.05e-9)
+    lx = np.where(time < 100e-9, 4.9, -0.8)
+    lx = np.where(time > 150e-9, -0.8 + 5.7 * np.clip((time - 150e-9) / 2e-9, 0, 1), lx)
+    current_points = [(0, 0), (0, 0), (120e-9, 0)]
+    assert blocks.lx_rise_s({"time": time, "v(lx)": lx}, current_points) == pytest.approx(1.6e-9, rel=0.02)
