@@ -3,9 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
-import pathlib
 import re
-import subprocess
 
 import numpy as np
 
@@ -38,24 +36,7 @@ FAILURES = re.compile(r"^(Error|ERROR)\b|DC solution failed|operating point fail
 
 def run(deck, folder, name):
     """Runs a deck in batch and returns its log; raises on any failure."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name],
-                            cwd=folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    log += result.stdout
-    if result.returncode != 0:
-        raise ngspice.SimulationError(f"ngspice exited {result.returncode} on {deck_path}; "
-                                      f"see {log_path}")
-    match = FAILURES.search(log)
-    if match:
-        raise ngspice.SimulationError(f"ngspice reported '{match.group(0)}' on {deck_path}; "
-                                      f"see {log_path}")
-    return log
+    return ngspice.run(deck, folder, name, FAILURES)
 
 
 # ---------------------------------------------------------------------------

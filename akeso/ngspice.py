@@ -70,8 +70,8 @@ FAILURES = re.compile(r"^(Error|ERROR)\b|\bfailed\b|singular matrix|timestep too
                       r"could not find a valid modelname|no such vector", re.MULTILINE)
 
 
-def run(deck, folder, name):
-    """Runs a deck in batch and returns its log; raises on any failure."""
+def run(deck, folder, name, failures=FAILURES):
+    """Runs a deck in batch and returns its log; raises on any line that failures matches."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
@@ -84,7 +84,7 @@ def run(deck, folder, name):
     log += result.stdout
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
-    match = FAILURES.search(log)
+    match = failures.search(log)
     if match:
         raise SimulationError(f"ngspice reported '{match.group(0)}' on {deck_path}; see {log_path}")
     return log
