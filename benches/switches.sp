@@ -135,7 +135,7 @@ let lx_cap_1mhz_pf = 1e12 * c_low
 save v(xr.pvdd) v(xr.pgnd) v(lx_r) @m.xr.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xr.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] i(venergy)
 + @m.xe.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xe.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ v(vsrc_e)
++ v(vsrc_e) v(xe.gp) v(xe.gn)
 tran 0.2n 800n
 
 * on-resistance on the array's own channel current
@@ -173,6 +173,18 @@ let in_peak = -1
 meas tran ip_peak max ip_e from = 300n to = 800n
 meas tran in_peak max in_e from = 300n to = 800n
 
+* gate edges, 10 to 90 % of the supply, in the drive-energy cycle
+let v10 = 0.1 * v(vsrc_e)[0]
+let v90 = 0.9 * v(vsrc_e)[0]
+let gn_fall = -1
+let gp_fall = -1
+let gp_rise = -1
+let gn_rise = -1
+meas tran gn_fall trig v(xe.gn) val=$&v90 fall=1 td=295n targ v(xe.gn) val=$&v10 fall=1 td=295n
+meas tran gp_fall trig v(xe.gp) val=$&v90 fall=1 td=305n targ v(xe.gp) val=$&v10 fall=1 td=305n
+meas tran gp_rise trig v(xe.gp) val=$&v10 rise=1 td=345n targ v(xe.gp) val=$&v90 rise=1 td=345n
+meas tran gn_rise trig v(xe.gn) val=$&v10 rise=1 td=360n targ v(xe.gn) val=$&v90 rise=1 td=360n
+
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
@@ -187,6 +199,15 @@ let rest_j = {$transient}.rest_j
 let cycle_j = {$transient}.cycle_j
 let ip_peak = {$transient}.ip_peak
 let in_peak = {$transient}.in_peak
+let edges = vector(4)
+let edges[0] = {$transient}.gn_fall
+let edges[1] = {$transient}.gp_fall
+let edges[2] = {$transient}.gp_rise
+let edges[3] = {$transient}.gn_rise
+if vecmin(edges) <= 0
+  echo a gate edge was not found
+  let failed = 1
+end
 if vp <= 0 | ip < 90m | vn <= 0 | in < 90m | vd <= 0
   echo an on-resistance or the diode drop was not found
   let failed = 1
@@ -211,7 +232,9 @@ let diode_v = vd
 let drive_energy_nj = 1e9 * drive_j
 let ring_current_ma = 1e3 * max(ip_peak, in_peak)
 let enabled_rest_mw = 1e3 * rest_j / 200e-9
+let gate_edge_ns = 1e9 * vecmax(edges)
 print ron_p_ohm ron_n_ohm lx_cap_pf lx_cap_1mhz_pf drive_energy_nj diode_v ring_current_ma
+print gate_edge_ns
 print enabled_rest_mw
 .endc
 .end
