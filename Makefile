@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KPYTHON  ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all netlists layout layout-png run crossings check test signoff clean \
-        sweep-code sweep-supply sweep-frequency loop-gain offset-samples \
+        sweep-code sweep-supply sweep-frequency loop-gain offset-samples model-record \
         datasheet-plots area-estimate
 
 all: netlists
@@ -81,6 +81,8 @@ LOOP_GAIN       := signoff sim benches/sweeps.toml loop_gain -j 1 --samples 0 \
                    --corner ss_hot --out build/signoff/loop_gain
 OFFSET_SAMPLES  := signoff sim signoff/akeso.toml trim --corner tt -j 3 --samples 30 \
                    --out build/signoff/offset_samples
+MODEL_RECORD    := signoff sim benches/sweeps.toml model -j 3 --samples 0 \
+                   --corner tt_4v5,tt,tt_5v5 --out build/signoff/model_record
 
 sweep-code: netlists layout
 	-$(SWEEP_CODE)
@@ -106,6 +108,12 @@ offset-samples: netlists layout
 	-$(OFFSET_SAMPLES)
 	$(PYTHON) doc/sweep_table.py offset-samples build/signoff/offset_samples \
 	  doc/data/offset_samples.txt --command "$(OFFSET_SAMPLES)"
+
+# the model beside the transistors at each supply, and against frequency
+model-record: netlists layout
+	-$(MODEL_RECORD)
+	$(PYTHON) doc/sweep_table.py model build/signoff/model_record doc/data/model_supply.txt \
+	  --command "$(MODEL_RECORD)"
 
 # curves of the datasheet from the committed tables
 datasheet-plots:

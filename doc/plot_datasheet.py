@@ -119,20 +119,34 @@ def plot_code(table, path):
     save(figure, path)
 
 
-def plot_supply(table, path):
+def plot_supply(table, model, path):
     rows = read_table(table)
     supply = column(rows, "vdd_v")
     figure, axes = new_axes()
     efficiency = column(rows, "efficiency_pct")
-    axes.plot(supply, efficiency, "o-", color="tab:blue")
+    error = column(rows, "tracking_error_mv")
+    axes.plot(supply, efficiency, "o", color="tab:blue", label="efficiency, transistors")
+    right = twin_error_axis(axes, supply, error, "s")
+    right.lines[-1].set_label("tracking error, transistors")
+    if model is not None:
+        model_rows = read_table(model)
+        model_supply = column(model_rows, "vdd_v")
+        model_efficiency = column(model_rows, "model_efficiency_pct")
+        model_error = column(model_rows, "model_tracking_error_mv")
+        axes.plot(model_supply, model_efficiency, "-", color="tab:blue",
+                  label="efficiency, model")
+        right.plot(model_supply, model_error, "--", color="tab:red",
+                   label="tracking error, model")
+        efficiency = np.concatenate([efficiency, model_efficiency])
+        error = np.concatenate([error, model_error])
     widen(axes, efficiency, EFFICIENCY_SPAN)
+    widen(right, error, ERROR_SPAN)
     axes.set_xticks(supply)
     axes.set_xlabel("supply VDD = PVDD (V)")
     axes.set_ylabel("efficiency (%)", color="tab:blue")
-    twin_error_axis(axes, supply, column(rows, "tracking_error_mv"), "s--")
     axes.set_title("Efficiency and tracking error against supply, tt process, 27 C",
                    fontsize=10)
-    save(figure, path)
+    save(figure, path, (axes, right))
 
 
 def plot_frequency(table, model, path):
@@ -247,7 +261,9 @@ def main():
         parser.error(f"{model} does not exist")
 
     plot_code(data / "sweep_code.txt", out / "curve_code.png")
-    plot_supply(data / "sweep_supply.txt", out / "curve_supply.png")
+    model_supply = data / "model_supply.txt"
+    plot_supply(data / "sweep_supply.txt", model_supply if model_supply.is_file() else None,
+                out / "curve_supply.png")
     plot_frequency(data / "sweep_frequency.txt", model if model.is_file() else None,
                    out / "curve_frequency.png")
     plot_loop_gain(data / "loop_gain.txt", out / "curve_loop_gain.png")
