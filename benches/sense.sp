@@ -3,8 +3,6 @@ comparator pair with the driver: trip points, hysteresis, delays and hand-overs
 * sense.sp  Comparator pair, driver and arrays on the bias currents
 * ---------------------------------------------------------------------------
 
-.param vgp0  = {vdd - 1.1}
-.param vgn0  = 1.0
 .param phase = 0
 .param code  = 10
 .param hs_up = 0.005  hs_dn = -0.005
@@ -31,7 +29,16 @@ lpgnd    pgnd_b pgnd    0.5n
 ven      en_s  0  {vdd}
 ren      en_s  en 1k
 xbias    vdd vss en bgood ib_lin ib sense_dac bias
-xdlin    ib_lin ib_lin vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+
+* ---------------------------------------------------------------------------
+* Linear stage at idle, for the replicas' quiescent gate levels
+* ---------------------------------------------------------------------------
+* Its output carries only the feedback divider, so VGPQ and VGNQ sit where
+* they sit in tracking with the coil carrying the load.
+vref_lin vref_lin_s 0 1.25
+rref_lin vref_lin_s vref_lin 100
+xlinear  vdd vss en vref_lin vout_lin vout_lin vgp_lin vgn_lin vgpq vgnq ib_lin linear
+cw_vlin  vout_lin vss 1p
 
 * ---------------------------------------------------------------------------
 * Mode and trim pins, 1 kohm each
@@ -77,21 +84,14 @@ vstep  step 0 pwl(0 -0.1
 + 0.9u  {ls_dn - ls_over}   0.9001u {hs_dn - 0.02})
 
 bs    s      0 v = {phase} * v(step) + (1 - {phase}) * v(sweep)
-bvgp  vgp_s  0 v = {vgp0} + 0.5 * v(s)
-bvgn  vgn_s  0 v = {vgn0} + 0.5 * v(s)
+bvgp  vgp_s  0 v = v(vgpq) + 0.5 * v(s)
+bvgn  vgn_s  0 v = v(vgnq) + 0.5 * v(s)
 
-* The output gates carry about 5 pF, 500 ohm at 100 MHz, and the replicas
-* are high-impedance diode nodes.
+* The output gates carry about 5 pF, 500 ohm at 100 MHz.
 rvgp  vgp_s  vgp  500
 rvgn  vgn_s  vgn  500
 cvgp  vgp    vss  60f
 cvgn  vgn    vss  60f
-rvgpq vgpq_s vgpq 10k
-rvgnq vgnq_s vgnq 10k
-cvgpq vgpq   vss  0.2p
-cvgnq vgnq   vss  0.2p
-vvgpq vgpq_s 0    {vgp0}
-vvgnq vgnq_s 0    {vgn0}
 
 * ---------------------------------------------------------------------------
 * Comparators, driver and arrays on the coil

@@ -28,7 +28,6 @@ lpgnd    pgnd_b pgnd    0.5n
 ven      en_s  0  {vdd}
 ren      en_s  en 1k
 xbias    vdd vss en bgood ib_lin ib sense_dac bias
-xdlin    ib_lin ib_lin vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * ---------------------------------------------------------------------------
 * Test pins, as the tester drives them
@@ -57,17 +56,14 @@ rref     vref_s  vref  100
 vatest   atest_s 0 pwl(0 0.84 1u 0.84 4.2u 1.0 4.4u 1.0 7.6u 0.84)
 ratest   atest_s atest 100
 
-* output gates and their replicas at their quiescent levels
-vvgp     vgp_s   0 {vdd - 1.1}
-vvgn     vgn_s   0 1.0
-rvgp     vgp_s   vgp  500
-rvgn     vgn_s   vgn  500
-rvgpq    vgp_s   vgpq 10k
-rvgnq    vgn_s   vgnq 10k
+* Output gates and their replicas from the linear stage at idle: its
+* output carries only the feedback divider.
+vref_lin vref_lin_s 0 1.25
+rref_lin vref_lin_s vref_lin 100
+xlinear  vdd vss en vref_lin vout_lin vout_lin vgp vgn vgpq vgnq ib_lin linear
+cw_vlin  vout_lin vss 1p
 cvgp     vgp     vss  60f
 cvgn     vgn     vss  60f
-cvgpq    vgpq    vss  0.2p
-cvgnq    vgnq    vss  0.2p
 
 * ---------------------------------------------------------------------------
 * Comparators, driver and arrays held off by TEST
