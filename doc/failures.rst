@@ -223,8 +223,8 @@ Planted driver fault aborts at tt
    (the output step) left it in place. The waveforms of the same run are
    quiet over its last 50 ns, so the abort comes from the simulator's last
    step and not from the circuit. A crash is no catch, so the fault stays in
-   and is listed in signoff/pending. A second driver fault on a short bench
-   is caught instead (section 4).
+   and is listed in signoff/pending. A driver fault on the short switches
+   bench is caught instead (section 1.6).
 
 1.5 Layout of the sense cell
 ----------------------------
@@ -263,6 +263,42 @@ TOUT edges kicked the HS reference
    steps from the comparator inputs and folded nodes, which leaves 1.25 fF,
    and the row reads 0.38 to 0.44 mV on the extracted cell at every corner.
 
+
+1.6 Benches of the comparators and the model
+--------------------------------------------
+
+Sense and tout benches at the wrong common mode
+   Both benches held the comparator inputs at VGPQ = VDD - 1.1 V and
+   VGNQ = 1.0 V, while the linear stage idles at 4.07 and 0.76 V at tt, which
+   the model bench found when it read the stage's own levels. Both benches
+   now take VGPQ and VGNQ from the linear cell at idle and move VGP and VGN
+   around them. At tt the threshold gap barely moved (38.3 to 38.2 mV), but
+   the HS delay fell from 15.3 to 10.4 ns and the LS delay from 9.2 to
+   7.0 ns on the extracted cell (``signoff sim signoff/akeso.toml sense
+   --corner tt``).
+
+NMOS edges hidden by reverse conduction
+   With the coil current leaving LX and both gates off, the NMOS channel
+   carries about 45 of 100 mA at LX of -0.83 V, so the model bench's 5 mA
+   test took the PMOS array's edges for the NMOS array's. The NMOS delays are
+   timed in a second run with the coil current entering LX.
+
+Operating points of the macro
+   Every DC operating point of the macro needs gmin stepping, and its first
+   method sometimes fails before the next one succeeds. The runner of the
+   command benches counted that as a failure, so it now takes a failure
+   pattern per bench, and the model bench's blocks accept a gmin method that a
+   later one replaces. A transient operating point still counts as a failure.
+
+Planted gate-edge fault aborts at ss_cold
+   The first fault planted on the switches bench drew the last GP pull-down
+   with W 8 (one finger) in place of 96. Its patched run failed gate_edge at
+   tt and ff_cold (11.2 and 9.0 ns) but stopped at ss_cold with a time step
+   too small (2.5e-22 s) at 310 ns, the corner of the LX source's ramp, and
+   with Gear integration it stopped at ff_cold instead. The product's run
+   finishes at every corner in both methods. The fault stays in and is
+   listed in signoff/pending, and the NMOS chain's last pull-up drawn short
+   (W 10 in place of 140) is caught at every corner (10.4 to 16.9 ns).
 
 2. Budgets not met
 ==================
