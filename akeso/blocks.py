@@ -312,12 +312,65 @@ def impedance_points(table):
             for k in chosen]
 
 
+# The fit weighs each point by 1/|Z|, so the small real part at 1 MHz, which
+# sets R0, counts as much as the 20 MHz point. Its pole is searched on a grid
+# and then by golden section, since R0 and L are linear for a given pole.
+IMPEDANCE_FIT_LIMIT = 0.05
+LONGEST_POLE_S = 50e-9
+
+
+def impedance_model(frequency, resistance, inductance, pole):
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    return resistance + s * inductance / (1 + s * pole)
+
+
+def fit_for_pole(frequency, measured, pole):
+    """R0 and L by weighted least squares for a given pole, and the rms relative residual."""
+    s = 2j * math.pi * frequency
+    weight = 1 / np.abs(measured)
+    columns = np.stack([np.ones_like(s), s / (1 + s * pole)], axis=1) * weight[:, None]
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([(measured * weight).real, (measured * weight).imag])
+    (resistance, inductance), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = np.abs(impedance_model(frequency, resistance, inductance, pole) - measured) * weight
+    return float(resistance), float(inductance), float(np.sqrt(np.mean(residual ** 2)))
+
+
 def output_impedance(table):
-    """R and L fitted by least squares to the output impedance at the fitting frequencies."""
+    """R0, L and tau of R0 + sL / (1 + s tau) fitted to the output impedance.
+
+    Returns the three and the rms residual relative to |Z|; a fit that
+    misses by more than IMPEDANCE_FIT_LIMIT is refused.
+    """
     frequency, resistance, reactance = (np.array(column) for column in zip(*impedance_points(table)))
-    omega = 2 * math.pi * frequency
-    inductance = float(np.sum(omega * reactance) / np.sum(omega ** 2))
-    return float(np.mean(resistance)), inductance
+    measured = resistance + 1j * reactance
+    if np.any(np.abs(measured) == 0) or not np.all(np.isfinite(measured)):
+        raise MeasurementError("the output impedance holds a zero or non-finite point")
+
+    # coarse grid, then golden section around its best point
+    poles = np.concatenate([[0.0], np.geomspace(1e-12, LONGEST_POLE_S, 120)])
+    errors = [fit_for_pole(frequency, measured, pole)[2] for pole in poles]
+    best = int(np.argmin(errors))
+    low, high = poles[max(best - 1, 0)], poles[min(best + 1, poles.size - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit_for_pole(frequency, measured, left)[2] <= fit_for_pole(frequency, measured, right)[2]:
+            high = right
+        else:
+            low = left
+    pole = 0.5 * (low + high)
+    resistance, inductance, residual = fit_for_pole(frequency, measured, pole)
+    if errors[best] < residual:
+        pole = float(poles[best])
+        resistance, inductance, residual = fit_for_pole(frequency, measured, pole)
+
+    if residual > IMPEDANCE_FIT_LIMIT:
+        raise MeasurementError(f"R0 + sL / (1 + s tau) misses the output impedance by "
+                               f"{100 * residual:.1f} % rms, above {100 * IMPEDANCE_FIT_LIMIT:g} %")
+    if inductance <= 0:
+        raise MeasurementError(f"the output impedance fits a negative inductance of {inductance:g} H")
+    return resistance, inductance, float(pole), residual
 
 
 def sense_lag_s(table, curve, ramp):

@@ -62,7 +62,7 @@ class Parameters:
     sense_voltage_v: tuple         # S at those currents
     sense_lag_s: float             # S behind a step of output current
     bandwidth_hz: float            # closed loop, gain 2
-    output_resistance_ohm: float   # closed-loop output impedance fitted as R + sL
+    output_resistance_ohm: float   # closed-loop output impedance fitted as R + sL / (1 + s tau)
     output_inductance_h: float
     noise_vrms: float              # output noise from .noise over the stated band
     quiescent_a: float             # supply current at idle, switcher idle
@@ -76,6 +76,9 @@ class Parameters:
 
     # channel current rise and fall at a switch edge
     switch_edge_s: float = 1.5e-9
+
+    # pole of the output impedance's inductive part, 0 for a plain R + sL
+    output_pole_s: float = 0.0
 
 
 SCALARS = [field.name for field in dataclasses.fields(Parameters)
@@ -193,6 +196,40 @@ class SenseCurve:
         return self.voltage[index] + fraction * (self.voltage[index + 1] - self.voltage[index])
 
 
+class OutputImpedance:
+    """The linear stage's closed-loop output impedance R + sL / (1 + s tau) on the step.
+
+    This is the form of the design's own measured closed-loop output
+    impedance: its inductance falls and its resistance rises above a few
+    megahertz as the loop gain runs out. The inductive part u obeys
+    u + tau du/dt = L di/dt, taken by backward Euler, so that tau = 0 gives
+    the plain R + sL of earlier parameter sets.
+    """
+
+    def __init__(self, resistance, inductance, pole, step):
+        self.resistance = resistance
+        self.memory = pole / (pole + step)
+        self.gain = inductance / (pole + step)
+        self.inductive = 0.0
+        self.current = 0.0
+
+    @property
+    def series(self):
+        """Ohms seen by the present step's current."""
+        return self.resistance + self.gain
+
+    def offset(self):
+        """The part of the drop that the present step's current does not set."""
+        return self.memory * self.inductive - self.gain * self.current
+
+    def voltage(self, current):
+        return self.series * current + self.offset()
+
+    def advance(self, current):
+        self.inductive = self.memory * self.inductive + self.gain * (current - self.current)
+        self.current = current
+
+
 class TransportDelay:
     """A switch request reaching its array after the on or the off delay, in steps.
 
@@ -245,11 +282,10 @@ def simulate(parameters, time, vref, step=STEP):
     follow = 1.0 - math.exp(-2 * math.pi * p.bandwidth_hz * step)
     lag = 1.0 - math.exp(-step / p.sense_lag_s) if p.sense_lag_s > 0 else 1.0
 
-    # The output inductance of the closed loop is solved implicitly, so it
+    # The output impedance of the closed loop is solved implicitly, so it
     # needs no step finer than L/R_load.
-    reactance = p.output_inductance_h / step
-    impedance = p.output_resistance_ohm + reactance
-    divisor = 1.0 + impedance / p.load_ohm
+    output = OutputImpedance(p.output_resistance_ohm, p.output_inductance_h, p.output_pole_s, step)
+    divisor = 1.0 + output.series / p.load_ohm
 
     supply, ron_p, ron_n, diode = p.supply_v, p.pmos_ron_ohm, p.nmos_ron_ohm, p.diode_drop_v
     slope, coil_ohm, load, gain = step / p.coil_h, p.coil_ohm, p.load_ohm, p.gain
@@ -288,10 +324,11 @@ def simulate(parameters, time, vref, step=STEP):
         if nmos_request and not nmos and not pmos:
             nmos = True
 
-        # linear stage: VOUT = gain VREF filtered, less (R + sL) i_lin, with
+        # linear stage: VOUT = gain VREF filtered, less Z(s) i_lin, with
         # i_lin = VOUT/R_load - i_coil
-        vout = (target + impedance * coil + reactance * linear) / divisor
+        vout = (target + output.series * coil - output.offset()) / divisor
         linear = vout / load - coil
+        output.advance(linear)
 
         # switch node
         if pmos:
@@ -678,12 +715,13 @@ def frequency_record(parameters, frequencies=(1e6, 2e6, 5e6, 10e6, 20e6), step=S
 def with_bandwidth(parameters, bandwidth):
     """The linear stage scaled to another closed-loop bandwidth.
 
-    The output inductance and the sense lag both come from the same loop, so
-    they scale inversely with its bandwidth.
+    The output inductance, its pole and the sense lag all come from the same
+    loop, so they scale inversely with its bandwidth.
     """
     ratio = parameters.bandwidth_hz / bandwidth
     return dataclasses.replace(parameters, bandwidth_hz=bandwidth,
                                output_inductance_h=parameters.output_inductance_h * ratio,
+                               output_pole_s=parameters.output_pole_s * ratio,
                                sense_lag_s=parameters.sense_lag_s * ratio)
 
 

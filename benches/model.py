@@ -67,7 +67,9 @@ def linear_stage(folder, code, supply):
     curve = blocks.sense_curve(tables)
     impedance = ngspice.read_table(where / "impedance.dat",
                                    ["frequency", "resistance", "reactance"])
-    resistance, inductance = blocks.output_impedance(impedance)
+    resistance, inductance, pole, residual = blocks.output_impedance(impedance)
+    log(f"output impedance {resistance:.3f} ohm + sL / (1 + s tau), L {1e9 * inductance:.1f} nH, "
+        f"tau {1e9 * pole:.2f} ns, {100 * residual:.2f} % rms from the points")
     lags = blocks.sense_lag_s(ngspice.read_table(where / "lag.dat", ["time", "current", "sense"]),
                               curve, blocks.lag_ramp(supply))
     values = {
@@ -78,8 +80,10 @@ def linear_stage(folder, code, supply):
             ngspice.read_table(where / "closed.dat", ["frequency", "gain"])), "bandwidth", 1e5),
         "output_resistance_ohm": blocks.checked_figure(resistance, "output resistance", 0),
         "output_inductance_h": blocks.checked_figure(inductance, "output inductance", 0),
+        "output_pole_s": blocks.checked_figure(pole, "output impedance pole", 0),
     }
-    extra = {"sense_lag_falling_ns": 1e9 * lags[0], "sense_lag_rising_ns": 1e9 * lags[1]}
+    extra = {"sense_lag_falling_ns": 1e9 * lags[0], "sense_lag_rising_ns": 1e9 * lags[1],
+             "output_impedance_fit_residual_pct": 100 * residual}
     for frequency, real, imaginary in blocks.impedance_points(impedance):
         megahertz = f"{frequency / 1e6:.0f}mhz"
         extra[f"output_resistance_{megahertz}_ohm"] = real

@@ -92,9 +92,44 @@ def test_output_impedance_fit_returns_r_and_l():
     frequency = np.logspace(6, math.log10(20e6), 14)
     table = {"frequency": frequency, "resistance": np.full(frequency.size, 0.4),
              "reactance": 2 * math.pi * frequency * 230e-9}
-    resistance, inductance = blocks.output_impedance(table)
-    assert resistance == pytest.approx(0.4)
-    assert inductance == pytest.approx(230e-9)
+    resistance, inductance, pole, residual = blocks.output_impedance(table)
+    assert resistance == pytest.approx(0.4, rel=1e-3)
+    assert inductance == pytest.approx(230e-9, rel=1e-3)
+    assert pole < 1e-12
+    assert residual < 1e-3
+
+
+def test_output_impedance_fit_recovers_its_pole():
+    frequency = np.array(blocks.IMPEDANCE_FREQUENCIES)
+    impedance = blocks.impedance_model(frequency, 0.1, 236e-9, 1.7e-9)
+    table = {"frequency": frequency, "resistance": impedance.real, "reactance": impedance.imag}
+    resistance, inductance, pole, residual = blocks.output_impedance(table)
+    assert resistance == pytest.approx(0.1, rel=1e-3)
+    assert inductance == pytest.approx(236e-9, rel=1e-4)
+    assert pole == pytest.approx(1.7e-9, rel=1e-3)
+    assert residual < 1e-4
+
+
+def test_output_impedance_fit_of_the_measured_points():
+    frequency = np.array(blocks.IMPEDANCE_FREQUENCIES)
+    resistance = np.array([0.112, 0.164, 0.532, 1.835, 6.344])
+    inductance = np.array([236.4, 236.3, 235.7, 233.5, 223.7]) * 1e-9
+    table = {"frequency": frequency, "resistance": resistance,
+             "reactance": 2 * math.pi * frequency * inductance}
+    fitted, _, pole, residual = blocks.output_impedance(table)
+    assert 0.05 < fitted < 0.15
+    assert 1.5e-9 < pole < 2.0e-9
+    assert residual < 0.01
+
+
+def test_output_impedance_that_fits_poorly_is_refused():
+    frequency = np.array(blocks.IMPEDANCE_FREQUENCIES)
+    # a capacitive point among inductive ones
+    reactance = 2 * math.pi * frequency * 236e-9
+    reactance[2] = -reactance[2]
+    table = {"frequency": frequency, "resistance": np.full(5, 0.1), "reactance": reactance}
+    with pytest.raises(MeasurementError, match="misses the output impedance"):
+        blocks.output_impedance(table)
 
 
 def test_output_impedance_needs_its_fitting_frequencies():

@@ -300,11 +300,47 @@ def test_output_impedance_drops_vout():
     assert amplitude == pytest.approx(1.5 / abs(1 + (1 + 2j * math.pi * 1e6 * 1e-6) / 25), rel=0.01)
 
 
+def test_output_impedance_step_response():
+    # a current step I into R + sL / (1 + s tau) gives R I + (L I / tau) exp(-t / tau)
+    step, resistance, inductance, pole, current = 0.1e-9, 0.1, 236e-9, 1.7e-9, 0.02
+    impedance = model.OutputImpedance(resistance, inductance, pole, step)
+    drop = []
+    for _ in range(400):
+        drop.append(impedance.voltage(current))
+        impedance.advance(current)
+    drop = np.array(drop)
+    time = step * np.arange(drop.size)
+    exact = resistance * current + inductance * current / pole * np.exp(-time / pole)
+    peak = inductance * current / pole
+    assert np.max(np.abs(drop - exact)) < 0.06 * peak
+    assert step * np.sum(drop - resistance * current) == pytest.approx(inductance * current, rel=1e-6)
+    assert drop[-1] == pytest.approx(resistance * current, rel=1e-6)
+
+
+def test_output_impedance_without_pole_is_r_plus_sl():
+    step = 0.1e-9
+    impedance = model.OutputImpedance(1.0, 1e-6, 0.0, step)
+    impedance.advance(0.01)
+    assert impedance.voltage(0.02) == pytest.approx(0.02 + 1e-6 * 0.01 / step)
+
+
+def test_output_pole_lowers_the_drop_at_high_frequency():
+    # VOUT = gain VREF - Z VOUT / R_load with Z = sL / (1 + s tau)
+    omega = 2 * math.pi * 1e6
+    impedance = 1j * omega * 1e-6 / (1 + 1j * omega * 50e-9)
+    amplitude, mean = swing_and_mean(sine_run(linear_only(output_inductance_h=1e-6,
+                                                          output_pole_s=50e-9)))
+    assert mean == pytest.approx(2.5, rel=1e-3)
+    assert amplitude == pytest.approx(1.5 / abs(1 + impedance / 25), rel=0.01)
+
+
 def test_bandwidth_scaling():
     parameters = typical()
     wider = model.with_bandwidth(parameters, 4 * parameters.bandwidth_hz)
     assert wider.output_inductance_h == pytest.approx(parameters.output_inductance_h / 4)
     assert wider.sense_lag_s == pytest.approx(parameters.sense_lag_s / 4)
+    poled = model.with_bandwidth(typical(output_pole_s=2e-9), 4 * parameters.bandwidth_hz)
+    assert poled.output_pole_s == pytest.approx(0.5e-9)
 
 
 def test_bandwidth_never_met_returns_bound():
