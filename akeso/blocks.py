@@ -151,6 +151,9 @@ let resistance = real(impedance)
 let reactance = imag(impedance)
 wrdata impedance.dat resistance reactance
 
+* the same away from idle
+{impedance_sweep}
+
 * sense lag
 alter @iprobe[acmag] = 0
 alter icoil dc = {start_coil}
@@ -161,6 +164,14 @@ wrdata lag.dat current sense
 .endc
 .end
 """
+
+IMPEDANCE_POINT = """\
+alter icoil dc = {coil:.6g}
+ac dec 10 1meg 20meg
+let impedance = v(vout) / (1 - v(vout) / {load} - i(lcoil))
+let resistance = real(impedance)
+let reactance = imag(impedance)
+wrdata impedance_{index}.dat resistance reactance"""
 
 SWEEP = """\
 dc icoil {start:.6g} {stop:.6g} {step:.6g}
@@ -190,6 +201,10 @@ LAG_SWING = 0.015            # ramps from +15 to -15 mA and back
 LAG_HOLD = 200e-9
 NOISE_BAND = (10e3, 20e6)
 IMPEDANCE_FREQUENCIES = (1e6, 2e6, 5e6, 10e6, 20e6)
+# Stage currents of the impedance fits away from idle. The ripple swings the
+# stage about 10 mA either way, where the output device's transconductance
+# has risen several times over its idle value.
+IMPEDANCE_CURRENTS = (-0.02, -0.01, -0.005, 0.005, 0.01, 0.02)
 # partial noise terms that ngspice lists beside each device's total
 NOISE_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb",
                "rd", "rg", "rs"}
@@ -220,8 +235,11 @@ def linear_deck(code, supply):
     sweeps = [SWEEP.format(start=idle + start, stop=idle + stop, step=-step, load=LOAD_OHM,
                            sense=SENSE, sense_nodes=SENSE_NODES, index=index)
               for index, (start, stop, step) in enumerate(SWEEP_PIECES)]
+    impedance_sweep = [IMPEDANCE_POINT.format(coil=idle - current, load=LOAD_OHM, index=index)
+                       for index, current in enumerate(IMPEDANCE_CURRENTS)]
     control = LINEAR_CONTROL.format(
         sense_nodes=SENSE_NODES, sweeps="\n".join(sweeps), load=LOAD_OHM,
+        impedance_sweep="\n".join(impedance_sweep),
         start_coil=idle - LAG_SWING, stop=ramp[-1][0], sense=SENSE)
     title = ("akeso-tracker linear stage at mid-envelope: sense curve, bandwidth, "
              "output impedance, sense lag")
@@ -371,6 +389,22 @@ def output_impedance(table):
     if inductance <= 0:
         raise MeasurementError(f"the output impedance fits a negative inductance of {inductance:g} H")
     return resistance, inductance, float(pole), residual
+
+
+def impedance_table(idle, tables, currents=IMPEDANCE_CURRENTS):
+    """Stage current, L and tau of the output impedance at idle and at each current.
+
+    idle is the (R0, L, tau) fit at idle, tables the impedance tables at the
+    given currents, in order.
+    """
+    if len(tables) != len(currents):
+        raise MeasurementError(f"{len(tables)} impedance tables for {len(currents)} currents")
+    points = [(0.0, idle[1], idle[2])]
+    for current, table in zip(currents, tables):
+        _, inductance, pole, _ = output_impedance(table)
+        points.append((float(current), inductance, pole))
+    points.sort()
+    return tuple(tuple(column) for column in zip(*points))
 
 
 def sense_lag_s(table, curve, ramp):

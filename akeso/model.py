@@ -80,9 +80,15 @@ class Parameters:
     # pole of the output impedance's inductive part, 0 for a plain R + sL
     output_pole_s: float = 0.0
 
+    # L and tau against the stage's current, empty to keep the figures above
+    impedance_current_a: tuple = ()
+    impedance_inductance_h: tuple = ()
+    impedance_pole_s: tuple = ()
 
-SCALARS = [field.name for field in dataclasses.fields(Parameters)
-           if field.name not in ("sense_current_a", "sense_voltage_v")]
+
+TABLES = ("sense_current_a", "sense_voltage_v", "impedance_current_a", "impedance_inductance_h",
+          "impedance_pole_s")
+SCALARS = [field.name for field in dataclasses.fields(Parameters) if field.name not in TABLES]
 POSITIVE = ("supply_v", "bandwidth_hz", "load_ohm", "coil_h", "gain")
 
 
@@ -128,6 +134,27 @@ def check(parameters):
     if np.any(np.diff(voltage[order]) >= 0):
         raise ParameterError("S must fall as the linear stage sources more, "
                              "and the sense curve does not")
+
+    # output impedance against current
+    try:
+        tables = [np.asarray(getattr(parameters, name), dtype=float)
+                  for name in ("impedance_current_a", "impedance_inductance_h", "impedance_pole_s")]
+    except (TypeError, ValueError) as error:
+        raise ParameterError(f"output impedance table is not a list of numbers: {error}") from None
+    current, inductance, pole = tables
+    if any(table.ndim != 1 or table.size != current.size for table in tables):
+        raise ParameterError("output impedance table needs currents, inductances and poles "
+                             "equal in number")
+    if current.size:
+        if current.size < 2:
+            raise ParameterError("output impedance table needs two currents or more")
+        if not all(np.all(np.isfinite(table)) for table in tables):
+            raise ParameterError("output impedance table holds NaN or infinite values")
+        if np.any(np.diff(current) <= 0):
+            raise ParameterError("output impedance table's currents must rise")
+        if np.any(inductance <= 0) or np.any(pole < 0):
+            raise ParameterError("output impedance table needs positive inductances "
+                                 "and poles of zero or more")
     return parameters
 
 
@@ -204,14 +231,41 @@ class OutputImpedance:
     megahertz as the loop gain runs out. The inductive part u obeys
     u + tau du/dt = L di/dt, taken by backward Euler, so that tau = 0 gives
     the plain R + sL of earlier parameter sets.
+
+    L and tau may follow the stage's current (a table of the small-signal
+    fits at several currents, held at its ends). The class-AB output device
+    that carries the current gains transconductance away from idle, so the
+    loop's output inductance falls several times within the ripple. They are
+    taken at the previous step's current.
     """
 
-    def __init__(self, resistance, inductance, pole, step):
+    def __init__(self, resistance, inductance, pole, step, table=((), (), ())):
         self.resistance = resistance
-        self.memory = pole / (pole + step)
-        self.gain = inductance / (pole + step)
+        self.step = step
+        self.points = [list(map(float, column)) for column in table]
         self.inductive = 0.0
         self.current = 0.0
+        self.set(inductance, pole)
+        self.follow(0.0)
+
+    def set(self, inductance, pole):
+        self.memory = pole / (pole + self.step)
+        self.gain = inductance / (pole + self.step)
+
+    def follow(self, current):
+        """L and tau from the table at a current."""
+        currents, inductances, poles = self.points
+        if not currents:
+            return
+        if current <= currents[0]:
+            self.set(inductances[0], poles[0])
+        elif current >= currents[-1]:
+            self.set(inductances[-1], poles[-1])
+        else:
+            index = bisect.bisect_right(currents, current) - 1
+            fraction = (current - currents[index]) / (currents[index + 1] - currents[index])
+            self.set(inductances[index] + fraction * (inductances[index + 1] - inductances[index]),
+                     poles[index] + fraction * (poles[index + 1] - poles[index]))
 
     @property
     def series(self):
@@ -228,6 +282,7 @@ class OutputImpedance:
     def advance(self, current):
         self.inductive = self.memory * self.inductive + self.gain * (current - self.current)
         self.current = current
+        self.follow(current)
 
 
 class TransportDelay:
@@ -284,8 +339,8 @@ def simulate(parameters, time, vref, step=STEP):
 
     # The output impedance of the closed loop is solved implicitly, so it
     # needs no step finer than L/R_load.
-    output = OutputImpedance(p.output_resistance_ohm, p.output_inductance_h, p.output_pole_s, step)
-    divisor = 1.0 + output.series / p.load_ohm
+    output = OutputImpedance(p.output_resistance_ohm, p.output_inductance_h, p.output_pole_s, step,
+                             (p.impedance_current_a, p.impedance_inductance_h, p.impedance_pole_s))
 
     supply, ron_p, ron_n, diode = p.supply_v, p.pmos_ron_ohm, p.nmos_ron_ohm, p.diode_drop_v
     slope, coil_ohm, load, gain = step / p.coil_h, p.coil_ohm, p.load_ohm, p.gain
@@ -326,7 +381,8 @@ def simulate(parameters, time, vref, step=STEP):
 
         # linear stage: VOUT = gain VREF filtered, less Z(s) i_lin, with
         # i_lin = VOUT/R_load - i_coil
-        vout = (target + output.series * coil - output.offset()) / divisor
+        series = output.series
+        vout = (target + series * coil - output.offset()) / (1.0 + series / load)
         linear = vout / load - coil
         output.advance(linear)
 
@@ -401,6 +457,30 @@ def edges(waveform, first, last):
         found[f"{name}_on"] = np.nonzero(now & ~before)[0] + start
         found[f"{name}_off"] = np.nonzero(~now & before)[0] + start
     return Edges(**found)
+
+
+def record_fsw_mhz(time, pmos_current, threshold=5e-3, shortest_off=2e-9):
+    """PMOS array turn-ons per microsecond in a transistor record, as the model counts them.
+
+    At a hard turn-off the PMOS channel current rings back above the
+    threshold for a fraction of a nanosecond while LX leaves the supply, and
+    a plain count of threshold crossings takes each ring for a new cycle. A
+    turn-on therefore counts only after the array has been off for
+    shortest_off, which is far shorter than any loop delay.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.abs(np.asarray(pmos_current, dtype=float))
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ParameterError("the PMOS current record needs rising times and a current for each")
+    above = current > threshold
+    rises = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0] + 1
+    counted = 0
+    for rise in rises:
+        before = falls[falls < rise]
+        if before.size == 0 or time[rise] - time[before[-1]] >= shortest_off:
+            counted += 1
+    return 1e-6 * counted / (time[-1] - time[0])
 
 
 def swing(waveform, index):
@@ -722,6 +802,10 @@ def with_bandwidth(parameters, bandwidth):
     return dataclasses.replace(parameters, bandwidth_hz=bandwidth,
                                output_inductance_h=parameters.output_inductance_h * ratio,
                                output_pole_s=parameters.output_pole_s * ratio,
+                               impedance_inductance_h=tuple(value * ratio for value in
+                                                            parameters.impedance_inductance_h),
+                               impedance_pole_s=tuple(value * ratio for value in
+                                                      parameters.impedance_pole_s),
                                sense_lag_s=parameters.sense_lag_s * ratio)
 
 

@@ -70,6 +70,11 @@ def linear_stage(folder, code, supply):
     resistance, inductance, pole, residual = blocks.output_impedance(impedance)
     log(f"output impedance {resistance:.3f} ohm + sL / (1 + s tau), L {1e9 * inductance:.1f} nH, "
         f"tau {1e9 * pole:.2f} ns, {100 * residual:.2f} % rms from the points")
+    away = [ngspice.read_table(where / f"impedance_{index}.dat", ["frequency", "resistance", "reactance"])
+            for index in range(len(blocks.IMPEDANCE_CURRENTS))]
+    currents, inductances, poles = blocks.impedance_table((resistance, inductance, pole), away)
+    log("output inductance against stage current: " + ", ".join(
+        f"{1e9 * value:.0f} nH at {1e3 * current:g} mA" for current, value in zip(currents, inductances)))
     lags = blocks.sense_lag_s(ngspice.read_table(where / "lag.dat", ["time", "current", "sense"]),
                               curve, blocks.lag_ramp(supply))
     values = {
@@ -81,6 +86,9 @@ def linear_stage(folder, code, supply):
         "output_resistance_ohm": blocks.checked_figure(resistance, "output resistance", 0),
         "output_inductance_h": blocks.checked_figure(inductance, "output inductance", 0),
         "output_pole_s": blocks.checked_figure(pole, "output impedance pole", 0),
+        "impedance_current_a": currents,
+        "impedance_inductance_h": inductances,
+        "impedance_pole_s": poles,
     }
     extra = {"sense_lag_falling_ns": 1e9 * lags[0], "sense_lag_rising_ns": 1e9 * lags[1],
              "output_impedance_fit_residual_pct": 100 * residual}
@@ -176,7 +184,11 @@ def main():
 
         parameters = model.Parameters(supply_v=supply, **values)
         sine, ofdm, record, need = clock.timed("model", predictions, parameters)
-        transistors = tracking.figures(track.result(), supply)
+        record = track.result()
+        transistors = tracking.figures(record, supply)
+        kept, (pmos_current,) = measure.window(record["time"], [record[tracking.PMOS_CURRENT]],
+                                                 tracking.SETTLE, tracking.SETTLE + tracking.MEASURED)
+        transistors["fsw_cycles_mhz"] = model.record_fsw_mhz(kept, pmos_current)
 
     results = parameter_figures(parameters)
     results["code"] = code
@@ -188,6 +200,7 @@ def main():
         "efficiency_error_pt": abs(sine.efficiency_pct - transistors["efficiency_pct"]),
         "model_fsw_mhz": sine.fsw_mhz,
         "transistor_fsw_mhz": transistors["fsw_mhz"],
+        "transistor_fsw_cycles_mhz": transistors["fsw_cycles_mhz"],
         "model_tracking_error_mv": sine.tracking_error_mv,
         "transistor_tracking_error_mv": transistors["tracking_error_mv"],
         "model_ripple_mv": sine.ripple_mv,

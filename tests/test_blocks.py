@@ -132,6 +132,22 @@ def test_output_impedance_that_fits_poorly_is_refused():
         blocks.output_impedance(table)
 
 
+def test_impedance_table_sorts_by_current():
+    frequency = np.array(blocks.IMPEDANCE_FREQUENCIES)
+    tables = []
+    for current in blocks.IMPEDANCE_CURRENTS:
+        impedance = blocks.impedance_model(frequency, 0.02, 236e-9 / (1 + 40 * abs(current)), 0.5e-9)
+        tables.append({"frequency": frequency, "resistance": impedance.real,
+                       "reactance": impedance.imag})
+    currents, inductances, poles = blocks.impedance_table((0.1, 236e-9, 1.8e-9), tables)
+    assert currents == tuple(sorted(blocks.IMPEDANCE_CURRENTS + (0.0,)))
+    assert inductances[currents.index(0.0)] == 236e-9
+    assert inductances[0] == pytest.approx(236e-9 / 1.8, rel=1e-3)
+    assert poles[-1] == pytest.approx(0.5e-9, rel=1e-3)
+    with pytest.raises(MeasurementError, match="impedance tables"):
+        blocks.impedance_table((0.1, 236e-9, 1.8e-9), tables[1:])
+
+
 def test_output_impedance_needs_its_fitting_frequencies():
     frequency = np.logspace(6, 7, 11)
     table = {"frequency": frequency, "resistance": np.ones(11), "reactance": np.ones(11)}

@@ -334,13 +334,58 @@ def test_output_pole_lowers_the_drop_at_high_frequency():
     assert amplitude == pytest.approx(1.5 / abs(1 + impedance / 25), rel=0.01)
 
 
+def test_output_impedance_follows_its_table():
+    step = 0.1e-9
+    table = ((-0.01, 0.0, 0.01), (50e-9, 200e-9, 100e-9), (0.0, 1e-9, 0.5e-9))
+    impedance = model.OutputImpedance(0.1, 200e-9, 1e-9, step, table)
+    assert impedance.series == pytest.approx(0.1 + 200e-9 / (1e-9 + step))
+    impedance.advance(0.005)
+    assert impedance.gain == pytest.approx(150e-9 / (0.75e-9 + step))
+    impedance.advance(0.05)
+    assert impedance.gain == pytest.approx(100e-9 / (0.5e-9 + step))
+    impedance.advance(-0.05)
+    assert impedance.gain == pytest.approx(50e-9 / step)
+    assert impedance.memory == 0.0
+
+
+def test_output_impedance_table_is_checked():
+    with pytest.raises(ParameterError, match="equal in number"):
+        model.check(typical(impedance_current_a=(0.0, 0.01), impedance_inductance_h=(1e-7,),
+                            impedance_pole_s=(0.0, 0.0)))
+    with pytest.raises(ParameterError, match="must rise"):
+        model.check(typical(impedance_current_a=(0.01, 0.0), impedance_inductance_h=(1e-7, 1e-7),
+                            impedance_pole_s=(0.0, 0.0)))
+    with pytest.raises(ParameterError, match="positive inductances"):
+        model.check(typical(impedance_current_a=(0.0, 0.01), impedance_inductance_h=(1e-7, 0.0),
+                            impedance_pole_s=(0.0, 0.0)))
+
+
+def test_record_fsw_skips_the_turn_off_ring():
+    step = 0.01e-9
+    time = np.arange(0, 1e-6, step)
+    phase = np.mod(time, 100e-9)
+    current = np.where(phase < 40e-9, 0.1, 0.0)
+    # a ring back above 5 mA 0.1 ns after each turn-off
+    ring = (phase > 40.1e-9) & (phase < 40.3e-9)
+    current = np.where(ring, 0.01, current)
+    # the first pulse is on from the record's start, so nine turn-ons
+    assert model.record_fsw_mhz(time, np.where(phase < 40e-9, 0.1, 0.0)) == pytest.approx(9.0, rel=1e-3)
+    assert model.record_fsw_mhz(time, current) == pytest.approx(9.0, rel=1e-3)
+    assert model.record_fsw_mhz(time, current, shortest_off=0.0) == pytest.approx(19.0, rel=1e-3)
+
+
 def test_bandwidth_scaling():
     parameters = typical()
     wider = model.with_bandwidth(parameters, 4 * parameters.bandwidth_hz)
     assert wider.output_inductance_h == pytest.approx(parameters.output_inductance_h / 4)
     assert wider.sense_lag_s == pytest.approx(parameters.sense_lag_s / 4)
-    poled = model.with_bandwidth(typical(output_pole_s=2e-9), 4 * parameters.bandwidth_hz)
+    poled = model.with_bandwidth(typical(output_pole_s=2e-9, impedance_current_a=(0.0, 0.01),
+                                         impedance_inductance_h=(2e-7, 1e-7),
+                                         impedance_pole_s=(2e-9, 1e-9)),
+                                 4 * parameters.bandwidth_hz)
     assert poled.output_pole_s == pytest.approx(0.5e-9)
+    assert poled.impedance_inductance_h == pytest.approx((5e-8, 2.5e-8))
+    assert poled.impedance_pole_s == pytest.approx((0.5e-9, 0.25e-9))
 
 
 def test_bandwidth_never_met_returns_bound():
