@@ -184,10 +184,10 @@ def main():
 
         parameters = model.Parameters(supply_v=supply, **values)
         sine, ofdm, record, need = clock.timed("model", predictions, parameters)
-        record = track.result()
-        transistors = tracking.figures(record, supply)
-        kept, (pmos_current,) = measure.window(record["time"], [record[tracking.PMOS_CURRENT]],
-                                                 tracking.SETTLE, tracking.SETTLE + tracking.MEASURED)
+        transient = track.result()
+        transistors = tracking.figures(transient, supply)
+        kept, (pmos_current,) = measure.window(transient["time"], [transient[tracking.PMOS_CURRENT]],
+                                               tracking.SETTLE, tracking.SETTLE + tracking.MEASURED)
         transistors["fsw_cycles_mhz"] = model.record_fsw_mhz(kept, pmos_current)
 
     results = parameter_figures(parameters)
