@@ -151,6 +151,9 @@ let resistance = real(impedance)
 let reactance = imag(impedance)
 wrdata impedance.dat resistance reactance
 
+* the same away from idle
+{impedance_sweep}
+
 * sense lag
 alter @iprobe[acmag] = 0
 alter icoil dc = {start_coil}
@@ -161,6 +164,14 @@ wrdata lag.dat current sense
 .endc
 .end
 """
+
+IMPEDANCE_POINT = """\
+alter icoil dc = {coil:.6g}
+ac dec 10 1meg 20meg
+let impedance = v(vout) / (1 - v(vout) / {load} - i(lcoil))
+let resistance = real(impedance)
+let reactance = imag(impedance)
+wrdata impedance_{index}.dat resistance reactance"""
 
 SWEEP = """\
 dc icoil {start:.6g} {stop:.6g} {step:.6g}
@@ -190,6 +201,10 @@ LAG_SWING = 0.015            # ramps from +15 to -15 mA and back
 LAG_HOLD = 200e-9
 NOISE_BAND = (10e3, 20e6)
 IMPEDANCE_FREQUENCIES = (1e6, 2e6, 5e6, 10e6, 20e6)
+# Stage currents of the impedance fits away from idle. The ripple swings the
+# stage about 10 mA either way, where the output device's transconductance
+# has risen several times over its idle value.
+IMPEDANCE_CURRENTS = (-0.02, -0.01, -0.005, 0.005, 0.01, 0.02)
 # partial noise terms that ngspice lists beside each device's total
 NOISE_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb",
                "rd", "rg", "rs"}
@@ -220,8 +235,11 @@ def linear_deck(code, supply):
     sweeps = [SWEEP.format(start=idle + start, stop=idle + stop, step=-step, load=LOAD_OHM,
                            sense=SENSE, sense_nodes=SENSE_NODES, index=index)
               for index, (start, stop, step) in enumerate(SWEEP_PIECES)]
+    impedance_sweep = [IMPEDANCE_POINT.format(coil=idle - current, load=LOAD_OHM, index=index)
+                       for index, current in enumerate(IMPEDANCE_CURRENTS)]
     control = LINEAR_CONTROL.format(
         sense_nodes=SENSE_NODES, sweeps="\n".join(sweeps), load=LOAD_OHM,
+        impedance_sweep="\n".join(impedance_sweep),
         start_coil=idle - LAG_SWING, stop=ramp[-1][0], sense=SENSE)
     title = ("akeso-tracker linear stage at mid-envelope: sense curve, bandwidth, "
              "output impedance, sense lag")
@@ -312,12 +330,81 @@ def impedance_points(table):
             for k in chosen]
 
 
+# The fit weighs each point by 1/|Z|, so the small real part at 1 MHz, which
+# sets R0, counts as much as the 20 MHz point. Its pole is searched on a grid
+# and then by golden section, since R0 and L are linear for a given pole.
+IMPEDANCE_FIT_LIMIT = 0.05
+LONGEST_POLE_S = 50e-9
+
+
+def impedance_model(frequency, resistance, inductance, pole):
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    return resistance + s * inductance / (1 + s * pole)
+
+
+def fit_for_pole(frequency, measured, pole):
+    """R0 and L by weighted least squares for a given pole, and the rms relative residual."""
+    s = 2j * math.pi * frequency
+    weight = 1 / np.abs(measured)
+    columns = np.stack([np.ones_like(s), s / (1 + s * pole)], axis=1) * weight[:, None]
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([(measured * weight).real, (measured * weight).imag])
+    (resistance, inductance), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = np.abs(impedance_model(frequency, resistance, inductance, pole) - measured) * weight
+    return float(resistance), float(inductance), float(np.sqrt(np.mean(residual ** 2)))
+
+
 def output_impedance(table):
-    """R and L fitted by least squares to the output impedance at the fitting frequencies."""
+    """R0, L and tau of R0 + sL / (1 + s tau) fitted to the output impedance.
+
+    Returns the three and the rms residual relative to |Z|; a fit that
+    misses by more than IMPEDANCE_FIT_LIMIT is refused.
+    """
     frequency, resistance, reactance = (np.array(column) for column in zip(*impedance_points(table)))
-    omega = 2 * math.pi * frequency
-    inductance = float(np.sum(omega * reactance) / np.sum(omega ** 2))
-    return float(np.mean(resistance)), inductance
+    measured = resistance + 1j * reactance
+    if np.any(np.abs(measured) == 0) or not np.all(np.isfinite(measured)):
+        raise MeasurementError("the output impedance holds a zero or non-finite point")
+
+    # coarse grid, then golden section around its best point
+    poles = np.concatenate([[0.0], np.geomspace(1e-12, LONGEST_POLE_S, 120)])
+    errors = [fit_for_pole(frequency, measured, pole)[2] for pole in poles]
+    best = int(np.argmin(errors))
+    low, high = poles[max(best - 1, 0)], poles[min(best + 1, poles.size - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit_for_pole(frequency, measured, left)[2] <= fit_for_pole(frequency, measured, right)[2]:
+            high = right
+        else:
+            low = left
+    pole = 0.5 * (low + high)
+    resistance, inductance, residual = fit_for_pole(frequency, measured, pole)
+    if errors[best] < residual:
+        pole = float(poles[best])
+        resistance, inductance, residual = fit_for_pole(frequency, measured, pole)
+
+    if residual > IMPEDANCE_FIT_LIMIT:
+        raise MeasurementError(f"R0 + sL / (1 + s tau) misses the output impedance by "
+                               f"{100 * residual:.1f} % rms, above {100 * IMPEDANCE_FIT_LIMIT:g} %")
+    if inductance <= 0:
+        raise MeasurementError(f"the output impedance fits a negative inductance of {inductance:g} H")
+    return resistance, inductance, float(pole), residual
+
+
+def impedance_table(idle, tables, currents=IMPEDANCE_CURRENTS):
+    """Stage current, L and tau of the output impedance at idle and at each current.
+
+    idle is the (R0, L, tau) fit at idle, tables the impedance tables at the
+    given currents, in order.
+    """
+    if len(tables) != len(currents):
+        raise MeasurementError(f"{len(tables)} impedance tables for {len(currents)} currents")
+    points = [(0.0, idle[1], idle[2])]
+    for current, table in zip(currents, tables):
+        _, inductance, pole, _ = output_impedance(table)
+        points.append((float(current), inductance, pole))
+    points.sort()
+    return tuple(tuple(column) for column in zip(*points))
 
 
 def sense_lag_s(table, curve, ramp):
