@@ -168,13 +168,26 @@ def crossings(time, signal, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def switching_frequency_mhz(time, pmos_current, threshold=5e-3):
-    """PMOS array turn-on events per microsecond, judged by its channel current."""
+def switching_frequency_mhz(time, pmos_current, threshold=5e-3, shortest_off=2e-9):
+    """PMOS array turn-on events per microsecond, judged by its channel current.
+
+    At a hard turn-off the channel current rings back above the threshold for
+    a fraction of a nanosecond while LX leaves the supply, so a turn-on counts
+    only after the array has been off for shortest_off, far shorter than any
+    loop delay.
+    """
     time, (pmos_current,) = checked(time, pmos_current)
-    edges = crossings(time, np.abs(pmos_current), threshold, rising=True)
-    if edges.size < 2:
-        raise MeasurementError(f"the PMOS switch turned on {edges.size} times, too few to count")
-    return 1e-6 * edges.size / (time[-1] - time[0])
+    current = np.abs(pmos_current)
+    ons = crossings(time, current, threshold, rising=True)
+    offs = crossings(time, current, threshold, rising=False)
+    counted = 0
+    for on in ons:
+        earlier = offs[offs < on]
+        if earlier.size == 0 or on - earlier[-1] >= shortest_off:
+            counted += 1
+    if counted < 2:
+        raise MeasurementError(f"the PMOS switch turned on {counted} times, too few to count")
+    return 1e-6 * counted / (time[-1] - time[0])
 
 
 def switch_states(time, pmos_current, nmos_current, threshold=5e-3):

@@ -459,30 +459,6 @@ def edges(waveform, first, last):
     return Edges(**found)
 
 
-def record_fsw_mhz(time, pmos_current, threshold=5e-3, shortest_off=2e-9):
-    """PMOS array turn-ons per microsecond in a transistor record, as the model counts them.
-
-    At a hard turn-off the PMOS channel current rings back above the
-    threshold for a fraction of a nanosecond while LX leaves the supply, and
-    a plain count of threshold crossings takes each ring for a new cycle. A
-    turn-on therefore counts only after the array has been off for
-    shortest_off, which is far shorter than any loop delay.
-    """
-    time = np.asarray(time, dtype=float)
-    current = np.abs(np.asarray(pmos_current, dtype=float))
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2 or np.any(np.diff(time) <= 0):
-        raise ParameterError("the PMOS current record needs rising times and a current for each")
-    above = current > threshold
-    rises = np.nonzero(~above[:-1] & above[1:])[0] + 1
-    falls = np.nonzero(above[:-1] & ~above[1:])[0] + 1
-    counted = 0
-    for rise in rises:
-        before = falls[falls < rise]
-        if before.size == 0 or time[rise] - time[before[-1]] >= shortest_off:
-            counted += 1
-    return 1e-6 * counted / (time[-1] - time[0])
-
-
 def swing(waveform, index):
     """How far LX moves at the edges of the given indices, in V."""
     return np.abs(waveform.lx[index] - waveform.lx[index - 1])

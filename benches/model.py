@@ -186,9 +186,6 @@ def main():
         sine, ofdm, record, need = clock.timed("model", predictions, parameters)
         transient = track.result()
         transistors = tracking.figures(transient, supply)
-        kept, (pmos_current,) = measure.window(transient["time"], [transient[tracking.PMOS_CURRENT]],
-                                               tracking.SETTLE, tracking.SETTLE + tracking.MEASURED)
-        transistors["fsw_cycles_mhz"] = model.record_fsw_mhz(kept, pmos_current)
 
     results = parameter_figures(parameters)
     results["code"] = code
@@ -200,7 +197,6 @@ def main():
         "efficiency_error_pt": abs(sine.efficiency_pct - transistors["efficiency_pct"]),
         "model_fsw_mhz": sine.fsw_mhz,
         "transistor_fsw_mhz": transistors["fsw_mhz"],
-        "transistor_fsw_cycles_mhz": transistors["fsw_cycles_mhz"],
         "model_tracking_error_mv": sine.tracking_error_mv,
         "transistor_tracking_error_mv": transistors["tracking_error_mv"],
         "model_ripple_mv": sine.ripple_mv,

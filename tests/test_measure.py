@@ -319,3 +319,16 @@ def test_recovery_rejects_bad_window():
         measure.recovery_us(time, np.zeros_like(time), 0.1, 2e-6, 4e-6)
     with pytest.raises(MeasurementError):
         measure.recovery_us(time, np.zeros_like(time), 0.0, 1e-6, 2e-6)
+
+
+def test_switching_frequency_skips_the_turn_off_ring():
+    step = 0.01e-9
+    time = np.arange(0, 1e-6, step)
+    phase = np.mod(time, 100e-9)
+    clean = np.where(phase < 40e-9, 0.1, 0.0)
+    # a ring back above 5 mA 0.1 ns after each turn-off
+    ringing = np.where((phase > 40.1e-9) & (phase < 40.3e-9), 0.01, clean)
+    # the first pulse is on from the record's start, so nine turn-ons
+    assert measure.switching_frequency_mhz(time, clean) == pytest.approx(9.0, rel=1e-3)
+    assert measure.switching_frequency_mhz(time, ringing) == pytest.approx(9.0, rel=1e-3)
+    assert measure.switching_frequency_mhz(time, ringing, shortest_off=0.0) == pytest.approx(19.0, rel=1e-3)

@@ -360,20 +360,6 @@ def test_output_impedance_table_is_checked():
                             impedance_pole_s=(0.0, 0.0)))
 
 
-def test_record_fsw_skips_the_turn_off_ring():
-    step = 0.01e-9
-    time = np.arange(0, 1e-6, step)
-    phase = np.mod(time, 100e-9)
-    current = np.where(phase < 40e-9, 0.1, 0.0)
-    # a ring back above 5 mA 0.1 ns after each turn-off
-    ring = (phase > 40.1e-9) & (phase < 40.3e-9)
-    current = np.where(ring, 0.01, current)
-    # the first pulse is on from the record's start, so nine turn-ons
-    assert model.record_fsw_mhz(time, np.where(phase < 40e-9, 0.1, 0.0)) == pytest.approx(9.0, rel=1e-3)
-    assert model.record_fsw_mhz(time, current) == pytest.approx(9.0, rel=1e-3)
-    assert model.record_fsw_mhz(time, current, shortest_off=0.0) == pytest.approx(19.0, rel=1e-3)
-
-
 def test_bandwidth_scaling():
     parameters = typical()
     wider = model.with_bandwidth(parameters, 4 * parameters.bandwidth_hz)
