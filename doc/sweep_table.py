@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from akeso import model
+from akeso import model, ngspice, tracking
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 CELLS = ("sense cell extracted from its layout (build/sense.gds); "
@@ -117,15 +117,25 @@ def write_table(path, title, command, names, rows, digits, notes=()):
     print(f"wrote {path} ({len(rows)} rows)")
 
 
-def track_row(folder, wanted, base):
+def track_row(folder, wanted, base, supply=None):
+    """One run's figures. Where a passing tracking run left its waveforms and the
+    supply is given, the figures are taken again from them by the bench's own
+    akeso.tracking.figures, so a later fix of a measurement reaches older runs."""
     figures, reason = run_record(folder, wanted)
     row = dict(base)
     if figures is None:
         row.update(status="failed", reason=reason)
-    else:
-        row.update({name: figures[name] for name in wanted})
-        row["status"] = "ok"
+        return row
+    waveforms = folder / "track.dat"
+    if supply is not None and waveforms.is_file():
+        figures.update(tracking.figures(ngspice.read_table(waveforms, tracking.COLUMNS), supply))
+    row.update({name: figures[name] for name in wanted})
+    row["status"] = "ok"
     return row
+
+
+REFIGURED = ("figures taken again from each run's track.dat by akeso.tracking.figures, "
+             "whose switching frequency counts a turn-on only after 2 ns off")
 
 
 TRACK_DIGITS = {"efficiency_pct": 2, "tracking_error_mv": 2, "overlap_ns": 2,
@@ -146,16 +156,17 @@ def option_value(command, option):
 def sweep_code(config, out, command, path):
     wanted = ["efficiency_pct", "tracking_error_mv", "overlap_ns", "deadtime_min_ns",
               "fsw_mhz", "switcher_share_pct", "diode_pct"]
+    supplies = {corner["name"]: corner["vdd"] for corner in config["corner"]}
     rows = []
     for bench in config["bench"]:
         code = option_value(bench.get("command", ""), "--code")
         if code is None:
             continue
         for folder in corner_folders(out, bench["name"]):
-            rows.append(track_row(folder, wanted, {"code": int(code)}))
+            rows.append(track_row(folder, wanted, {"code": int(code)}, supplies[folder.name]))
     rows.sort(key=lambda row: row["code"])
     write_table(path, "Tracking bench at tt against trim code, no trim search", command,
-                ["code"] + wanted + ["status"], rows, TRACK_DIGITS)
+                ["code"] + wanted + ["status"], rows, TRACK_DIGITS, notes=[REFIGURED])
 
 
 def sweep_supply(config, out, command, path):
@@ -165,27 +176,31 @@ def sweep_supply(config, out, command, path):
     rows = []
     for folder in corner_folders(out, "track"):
         rows.append(track_row(folder, wanted, {"vdd_v": supplies[folder.name],
-                                               "corner": folder.name}))
+                                               "corner": folder.name}, supplies[folder.name]))
     rows.sort(key=lambda row: row["vdd_v"])
     digits = dict(TRACK_DIGITS, vdd_v=2)
     write_table(path, "Tracking bench at tt process and 27 C against supply, trim search at "
-                "27 C", command, ["vdd_v", "corner"] + wanted + ["status"], rows, digits)
+                "27 C", command, ["vdd_v", "corner"] + wanted + ["status"], rows, digits,
+                notes=[REFIGURED])
 
 
 def sweep_frequency(config, out, command, path):
     wanted = ["code", "efficiency_pct", "tracking_error_mv", "switcher_share_pct", "fsw_mhz",
               "ripple_mv", "overlap_ns"]
+    supplies = {corner["name"]: corner["vdd"] for corner in config["corner"]}
     rows = []
     for bench in config["bench"]:
         frequency = option_value(bench.get("command", ""), "--frequency")
         if frequency is None:
             continue
         for folder in corner_folders(out, bench["name"]):
-            rows.append(track_row(folder, wanted, {"frequency_mhz": frequency / 1e6}))
+            rows.append(track_row(folder, wanted, {"frequency_mhz": frequency / 1e6},
+                                  supplies[folder.name]))
     rows.sort(key=lambda row: row["frequency_mhz"])
     digits = dict(TRACK_DIGITS, frequency_mhz=2)
     write_table(path, "Tracking bench at tt against envelope frequency, trim search at 27 C",
-                command, ["frequency_mhz"] + wanted + ["status"], rows, digits)
+                command, ["frequency_mhz"] + wanted + ["status"], rows, digits,
+                notes=[REFIGURED])
 
 
 def loop_gain(config, out, command, path):
