@@ -290,6 +290,26 @@ Operating points of the macro
    pattern per bench, and the model bench's blocks accept a gmin method that a
    later one replaces. A transient operating point still counts as a failure.
 
+Switching frequency counted the turn-off ring
+   The tracking figures counted every rise of the PMOS array's current
+   through 5 mA, and at some hard turn-offs the channel current rings back
+   above 5 mA for about 0.2 ns while LX leaves the supply. At tt that added 6
+   false turn-ons to 15 cycles, so fsw read 10.5 MHz where the switcher ran at
+   7.5 MHz. A turn-on now counts only after the array has been off for 2 ns.
+   The datasheet's sweep tables were taken again from their saved waveforms
+   with the corrected count.
+
+Model's output inductance taken at idle
+   The model first held the linear stage's closed-loop output impedance at
+   its idle fit of 1.80 ohm + 226 nH, while the measured points (0.11 ohm at
+   1 MHz rising to 6.3 ohm at 20 MHz, about 236 nH) fit
+   R + sL / (1 + s tau) with tau near 1.8 ns, and the inductance falls to 26
+   to 92 nH at 5 to 20 mA of stage current as the class-AB output device
+   gains transconductance. With the idle figures the model gave 7.0 MHz,
+   64.9 mV and 397 mV of ripple against the transistors' 7.5 MHz, 42.7 mV and
+   264 mV at tt. The model bench now fits R, L and tau at seven stage
+   currents, and the model reads them against the stage's current.
+
 Planted gate-edge fault aborts at ss_cold
    The first fault planted on the switches bench drew the last GP pull-down
    with W 8 (one finger) in place of 96. Its patched run failed gate_edge at
