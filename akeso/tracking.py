@@ -92,13 +92,23 @@ def trim_at_27c(folder, supply):
     return Trimmer(tester).trim().code
 
 
-def simulate(code, folder, hs_shift=0.0, frequency=FREQUENCY):
+def simulate(code, folder, hs_shift=0.0, frequency=FREQUENCY, stress=None):
     alter = f"alter {HS_INPUT} = {hs_shift:g}\n" if hs_shift else ""
+    extra = [name for name in stress.columns() if name not in COLUMNS] if stress else []
+    columns = COLUMNS + extra
     deck = DECK.format(preamble=ngspice.preamble(), trim_sources=trim_sources(code),
                        load=LOAD_OHM, frequency=frequency, stop=SETTLE + MEASURED,
-                       vectors=" ".join(COLUMNS[1:]), alter=alter)
+                       vectors=" ".join(columns[1:]), alter=alter)
     ngspice.run(deck, folder, "track")
-    return ngspice.read_table(folder / "track.dat", COLUMNS)
+    return ngspice.read_table(folder / "track.dat", columns)
+
+
+def oxide_peaks(record, stress):
+    """Each stressed device's largest gate-source voltage over the measured window."""
+    names = stress.columns()
+    time, signals = measure.window(record["time"], [record[name] for name in names],
+                                   SETTLE, SETTLE + MEASURED)
+    return stress.peaks_v(time, dict(zip(names, signals)))
 
 
 def figures(record, supply):
@@ -124,6 +134,7 @@ def figures(record, supply):
         "ripple_mv": measure.ripple_mv(time, envelope, vout),
         "vdd_ring_mv": measure.ring_mv(time, vdd, vss),
         "pvdd_ring_mv": measure.ring_mv(time, pvdd, pgnd),
+        "rail_peak_v": measure.largest_difference_v(time, pvdd, pgnd),
         "lx_excursion_v": measure.excursion_v(time, lx, supply, 0.0),
         "lx_excursion_chip_v": measure.excursion_v(time, lx, pvdd, pgnd),
         "pmos_vgs_max_v": measure.largest_difference_v(time, pvdd, pmos_gate),

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from akeso import measure, ngspice
+from akeso import measure, ngspice, oxide
 
 LOAD_OHM = 25.0
 CODE = 9          # trim result at tt, held fixed so that no trim search runs here
@@ -89,11 +89,12 @@ def trim_sources(code):
     return "\n".join(lines)
 
 
-def simulate(folder):
+def simulate(folder, stress):
+    columns = COLUMNS + [name for name in stress.columns() if name not in COLUMNS]
     deck = DECK.format(preamble=ngspice.preamble(), trim_sources=trim_sources(CODE),
-                       load=LOAD_OHM, stop=STOP, vectors=" ".join(COLUMNS[1:]))
+                       load=LOAD_OHM, stop=STOP, vectors=" ".join(columns[1:]))
     ngspice.run(deck, folder, "modes")
-    return ngspice.read_table(folder / "modes.dat", COLUMNS)
+    return ngspice.read_table(folder / "modes.dat", columns)
 
 
 def figures(record, supply):
@@ -131,14 +132,19 @@ def figures(record, supply):
 def main():
     folder = ngspice.run_folder()
     supply = ngspice.supply_volts()
-    record = simulate(folder)
-    for name, value in figures(record, supply).items():
+    stress = oxide.of_this_run()
+    record = simulate(folder, stress)
+    results = figures(record, supply)
+    peaks = stress.peaks_v(record["time"], record)
+    stress.write(folder / "oxide.csv", peaks)
+    results["oxide_peak_v"] = max(peaks.values())
+    for name, value in results.items():
         print(f"{name} = {measure.finite(float(value), name):.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasurementError, ngspice.SimulationError) as error:
+    except (measure.MeasurementError, ngspice.SimulationError, oxide.NetlistError) as error:
         print(f"modes: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,7 @@
 import argparse
 import sys
 
-from akeso import measure, ngspice, tracking
+from akeso import measure, ngspice, oxide, tracking
 from akeso.trim import TrimError
 
 
@@ -28,8 +28,12 @@ def main():
     code = arguments.code
     if code is None:
         code = tracking.trim_at_27c(folder, supply)
-    record = tracking.simulate(code, folder, arguments.hs_shift, arguments.frequency)
+    stress = oxide.of_this_run()
+    record = tracking.simulate(code, folder, arguments.hs_shift, arguments.frequency, stress)
     results = tracking.figures(record, supply)
+    peaks = tracking.oxide_peaks(record, stress)
+    stress.write(folder / "oxide.csv", peaks)
+    results["oxide_peak_v"] = max(peaks.values())
     results["code"] = code
     for name, value in results.items():
         print(f"{name} = {measure.finite(float(value), name):.6g}")
@@ -38,6 +42,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasurementError, ngspice.SimulationError, TrimError) as error:
+    except (measure.MeasurementError, ngspice.SimulationError, oxide.NetlistError,
+            TrimError) as error:
         print(f"track: {error}", file=sys.stderr)
         sys.exit(1)
