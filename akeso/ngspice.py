@@ -66,8 +66,20 @@ def preamble(temperature=None):
 # Runs
 # ---------------------------------------------------------------------------
 
-FAILURES = re.compile(r"^(Error|ERROR)\b|\bfailed\b|singular matrix|timestep too small|"
+FAILURES = re.compile(r"^(Error|ERROR)\b|\bfailed\b|singular matrix|[Tt]imestep too small|"
                       r"could not find a valid modelname|no such vector", re.MULTILINE)
+GMIN_STEPS = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed\s*$", re.MULTILINE)
+
+
+def failure(log):
+    """The first sign of a failed run in a log, or None."""
+    # ngspice tries dynamic gmin, true gmin and source stepping in turn for the
+    # operating point. A gmin method that fails before a later one completes
+    # leaves a sound solution; a failed source stepping still counts.
+    if "stepping completed" in log:
+        log = GMIN_STEPS.sub("", log)
+    match = FAILURES.search(log)
+    return match.group(0) if match else None
 
 
 def run(deck, folder, name):
@@ -84,9 +96,9 @@ def run(deck, folder, name):
     log += result.stdout
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
-    match = FAILURES.search(log)
-    if match:
-        raise SimulationError(f"ngspice reported '{match.group(0)}' on {deck_path}; see {log_path}")
+    reported = failure(log)
+    if reported:
+        raise SimulationError(f"ngspice reported '{reported}' on {deck_path}; see {log_path}")
     return log
 
 
