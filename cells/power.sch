@@ -60,16 +60,18 @@ C {devices/lab_pin.sym} 320 1060 0 0 {name=l27 sig_type=std_logic lab=pvdd}
 T {damper gate inverter} 420 1050 0 0 0.25 0.25 {}
 
 T {PVDD decoupling} 240 1160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1300 0 0 {name=mcp L=5 W=20 nf=1 mult=833 model=nfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 1270 0 0 {name=l1001 sig_type=std_logic lab=pgnd}
-C {devices/lab_pin.sym} 280 1300 0 1 {name=l1002 sig_type=std_logic lab=pvdd}
-C {devices/lab_pin.sym} 320 1330 0 0 {name=l1003 sig_type=std_logic lab=pgnd}
-C {devices/lab_pin.sym} 320 1300 0 0 {name=l1004 sig_type=std_logic lab=pgnd}
-T {250 pF undamped for the gate-charge edge, L 5 keeps its ESR near 0.1 ohm} 420 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=cpn1 model=cap_mim_m3_1 W=30 L=30 MF=69 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1270 0 0 {name=l1001 sig_type=std_logic lab=pvdd}
+C {devices/lab_pin.sym} 300 1330 0 0 {name=l1002 sig_type=std_logic lab=pgnd}
+T {125 pF undamped for the gate-charge edge, MIM so that no gate oxide spans the rail} 420 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 1300 0 0 {name=cpn2 model=cap_mim_m3_2 W=30 L=30 MF=69 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1270 0 0 {name=l1003 sig_type=std_logic lab=pvdd}
+C {devices/lab_pin.sym} 1500 1330 0 0 {name=l1004 sig_type=std_logic lab=pgnd}
+T {125 pF on the second MIM layer, same area} 1620 1290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1430 0 0 {name=cpd1 model=cap_mim_m3_1 W=30 L=30 MF=275 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1400 0 0 {name=l1005 sig_type=std_logic lab=pvdd}
 C {devices/lab_pin.sym} 300 1460 0 0 {name=l1006 sig_type=std_logic lab=pdamp}
-T {500 pF, stacked over the MOS capacitors} 420 1420 0 0 0.25 0.25 {}
+T {500 pF, damped} 420 1420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 300 1560 0 0 {name=cpd2 model=cap_mim_m3_2 W=30 L=30 MF=275 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1530 0 0 {name=l1007 sig_type=std_logic lab=pvdd}
 C {devices/lab_pin.sym} 300 1590 0 0 {name=l1008 sig_type=std_logic lab=pdamp}
