@@ -135,6 +135,7 @@ def figures(record, supply):
         "vdd_ring_mv": measure.ring_mv(time, vdd, vss),
         "pvdd_ring_mv": measure.ring_mv(time, pvdd, pgnd),
         "rail_peak_v": measure.largest_difference_v(time, pvdd, pgnd),
+        "vdd_peak_v": measure.largest_difference_v(time, vdd, vss),
         "lx_excursion_v": measure.excursion_v(time, lx, supply, 0.0),
         "lx_excursion_chip_v": measure.excursion_v(time, lx, pvdd, pgnd),
         "pmos_vgs_max_v": measure.largest_difference_v(time, pvdd, pmos_gate),

@@ -26,7 +26,7 @@ CHANGES = [
 PMOS_CURRENT = "@m.xdut.xcore.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]"
 NMOS_CURRENT = "@m.xdut.xcore.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
 COLUMNS = ["time", "v(vref)", "v(vout)", "v(lx)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)",
-           "v(pvdd)", "v(pgnd)", PMOS_CURRENT, NMOS_CURRENT]
+           "v(vdd)", "v(vss)", "v(pvdd)", "v(pgnd)", PMOS_CURRENT, NMOS_CURRENT]
 
 DECK = """\
 akeso-tracker mode changes while tracking a 2.5 V +/- 1.5 V, 1 MHz envelope
@@ -107,6 +107,7 @@ def figures(record, supply):
                                                        pvdd, pgnd),
         "overlap_any_ns": measure.overlap_ns(time, pmos_current, nmos_current),
         "pvdd_peak_v": measure.largest_difference_v(time, pvdd, pgnd),
+        "vdd_peak_v": measure.largest_difference_v(time, record["v(vdd)"], record["v(vss)"]),
         "lx_excursion_v": measure.excursion_v(time, lx, supply, 0.0),
         "pmos_vgs_max_v": measure.largest_difference_v(time, pvdd, record["v(xdut.xcore.gp)"]),
         "nmos_vgs_max_v": measure.largest_difference_v(time, record["v(xdut.xcore.gn)"], pgnd),
