@@ -46,18 +46,23 @@ C {devices/lab_pin.sym} 280 800 0 1 {name=l17 sig_type=std_logic lab=dampb}
 C {devices/lab_pin.sym} 320 770 0 0 {name=l18 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l19 sig_type=std_logic lab=pvdd}
 T {about 100 ohm near vout 4 V} 420 790 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 930 0 0 {name=min L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 930 0 0 {name=min L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l20 sig_type=std_logic lab=dampb}
 C {devices/lab_pin.sym} 280 930 0 1 {name=l21 sig_type=std_logic lab=damp}
 C {devices/lab_pin.sym} 320 960 0 0 {name=l22 sig_type=std_logic lab=pgnd}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l23 sig_type=std_logic lab=pgnd}
-T {damper gate inverter} 420 920 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1060 0 0 {name=mip L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+T {damper gate inverter, discharges cdb within 1 ns} 420 920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1060 0 0 {name=mip L=0.5 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1090 0 0 {name=l24 sig_type=std_logic lab=dampb}
 C {devices/lab_pin.sym} 280 1060 0 1 {name=l25 sig_type=std_logic lab=damp}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l26 sig_type=std_logic lab=pvdd}
 C {devices/lab_pin.sym} 320 1060 0 0 {name=l27 sig_type=std_logic lab=pvdd}
-T {damper gate inverter} 420 1050 0 0 0.25 0.25 {}
+T {damper gate inverter, holds dampb at PVDD against the LX edges} 420 1050 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1060 0 0 {name=cdb model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1030 0 0 {name=l28 sig_type=std_logic lab=pvdd}
+C {devices/lab_pin.sym} 1500 1090 0 0 {name=l29 sig_type=std_logic lab=dampb}
+T {0.29 pF, an LX edge through mdp kicked dampb 0.27 V over PVDD} 1620 1050 0 0 0.25 0.25 {}
 
 T {PVDD decoupling} 240 1160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=cpn1 model=cap_mim_m3_1 W=30 L=30 MF=69 spiceprefix=X}
