@@ -29,7 +29,7 @@ SENSE_NODES = "v(xdut.xcore.vgp) v(xdut.xcore.vgpq) v(xdut.xcore.vgn) v(xdut.xco
 # operating point counts. An operating point that fell back to a transient
 # one may leave latches undecided, so that counts too.
 FAILURES = re.compile(r"^(Error|ERROR)\b|DC solution failed|operating point failed|"
-                      r"Transient op started|singular matrix|timestep too small|"
+                      r"Transient op started|singular matrix|[Tt]imestep too small|"
                       r"could not find a valid modelname|no such vector|"
                       r"not available or has zero length|aborted", re.MULTILINE)
 
