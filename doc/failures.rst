@@ -223,8 +223,10 @@ Planted driver fault aborts at tt
    (the output step) left it in place. The waveforms of the same run are
    quiet over its last 50 ns, so the abort comes from the simulator's last
    step and not from the circuit. A crash is no catch, so the fault stays in
-   and is listed in signoff/pending. A driver fault on the short switches
-   bench is caught instead (section 1.6).
+   and was listed in signoff/pending. After the gate-drive rails and
+   pre-drivers were reworked against the PVDD rail's stress (section 1.3),
+   the patched bench runs at every corner and the fault is caught at
+   ff_cold (6.14 mA).
 
 1.5 Layout of the sense cell
 ----------------------------
@@ -316,9 +318,11 @@ Planted gate-edge fault aborts at ss_cold
    tt and ff_cold (11.2 and 9.0 ns) but stopped at ss_cold with a time step
    too small (2.5e-22 s) at 310 ns, the corner of the LX source's ramp, and
    with Gear integration it stopped at ff_cold instead. The product's run
-   finishes at every corner in both methods. The fault stays in and is
-   listed in signoff/pending, and the NMOS chain's last pull-up drawn short
-   (W 10 in place of 140) is caught at every corner (10.4 to 16.9 ns).
+   finishes at every corner in both methods. The fault stayed in, listed in
+   signoff/pending, beside the NMOS chain's last pull-up drawn short (W 10 in
+   place of 140), which is caught at every corner (10.5 to 17.6 ns). After
+   the rework of the gate-drive rails the first fault runs at every corner
+   too and is caught there (8.8 to 14.1 ns).
 
 2. Budgets not met
 ==================
