@@ -34,9 +34,24 @@ FAILURES = re.compile(r"^(Error|ERROR)\b|DC solution failed|operating point fail
                       r"not available or has zero length|aborted", re.MULTILINE)
 
 
+TIME_STEP = re.compile(r"[Tt]imestep too small")
+
+
 def run(deck, folder, name):
-    """Runs a deck in batch and returns its log; raises on any failure."""
-    return ngspice.run(deck, folder, name, FAILURES)
+    """Runs a deck in batch and returns its log; raises on any failure.
+
+    ngspice can stop a transient with a time step too small (about 1e-22 s)
+    where a step lands a rounding error short of a breakpoint or of the stop
+    time, while the circuit is quiet there. Such a run is repeated once with
+    Gear integration, which takes other steps; a second stop is a failure.
+    """
+    try:
+        return ngspice.run(deck, folder, name, FAILURES)
+    except ngspice.SimulationError as error:
+        if not TIME_STEP.search(str(error)) or ".control" not in deck:
+            raise
+    gear = deck.replace(".control", ".option method=gear\n.control", 1)
+    return ngspice.run(gear, folder, f"{name}_gear", FAILURES)
 
 
 # ---------------------------------------------------------------------------
@@ -350,6 +365,12 @@ def fit_for_pole(frequency, measured, pole):
     matrix = np.concatenate([columns.real, columns.imag])
     target = np.concatenate([(measured * weight).real, (measured * weight).imag])
     (resistance, inductance), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+
+    # The loop's resistance at low frequency is a few tens of milliohms and
+    # can fit slightly below zero; it is held at zero and L fitted alone.
+    if resistance < 0:
+        resistance = 0.0
+        (inductance,), *_ = np.linalg.lstsq(matrix[:, 1:], target, rcond=None)
     residual = np.abs(impedance_model(frequency, resistance, inductance, pole) - measured) * weight
     return float(resistance), float(inductance), float(np.sqrt(np.mean(residual ** 2)))
 

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from akeso import blocks
+from akeso import blocks, ngspice
 from akeso.blocks import PMOS_ARRAY, NMOS_ARRAY
 from akeso.measure import MeasurementError
 
@@ -280,3 +280,33 @@ def test_lx_rise_from_the_diode():
     lx = np.where(time > 150e-9, -0.8 + 5.7 * np.clip((time - 150e-9) / 2e-9, 0, 1), lx)
     current_points = [(0, 0), (0, 0), (120e-9, 0)]
     assert blocks.lx_rise_s({"time": time, "v(lx)": lx}, current_points) == pytest.approx(1.6e-9, rel=0.02)
+
+
+def test_run_repeats_a_time_step_stop_once_with_gear(monkeypatch, tmp_path):
+    decks = []
+
+    def stopping(deck, folder, name, failures):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise ngspice.SimulationError("ngspice reported 'Timestep too small' on step.sp")
+        return "log"
+
+    monkeypatch.setattr(ngspice, "run", stopping)
+    assert blocks.run("title\n.control\ntran 1n 10n\n.endc\n", tmp_path, "step") == "log"
+    assert ".option method=gear\n.control" in decks[1]
+
+
+def test_run_fails_on_a_second_stop_or_another_error(monkeypatch, tmp_path):
+    def always(deck, folder, name, failures):
+        raise ngspice.SimulationError("ngspice reported 'Timestep too small' on step.sp")
+
+    monkeypatch.setattr(ngspice, "run", always)
+    with pytest.raises(ngspice.SimulationError):
+        blocks.run("title\n.control\n.endc\n", tmp_path, "step")
+
+    def singular(deck, folder, name, failures):
+        raise ngspice.SimulationError("ngspice reported 'singular matrix' on step.sp")
+
+    monkeypatch.setattr(ngspice, "run", singular)
+    with pytest.raises(ngspice.SimulationError):
+        blocks.run("title\n.control\n.endc\n", tmp_path, "step")
