@@ -33,7 +33,7 @@ that uses it simulates the netlist extracted from that layout.
 | bias   | weak-inversion beta multiplier with start-up, Vgs/R leg for a flat DAC reference, BGOOD |
 | linear | folded-cascode first stage, class-AB control, MP and MN output devices, gain-2 divider, VGPQ and VGNQ replicas |
 | sense  | two comparators on S = (VGP - VGPQ) + (VGN - VGNQ), 4-bit offset DAC, test path and TOUT |
-| driver | level restorers, EN, SWEN, BGOOD and TEST gating, interlock with release detectors on PVDD and PGND, tapered gate drivers, filtered gate-drive rails, VDD decoupling |
+| driver | level restorers, EN, SWEN, BGOOD and TEST gating, interlock with release detectors on PVDD and PGND, tapered gate drivers, filtered gate-drive rails, crossing rails, VDD decoupling |
 | power  | PMOS and NMOS switch arrays, switched damper from LX to VOUT, PVDD decoupling |
 
 ## 2. Results
@@ -123,11 +123,12 @@ The LS offset before trim is read at the nominal code 10. In linear-only mode
 at 160 mA the output PMOS works in triode, so the closed-loop bandwidth there
 falls to 3.8 MHz at ss_hot. The bandwidth row reads the nine tracking points
 of the linear bench, where the linear stage carries at most 30 mA. The on-chip
-PVDD peaks above 5.5 V at ff_cold. The arrays' gates do not see it, because
-their rails are filtered, but the driver's PVDD stages and the MOS decoupling
-do, and that item is open in `signoff/pending`. The crossed corners, the mismatch
-figures and the runs with a forced HS offset are in doc/failures.rst,
-section 3, and the budgets that are missed in section 2.
+PVDD peaks above 5.5 V at ff_cold, but no gate oxide spans PVDD - PGND
+(section 4). The rows rail_stress and mode_rail_stress read the largest
+gate-source voltage of every driver and power device with its gate, source or
+body on a net tied to PVDD or PGND through channels and resistors. The crossed
+corners, the mismatch figures and the runs with a forced HS offset are in
+doc/failures.rst, section 3, and the budgets that are missed in section 2.
 
 Two faults are planted as patches in tests/faults/, each applied by the
 sign-off to a copy of the project. The layout fault (a drain of the HS input
@@ -199,10 +200,23 @@ and on VSS.
 The high level of GN comes from a rail filtered from PVDD (500 ohm, 200 pF
 to PGND) and the low level of GP from a rail filtered from PGND (330 ohm,
 300 pF to PVDD). Each follows the mean of PVDD - PGND, not its ring, less
-the drop of the gate charge and of a small bleed (75 uA and 160 uA at tt, on only
-while the switcher is enabled) in its resistor, so the gate-source voltage of
-either array stays under the 5.5 V allowed across the gate oxide at the top
-of the supply range. The interlock compares GP with a replica of the PMOS
+the drop of the gate charge and of a bleed in its resistor. The bleed is one
+string of 150 uA at 5.5 V from the GN rail to the GP rail, on while EN is
+high, so the rails sit 75 and 50 mV inside PVDD - PGND before the first edge
+after a pause. The last two stages of each gate driver work between one of
+these rails and PVDD or PGND, so no gate-source voltage there reaches the
+5.5 V allowed across the gate oxide at the top of the supply range. The PVDD
+decoupling is MIM capacitance, which has no gate oxide.
+
+Every gate that the VDD domain drives in the PVDD domain, or the reverse,
+swings between two crossing rails, each cut from VDD or VSS by 2.5 kohm. A
+bleed between them holds them 0.15 V inside VDD and VSS while EN is high and
+0.4 V inside while the switcher runs, which covers the 0.1 V that PVDD and
+PGND bounce against VDD and VSS. The enable gate, the detectors' output
+inverters, the damper buffer and the first stage of each gate chain work
+between these rails.
+
+The interlock compares GP with a replica of the PMOS
 array on PVDD and GN with a replica of the NMOS array on PGND, and releases a
 turn-on only when the other array carries under 5 mA.
 
