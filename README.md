@@ -202,8 +202,8 @@ to PGND) and the low level of GP from a rail filtered from PGND (330 ohm,
 300 pF to PVDD). Each follows the mean of PVDD - PGND, not its ring, less
 the drop of the gate charge and of a bleed in its resistor. The bleed is one
 string of 150 uA at 5.5 V from the GN rail to the GP rail, on while EN is
-high, so the rails sit 75 and 50 mV inside PVDD - PGND before the first edge
-after a pause. The last two stages of each gate driver work between one of
+high outside test mode, so the rails sit 75 and 50 mV inside PVDD - PGND
+before the first edge after a pause. The last two stages of each gate driver work between one of
 these rails and PVDD or PGND, so no gate-source voltage there reaches the
 5.5 V allowed across the gate oxide at the top of the supply range. The PVDD
 decoupling is MIM capacitance, which has no gate oxide.
