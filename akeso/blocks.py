@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+import pathlib
 import re
 
 import numpy as np
@@ -47,8 +48,10 @@ def run(deck, folder, name):
     """
     try:
         return ngspice.run(deck, folder, name, FAILURES)
-    except ngspice.SimulationError as error:
-        if not TIME_STEP.search(str(error)) or ".control" not in deck:
+    except ngspice.SimulationError:
+        log = pathlib.Path(folder) / f"{name}.log"
+        stopped = log.is_file() and TIME_STEP.search(log.read_text(errors="replace"))
+        if not stopped or ".control" not in deck:
             raise
     gear = deck.replace(".control", ".option method=gear\n.control", 1)
     return ngspice.run(gear, folder, f"{name}_gear", FAILURES)

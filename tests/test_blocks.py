@@ -288,7 +288,8 @@ def test_run_repeats_a_time_step_stop_once_with_gear(monkeypatch, tmp_path):
     def stopping(deck, folder, name, failures):
         decks.append(deck)
         if len(decks) == 1:
-            raise ngspice.SimulationError("ngspice reported 'Timestep too small' on step.sp")
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise ngspice.SimulationError("ngspice exited 1 on step.sp")
         return "log"
 
     monkeypatch.setattr(ngspice, "run", stopping)
@@ -298,13 +299,15 @@ def test_run_repeats_a_time_step_stop_once_with_gear(monkeypatch, tmp_path):
 
 def test_run_fails_on_a_second_stop_or_another_error(monkeypatch, tmp_path):
     def always(deck, folder, name, failures):
-        raise ngspice.SimulationError("ngspice reported 'Timestep too small' on step.sp")
+        (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+        raise ngspice.SimulationError("ngspice exited 1 on step.sp")
 
     monkeypatch.setattr(ngspice, "run", always)
     with pytest.raises(ngspice.SimulationError):
         blocks.run("title\n.control\n.endc\n", tmp_path, "step")
 
     def singular(deck, folder, name, failures):
+        (folder / f"{name}.log").write_text("singular matrix\n")
         raise ngspice.SimulationError("ngspice reported 'singular matrix' on step.sp")
 
     monkeypatch.setattr(ngspice, "run", singular)
