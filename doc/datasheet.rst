@@ -188,10 +188,13 @@ resistors and capacitors high), ss_cold (4.5 V, -40 C, high) and ff_cold
 (5.5 V, -40 C, low).
 
 The g5v0d10v5 gate oxide is allowed at most 5.5 V in this design, the top of
-the supply range. The last driver stages take the arrays' gate levels from
-rails filtered from PVDD and PGND, so the arrays' gates follow the mean supply
-and not its ring. The table below gives the stress figures of the whole
-sign-off run named in section 4.
+the supply range. The last two stages of each gate driver work between a
+rail filtered from PVDD or PGND and the other supply, so the arrays' gates
+and those stages follow the mean supply and not its ring. Gates driven from
+one domain into the other swing between crossing rails held 0.15 to 0.4 V
+inside VDD and VSS, and the PVDD decoupling is MIM capacitance, so no gate
+oxide spans the full PVDD - PGND. The table below gives the stress figures of
+the whole sign-off run named in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -206,51 +209,85 @@ sign-off run named in section 4.
      - Bench
    * - PMOS array source-gate voltage (V)
      - 5.5
-     - 4.945
-     - 4.467
-     - 4.455
-     - 5.381
+     - 4.958
+     - 4.472
+     - 4.472
+     - 5.403
      - track
    * - NMOS array gate-source voltage (V)
      - 5.5
-     - 4.935
-     - 4.439
-     - 4.427
-     - 5.416
+     - 4.911
+     - 4.409
+     - 4.410
+     - 5.406
+     - track
+   * - largest gate oxide voltage, PVDD domain (V)
+     - 5.5
+     - 4.979
+     - 4.495
+     - 4.498
+     - 5.467
      - track
    * - LX beyond the board rails (V)
      - 1.0
-     - 0.917
-     - 0.832
-     - 0.988
-     - 0.980
+     - 0.916
+     - 0.830
+     - 0.986
+     - 0.981
      - track
+   * - on-chip PVDD - PGND peak (V)
+     -
+     - 5.142
+     - 4.628
+     - 4.628
+     - 5.642
+     - track
+   * - on-chip VDD - VSS peak (V)
+     -
+     - 5.004
+     - 4.504
+     - 4.503
+     - 5.506
+     - track
+   * - largest gate oxide voltage in mode changes (V)
+     - 5.5
+     - 5.000
+     -
+     -
+     - 5.500
+     - modes
    * - on-chip PVDD - PGND peak in mode changes (V)
      -
-     - 5.12
+     - 5.124
      -
      -
-     - 5.64
+     - 5.637
+     - modes
+   * - on-chip VDD - VSS peak in mode changes (V)
+     -
+     - 5.094
+     -
+     -
+     - 5.708
      - modes
 
-The on-chip PVDD peaks at 5.64 V at ff_cold during a mode change. The arrays'
-gates do not see it, but the driver's PVDD stages and the MOS decoupling do,
-so this stress is above the 5.5 V allowed and stays an open item.
+The on-chip PVDD - PGND still peaks above 5.5 V at ff_cold, but no gate oxide
+spans it. The on-chip VDD - VSS peaks above 5.5 V at ff_cold as well, and the
+devices of the VDD domain are not yet read by a row, so that item is open in
+signoff/pending.
 
 
 4. Electrical characteristics
 =============================
 
 The figures below come from one whole run of ``make check`` on a clean clone
-of commit 0cf8ec4, which ran ``signoff run`` on signoff/sense.toml and
-signoff/akeso.toml. Every row of the transistor benches was met in that run.
-Its verdict was SIGNOFF FAIL all the same, because the patched driver bench
-of the planted driver fault aborted at tt, and that fault is now an open
-item. Typical is the tt corner, and minimum and maximum are taken over tt,
-ss_hot, ss_cold and ff_cold. Every bench that holds the comparator pair
-(track, trim, sense, tout, linear, quiescent and modes) simulates the sense
-cell as extracted from its layout, with its wiring capacitance, marked E
-below. The bias, startup and driver benches hold schematics only, marked S.
+of commit 276ad96, which ran ``signoff run`` on signoff/sense.toml and
+signoff/akeso.toml. Every row was met in that run except model_agreement, whose bench stopped on an ngspice time-step abort in one of its block runs, and the verdict was SIGNOFF FAIL for that reason. The model's figures below therefore come from the model bench run once more after the fix, at commit 67eea30 (``signoff sim signoff/akeso.toml model --corner tt --samples 0``), marked M. Typical is the tt corner, and minimum and
+maximum are taken over tt, ss_hot, ss_cold and ff_cold. Every bench that
+holds the comparator pair (track, trim, sense, tout, linear, quiescent, modes
+and model) simulates the sense cell as extracted from its layout, with its
+wiring capacitance, marked E below. The bias, startup, switches and driver
+benches hold schematics only, marked S.
 Every other cell is simulated from its schematic with estimated wire loads.
 Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into 25
 ohm, with the trim code found by the production search at 27 C.
@@ -267,44 +304,44 @@ ohm, with the trim code found by the production search at 27 C.
      - Limit
      - Run
    * - average efficiency
-     - 82.5
-     - 85.2
-     - 87.0
+     - 82.7
+     - 85.3
+     - 86.9
      - %
      - at least 60
      - track, E
    * - rms tracking error after best-fit delay and gain
-     - 30.1
-     - 42.7
-     - 53.4
+     - 30.6
+     - 43.2
+     - 53.5
      - mV
      - at most 60
      - track, E
    * - share of supply power through the switch arrays
-     - 85.7
-     - 92.3
-     - 92.5
+     - 85.6
+     - 92.2
+     - 92.2
      - %
      - at least 70
      - track, E
    * - average switching frequency
      - 5.0
-     - 10.5
-     - 17.5
+     - 7.5
+     - 12.0
      - MHz
      -
      - track, E
    * - output ripple, peak to peak
-     - 181
-     - 264
+     - 180
+     - 268
      - 337
      - mV
      -
      - track, E
    * - body-diode share of time
-     - 5.2
-     - 7.1
-     - 10.6
+     - 5.6
+     - 7.5
+     - 11.1
      - %
      -
      - track, E
@@ -323,16 +360,16 @@ ohm, with the trim code found by the production search at 27 C.
      - at most 0
      - track, E
    * - VDD ring, peak to peak
-     - 11
-     - 16
-     - 24
+     - 7
+     - 9
+     - 12
      - mV
      -
      - track, E
    * - PVDD ring, peak to peak
-     - 254
-     - 286
-     - 286
+     - 243
+     - 284
+     - 284
      - mV
      -
      - track, E
@@ -366,7 +403,7 @@ ohm, with the trim code found by the production search at 27 C.
      - linear, E
    * - quiescent current, switcher idle (tt only)
      -
-     - 2.37
+     - 2.54
      -
      - mA
      - at most 2.6
@@ -379,7 +416,7 @@ ohm, with the trim code found by the production search at 27 C.
      -
      - trim, E
    * - LS offset after trim at 27 C, measured at the corner
-     - 38.0
+     - 37.9
      - 42.0
      - 42.6
      - mV
@@ -398,7 +435,7 @@ ohm, with the trim code found by the production search at 27 C.
      - 9
      -
      -
-     - track, E
+     - trim, E
    * - HS offset
      - -0.01
      - 0.00
@@ -414,43 +451,43 @@ ohm, with the trim code found by the production search at 27 C.
      -
      - trim, E
    * - gap between LS and HS thresholds
-     - 37.3
-     - 38.3
-     - 41.2
+     - 36.3
+     - 38.2
+     - 41.4
      - mV
      - at least 0
      - sense, E
    * - same, 30 mismatch samples at tt
-     - 21.3
+     - 24.4
      -
-     - 52.9
+     - 55.2
      - mV
      - at least 0
      - sense, E
    * - HS comparator delay
-     - 13.5
-     - 15.3
-     - 17.9
+     - 7.7
+     - 10.4
+     - 13.3
      - ns
      -
      - sense, E
    * - LS comparator delay
-     - 8.1
-     - 9.2
-     - 11.2
+     - 5.1
+     - 7.0
+     - 9.1
      - ns
      -
      - sense, E
    * - comparator and driver to the array gates
-     - 16.2
-     - 18.5
-     - 21.7
+     - 10.3
+     - 13.5
+     - 17.0
      - ns
      -
      - sense, E
    * - TOUT trip error against the comparator
-     - 0.38
-     - 0.44
+     - 0.36
+     - 0.43
      - 0.44
      - mV
      - at most 0.5
@@ -469,24 +506,45 @@ ohm, with the trim code found by the production search at 27 C.
      - us
      - at most 5
      - startup, S
-   * - PMOS switch on-resistance
-     - 0.62
-     - 0.80
-     - 1.01
+   * - PMOS array on-resistance at 100 mA
+     - 0.626
+     - 0.812
+     - 1.027
      - ohm
-     -
-     - driver, S
-   * - NMOS switch on-resistance
-     - 0.38
-     - 0.47
-     - 0.59
+     - at most 1.2
+     - switches, S
+   * - NMOS array on-resistance at 100 mA
+     - 0.378
+     - 0.474
+     - 0.599
      - ohm
+     - at most 0.75
+     - switches, S
+   * - slowest gate edge, 10 to 90 %
+     - 0.91
+     - 1.13
+     - 1.36
+     - ns
+     - at most 3
+     - switches, S
+   * - LX capacitance, both arrays off
+     - 5.50
+     - 5.58
+     - 5.67
+     - pF
      -
-     - driver, S
+     - switches, S
+   * - drive energy per switching cycle
+     - 0.316
+     - 0.424
+     - 0.499
+     - nJ
+     -
+     - switches, S
    * - driver delay, worst edge
-     - 2.10
-     - 2.29
-     - 2.67
+     - 2.12
+     - 2.31
+     - 2.69
      - ns
      -
      - driver, S
@@ -498,12 +556,26 @@ ohm, with the trim code found by the production search at 27 C.
      - at most 0
      - driver, S
    * - other array's current at each release
-     - 0.25
-     - 0.54
-     - 2.01
+     - 0.16
+     - 0.37
+     - 0.96
      - mA
      - at most 5
      - driver, S
+   * - largest gate oxide voltage, PVDD domain, tracking
+     - 4.495
+     - 4.979
+     - 5.467
+     - V
+     - at most 5.5
+     - track, E
+   * - on-chip PVDD - PGND peak while tracking
+     - 4.628
+     - 5.142
+     - 5.642
+     - V
+     -
+     - track, E
    * - mode-change overlap (tt and ff_cold)
      - 0
      - 0
@@ -518,6 +590,13 @@ ohm, with the trim code found by the production search at 27 C.
      - us
      - at most 1
      - modes, E
+   * - largest gate oxide voltage in mode changes (tt and ff_cold)
+     - 5.000
+     - 5.000
+     - 5.500
+     - V
+     - at most 5.5
+     - modes, E
    * - LX swing through a trim ramp with SWEN high
      - 66
      - 77
@@ -526,24 +605,37 @@ ohm, with the trim code found by the production search at 27 C.
      - at most 100000
      - trim, E
    * - arrays' supply current through that ramp
-     - 6.4
-     - 9.3
-     - 98.0
+     - 0.9
+     - 1.1
+     - 4.3
      - nA
      - at most 10000
      - trim, E
+   * - model efficiency minus the transistors' (tt only)
+     -
+     - 1.28
+     -
+     - points
+     - at most 3
+     - model, M
+   * - model efficiency on the OFDM envelope (tt only, stretch)
+     -
+     - 73.1
+     -
+     - %
+     - at least 55
+     - model, M
 
 In linear-only mode at 160 mA the output PMOS works in triode, which is why
 the bandwidth there falls to 3.8 MHz at ss_hot. The bandwidth and phase
 margin rows read the nine tracking points, where the linear stage carries at
 most 30 mA.
 
-The drawn sense cell alone passed its own sign-off in the same run (DRC clean
-in KLayout's deck and in Magic's full rules, LVS match). Its low-side offset
-after trim, simulated on the extracted cell alone, is 41.9, 42.7, 40.4 and
-39.9 mV at tt, ss_hot, ss_cold and ff_cold. The extracted cell is slower than
-its schematic, because its wiring adds about 2 pF (HS delay 15.3 against
-10.8 ns and LS 9.2 against 5.4 ns at tt on the sense bench).
+The drawn sense cell alone passed its own sign-off in the same run (SIGNOFF
+PASS, DRC clean in KLayout's deck and in Magic's full rules, LVS match). Its
+low-side offset after trim, simulated on the extracted cell alone, is 41.9,
+42.7, 40.4 and 39.9 mV at tt, ss_hot, ss_cold and ff_cold. The extracted cell
+is slower than its schematic, because its wiring adds about 2.3 pF.
 
 
 5. Typical curves
@@ -551,11 +643,17 @@ its schematic, because its wiring adds about 2 pF (HS delay 15.3 against
 
 The curves below come from the sweeps that ``make sweep-code``,
 ``make sweep-supply``, ``make sweep-frequency``, ``make loop-gain`` and
-``make offset-samples`` run outside CI, on the same circuits and layout as
-the run of section 4. Each writes a table under doc/data with the command
+``make offset-samples`` run outside CI. They ran on the circuits of commit
+0cf8ec4, before the gate-drive rails were reworked against the PVDD rail's
+oxide stress, which moved the efficiency at tt by 0.16 points (section 4
+gives the present figures). Each writes a table under doc/data with the command
 that made it, failed runs included, and ``make datasheet-plots`` draws the
-curves from those tables with doc/plot_datasheet.py. Every point holds the
-sense cell extracted from its layout and the other cells as schematics.
+curves from those tables with doc/plot_datasheet.py. The tracking figures in
+the tables were taken again from each run's saved waveforms after the
+switching-frequency count was corrected (a turn-on counts only after 2 ns
+off). Every point holds the sense cell extracted from its layout and the
+other cells as schematics. The model's lines come from ``make model-record``
+on the present circuits (section 9).
 
 .. figure:: track_tt.png
    :width: 600px
@@ -572,8 +670,8 @@ the dead time at each hand-over. The figure below holds the tracking bench
 at tt at each code in place of the trim search. Efficiency peaks at 86.0 %
 near codes 4 to 6 and falls to 84.5 % at code 15, because a wider gap leaves
 the coil longer in the NMOS body diode (3.8 % of the time at code 0 and 9.3 %
-at code 15). Toward code 0 the switching frequency rises to 12 MHz and the
-efficiency falls again, to 85.0 %. The tracking error stays between 42.8 and
+at code 15). Toward code 0 the switching frequency rises from 7.5 to 8 MHz
+and the efficiency falls again, to 85.0 %. The tracking error stays between 42.8 and
 43.5 mV, and no code left both arrays conducting with LX between the rails.
 These runs hold no mismatch, so code 0 still leaves an offset of about 7 mV
 (46.7 mV at code 10 less ten steps of 4 mV).
@@ -590,7 +688,7 @@ These runs hold no mismatch, so code 0 still leaves an offset of about 7 mV
 The figure below holds the tracking bench at the tt process and 27 C with
 VDD and PVDD at 4.5, 5.0 and 5.5 V, each with its own trim search. A higher
 supply steepens the coil current's rise, so the switching frequency grows
-from 6.5 to 12.5 MHz and the efficiency falls from 86.3 to 82.8 %. The
+from 5.5 to 9.0 MHz and the efficiency falls from 86.3 to 82.8 %. The
 tracking error grows from 38.9 to 45.9 mV. At 5.5 V the arrays' gates see
 5.377 V (PMOS) and 5.424 V (NMOS), under the 5.5 V allowed.
 
@@ -598,28 +696,33 @@ tracking error grows from 38.9 to 45.9 mV. At 5.5 V the arrays' gates see
    :width: 600px
 
    Efficiency and tracking error against supply at the tt process and 27 C
-   (``make sweep-supply``, table doc/data/sweep_supply.txt).
+   (``make sweep-supply``, table doc/data/sweep_supply.txt). The model's line
+   joins the model bench at 4.5 and 5.0 V (table doc/data/model_supply.txt);
+   its run at 5.5 V stopped on a negative fit of the output resistance, fixed
+   afterwards, and is kept in the table as failed.
 
 5.3 Envelope frequency
 ----------------------
 
 The figure below holds the tracking bench at tt with the envelope at 0.5, 1,
 2 and 4 MHz, each run with its own trim search (code 9 in all four). Up to
-1 MHz the switcher runs hysteretically at 10.5 to 14.5 MHz and carries 92 to
+1 MHz the switcher runs hysteretically at 10.5 and 7.5 MHz and carries 92 to
 93 % of the supply power. At 2 MHz the load current changes faster (up to
 0.75 A/us) than the coil can follow with the supply across it, and the
 switcher changes state only once in each envelope period. Its share of the
 supply power then falls to 75 % at 2 MHz and 65 % at 4 MHz, and the
 efficiency to 80.3 and 77.2 %. The tracking error is 49.2, 42.7, 29.7 and
 57.8 mV at 0.5, 1, 2 and 4 MHz. It is lowest at 2 MHz, where the switcher
-no longer switches at about 10 MHz. The 2 us window of the bench holds a
+no longer switches at about 8 MHz. The 2 us window of the bench holds a
 single envelope period at 0.5 MHz.
 
 .. figure:: curve_frequency.png
    :width: 600px
 
    Efficiency and tracking error against envelope frequency at tt
-   (``make sweep-frequency``, table doc/data/sweep_frequency.txt).
+   (``make sweep-frequency``, table doc/data/sweep_frequency.txt), with the
+   model's line on the parameters of its tt run (table
+   doc/data/model_frequency.txt, section 9).
 
 5.4 Linear stage loop gain
 --------------------------
@@ -811,32 +914,237 @@ and pads are left out. The estimate is below.
      - 0
      - 3,298
    * - driver
-     - 2,515
-     - 2,343
-     - 120,072
-     - 124,930
+     - 2,524
+     - 5,082
+     - 128,311
+     - 135,916
    * - power
-     - 10,190
+     - 10,202
      - 6,532
-     - 284,684
-     - 301,406
+     - 356,286
+     - 373,020
    * - macro
-     - 27,487
-     - 11,421
-     - 405,389
-     - 444,297
+     - 27,508
+     - 14,159
+     - 485,230
+     - 526,896
 
-The device footprints of the macro add up to about 0.44 mm2, of which the
-decoupling and rail-filter stacks take 0.41 mm2. The drawn sense cell is
+The device footprints of the macro add up to about 0.53 mm2, of which the
+decoupling and rail-filter stacks take 0.49 mm2. The drawn sense cell is
 11.6 times its own device footprint, because its matched pairs, DAC arrays,
 dummies and substrate rings are spread out for matching. With the drawn sense
-cell in place of its footprint, the estimate of the macro is about 0.48 mm2,
+cell in place of its footprint, the estimate of the macro is about 0.56 mm2,
 to which the other four cells will add their own wells, rings and routing
 once drawn.
 
 
-9. Logic
-========
+9. Model of errors and losses
+=============================
+
+akeso/model.py is a behavioural model of the modulator that runs in a few
+seconds where the transistor run takes minutes, so records too long for
+ngspice are taken on it. It follows the hysteretic current-feedback loop of
+the behavioural model in the dissertation on wideband envelope tracking and
+hybrid EER power amplifiers for WLAN 802.11g OFDM signals (Chapter 4) on a
+0.1 ns step. The coil current is integrated from the switch states, with LX
+at the supply less the PMOS array's drop, at the NMOS array's drop, or on a
+body diode while both are off. The linear stage holds VOUT at twice VREF
+through its closed-loop bandwidth, less the drop of its closed-loop output
+impedance R + sL / (1 + s tau), whose L and tau follow the stage's current.
+Its current passes through the measured sense curve and a first-order lag
+into S, and the four measured trip levels and delays decide each switch's
+state, with the interlock never leaving both on.
+
+The losses are taken on the waveform, each as its own term: switch
+conduction, crossover, the switch node's charge and the gate drive
+(Kwak, "High efficiency wideband envelope tracking power amplifier for
+next-generation wireless communications", Chapter 2, eqs. 2.2 to 2.6),
+body-diode conduction, the coil's resistance, the linear stage's own
+dissipation (the same dissertation, Chapter 4, eqs. 4.2 and 4.3), the
+quiescent current and an estimate of the decoupling's damping. The supply
+power is the load power plus every term, and the tests hold it equal to the
+power drawn from the supply currents on the waveform. The output noise of the
+linear stage from ``.noise`` at the corner, integrated from 10 kHz to
+20 MHz, is added to the tracking error in quadrature as an estimate, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient.
+
+Every parameter comes from the block simulations of the model bench
+(benches/model.py) at the corner, with the sense cell extracted and the
+other cells as schematics, after the production trim at 27 C. The table
+below gives them at tt, from the model bench run at commit 67eea30 named in
+section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 14 22
+
+   * - Parameter
+     - tt
+     - Unit
+     - Block run
+   * - PMOS array on-resistance at 100 mA
+     - 0.812
+     - ohm
+     - switches
+   * - NMOS array on-resistance at 100 mA
+     - 0.474
+     - ohm
+     - switches
+   * - LX capacitance, both arrays off, mid-rail
+     - 5.58
+     - pF
+     - switches
+   * - drive energy per switching cycle
+     - 0.424
+     - nJ
+     - switches
+   * - NMOS body diode at 100 mA
+     - 0.788
+     - V
+     - switches
+   * - HS trips on S, PMOS asked on / released
+     - -5.85 / 4.74
+     - mV
+     - comparators
+   * - LS trips on S, NMOS asked on / released
+     - 41.84 / 28.39
+     - mV
+     - comparators
+   * - delay, PMOS array on / off
+     - 12.2 / 10.7
+     - ns
+     - comparators
+   * - delay, NMOS array on / off
+     - 11.3 / 8.9
+     - ns
+     - comparators
+   * - lag of S behind the stage's current
+     - 0.68
+     - ns
+     - linear
+   * - closed-loop bandwidth at idle
+     - 15.38
+     - MHz
+     - linear
+   * - output impedance at idle, R / L / tau
+     - 0.096 / 236 / 1.80
+     - ohm / nH / ns
+     - linear
+   * - output noise, 10 kHz to 20 MHz
+     - 123
+     - uV rms
+     - noise
+   * - quiescent current
+     - 2.533
+     - mA
+     - quiescent
+
+The model bench also runs the whole macro's tracking transient at the same
+corner and prints the two side by side. The figures below are from the same
+run. The specification asks the model to agree with the transistors on
+efficiency at typical within 3 points (row model_agreement).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure at tt
+     - Model
+     - Transistors
+   * - efficiency (%)
+     - 84.03
+     - 85.31
+   * - average switching frequency (MHz)
+     - 7.50
+     - 7.50
+   * - tracking error (mV rms)
+     - 42.2
+     - 43.2
+   * - output ripple, peak to peak (mV)
+     - 244
+     - 268
+   * - switcher share (%)
+     - 91.6
+     - 92.2
+   * - body-diode share of time (%)
+     - 7.48
+     - 7.47
+
+The model's efficiency lies 1.28 points from the transistors' (row
+model_agreement, at most 3). Its switching frequency and tracking error agree
+within 1 %, and its ripple is 9 % low. The loss terms at tt are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Loss at tt
+     - mW
+   * - conduction
+     - 7.7
+   * - crossover
+     - 3.9
+   * - switch node
+     - 0.7
+   * - gate drive
+     - 3.3
+   * - body diode
+     - 5.2
+   * - coil
+     - 11.4
+   * - linear stage
+     - 11.0
+   * - quiescent
+     - 12.7
+   * - damping
+     - 0.1
+
+The OFDM record is a synthesised 20 MHz-class signal shaped like 802.11g
+(52 of 64 subcarriers at 312.5 kHz, 16-QAM, five symbols of 4 us with a
+0.8 us cyclic prefix, seed 1 of numpy's default generator, akeso/envelope.py),
+whose envelope is clipped to 7.7 dB peak-to-average power ratio and mapped
+to VOUT of 1 to 4 V. On it the model gives 73.1 % efficiency (the
+specification's stretch row asks at least 55 %) and 85 mV of tracking
+error, in the same model bench run.
+
+The macro should later take a 20 MHz envelope. The model's record against
+envelope frequency, on the parameters of the model bench at tt, is below
+(``make model-record``, table doc/data/model_frequency.txt). 
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Envelope frequency (MHz)
+     - Efficiency (%)
+     - Tracking error (mV rms)
+   * - 1
+     - 84.0
+     - 42
+   * - 2
+     - 80.1
+     - 26
+   * - 5
+     - 76.0
+     - 62
+   * - 10
+     - 74.6
+     - 180
+   * - 20
+     - 72.8
+     - 443
+
+Above 2 MHz the switcher follows only the slow part of the envelope and the
+linear stage's output impedance sets the error. In the model, with the
+output inductance and the sense lag scaled inversely with the bandwidth, the
+tracking error at 20 MHz meets 60 mV with about 67 MHz of closed-loop
+bandwidth, against 15.4 MHz now, in line with the 60 MHz of the
+architecture. These records gate nothing.
+
+
+10. Logic
+=========
 
 The macro has no clocked logic. The gating of EN, SWEN, BGOOD and TEST in
 the driver is static CMOS, so no logic bench, reset test or digital flow

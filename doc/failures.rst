@@ -170,6 +170,35 @@ Detector output floating in test mode
    off, which gives the inverter the state it had anyway, and the arrays'
    supply then draws 6 to 9 nA in test mode.
 
+Gate oxide across the PVDD rail
+   The on-chip PVDD - PGND peaks at 5.64 V at ff_cold (5.5 V supply) on every
+   PMOS-array turn-off, and a row on the largest gate-source voltage of every
+   driver and power device on a net tied to PVDD or PGND read 5.811 V on the
+   track bench and 24.3 V on the modes bench at ff_cold. The first came from
+   an interlock gate on VSS whose weakly held input was pushed 0.31 V above
+   PVDD, the second from the node between a release detector's two stacked
+   sink devices, which floated and spiked at each enable edge. Three
+   recorded attempts followed, all at ff_cold. MIM in place of the 250 pF of
+   MOS decoupling, pre-drivers on the filtered gate-drive rails and crossing
+   rails held 0.4 V inside VDD and VSS for every gate driven across the
+   domains gave 5.482 V (track) and 5.590 V (modes), because with the
+   switcher off the crossing rails had no offset and a VDD disturbance after
+   EN returned put 5.59 V across them. Bleeds on whenever EN is high (a
+   120 uA string between the gate-drive rails and 60 uA between the crossing
+   rails) gave 5.479 and 5.506 V, the rest being the damper's PMOS gate,
+   which an LX edge kicked 0.27 V above PVDD. A stiffer damper gate inverter
+   with 0.29 pF to PVDD, the string at 150 uA and off in test mode gave
+   5.467 and 5.49996 V, and the rows rail_stress and mode_rail_stress are
+   met. In test mode at ff_cold the figure is the 5.5 V supply itself. The
+   bleeds raise the quiescent current at tt from 2.37 to 2.54 mA against
+   2.6 mA, and the damper's leakage while switching at ff_cold from 23 to
+   87 uA.
+
+Core supply above 5.5 V
+   The same runs print VDD - VSS on chip, which peaks at 5.506 V on the track
+   bench and 5.708 V on the modes bench at ff_cold. The devices of the VDD
+   domain are outside the rail rows, so this is listed in signoff/pending.
+
 1.4 Trim routine and measurements
 ---------------------------------
 
@@ -312,6 +341,14 @@ Model's output inductance taken at idle
    264 mV at tt. The model bench now fits R, L and tau at seven stage
    currents, and the model reads them against the stage's current.
 
+Model bench stopped in the whole run
+   In the whole run at commit 276ad96 one of the model bench's comparator
+   step runs stopped with a time step too small at its last time point. The
+   bench repeats such a run once with Gear integration, but it looked for
+   the stop in the error text, which carried ngspice's exit status of 1
+   instead, so model_agreement gave no value. The repeat now reads the run's
+   log, and the model bench alone at tt on commit 67eea30 met both rows.
+
 Planted gate-edge fault aborts at ss_cold
    The first fault planted on the switches bench drew the last GP pull-down
    with W 8 (one finger) in place of 96. Its patched run failed gate_edge at
@@ -343,9 +380,9 @@ CI with the sense cell extracted.
        current (30 samples); the trimmed offset holds over 30 samples
      - sense bench at tt, schematic
    * - comparator delay 5 ns at 20 mV overdrive
-     - HS 10.8 ns and LS 5.4 ns on the schematic, HS 15.3 ns and LS 9.2 ns
-       on the extracted cell, where the wiring adds about 2 pF
-     - sense bench at tt
+     - HS 7.7 to 13.3 ns and LS 5.1 to 9.1 ns on the extracted cell over
+       the four corners, at the linear stage's own common mode
+     - sense bench, whole run at commit 276ad96
    * - BGOOD at 80 % of the final bias current
      - 67 to 76 % on a 100 us supply ramp, where BGOOD watches the Vgs/R leg
      - startup bench, schematic, locked and crossed corners
@@ -353,16 +390,17 @@ CI with the sense cell extracted.
      - up to 2.41 times the final current at ff_cold_rc_high (10 us ramp)
      - startup bench, schematic, crossed corner
    * - average switching frequency 6 to 12 MHz
-     - 5.0 MHz at ss_hot to 17.5 MHz at ff_cold
-     - track bench
+     - 5.0 MHz at ss_hot to 12.0 MHz at ff_cold, counting a turn-on only
+       after 2 ns off
+     - track bench, whole run at commit 276ad96
    * - output ripple under 200 mV peak to peak after the supply repairs
-     - 264, 337, 203 and 181 mV at tt, ss_hot, ss_cold and ff_cold. The VDD
-       ring is down to 11 to 24 mV, and what remains is the switching ripple
+     - 268, 337, 203 and 180 mV at tt, ss_hot, ss_cold and ff_cold. The VDD
+       ring is down to 7 to 12 mV, and what remains is the switching ripple
        through the linear stage, which grows with the loop delay
-     - track bench
+     - track bench, whole run at commit 276ad96
    * - tracking error under 45 mV at every corner (the row is 60 mV)
-     - 53.4 mV at ss_hot, 42.7 mV at tt
-     - track bench
+     - 53.5 mV at ss_hot, 43.2 mV at tt
+     - track bench, whole run at commit 276ad96
    * - PVDD decoupling of about 0.1 mm2
      - about 0.34 mm2 with the gate-drive rail filters and the VDD
        decoupling, 0.25 mm2 of it MIM on PVDD

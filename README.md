@@ -39,11 +39,14 @@ that uses it simulates the netlist extracted from that layout.
 ## 2. Results
 
 The figures below come from one whole run of `make check` by `.ci/run` on a
-clean clone of commit 0cf8ec4. In every track, trim, sense and tout run the
-sense cell is the netlist extracted from its layout, with its wiring
-capacitance, and the other four cells are schematics with estimated wire
-loads. The model is not built yet, so no figure comes from it. Rows that are
-not met are listed in `signoff/pending`.
+clean clone of commit 276ad96. In every bench that holds the comparator pair
+(track, trim, sense, tout, linear, quiescent, modes and model) the sense cell
+is the netlist extracted from its layout, with its wiring capacitance, and
+the other four cells are schematics with estimated wire loads. The model's
+figures come from the model bench in the same run, which feeds the model
+with block simulations at the corner. The datasheet, doc/datasheet.rst,
+gives the same figures as minimum, typical and maximum, with the typical
+curves, the trim procedure and the application notes.
 
 The waveforms of the tracking bench at tt in that run are below, drawn by
 benches/plot_track.py (trim code 9). The switcher follows the slow part
@@ -51,71 +54,84 @@ of the envelope and the linear stage supplies the rest.
 
 ![VREF, VOUT, LX and coil current at tt](doc/track_tt.png)
 
-The table below gives the specification's rows.
+The table below gives the specification's rows. The OFDM row is a stretch
+row on the model, and gates nothing.
 
 | Row                                  | Limit          | tt      | ss_hot  | ss_cold | ff_cold | Bench     |
 |--------------------------------------|----------------|---------|---------|---------|---------|-----------|
-| efficiency (%)                       | at least 60    | 85.2    | 87.0    | 86.8    | 82.5    | track     |
-| tracking error (mV rms)              | at most 60     | 42.7    | 53.4    | 31.5    | 30.1    | track     |
+| efficiency (%)                       | at least 60    | 85.3    | 86.9    | 86.8    | 82.7    | track     |
+| tracking error (mV rms)              | at most 60     | 43.2    | 53.5    | 31.6    | 30.6    | track     |
 | linear bandwidth (MHz)               | at least 8     | 15.7    | 9.4     | 15.0    | 27.9    | linear    |
 | linear phase margin (deg)            | at least 50    | 72.4    | 74.6    | 75.2    | 70.1    | linear    |
-| LS offset after trim (mV)            | 32 to 48       | 42.0    | 42.0    | 42.6    | 38.0    | trim      |
+| LS offset after trim (mV)            | 32 to 48       | 42.0    | 42.0    | 42.6    | 37.9    | trim      |
 | same, 30 samples at tt               | 32 to 48       | 37.8 to 42.3 |         |         |         | trim      |
 | bias start-up (us)                   | at most 5      | 0.95    | 1.15    | 1.03    | 0.79    | startup   |
-| quiescent current (mA)               | at most 2.6    | 2.37    |         |         |         | quiescent |
-| switcher share (%)                   | at least 70    | 92.3    | 85.7    | 87.2    | 92.5    | track     |
-| model agreement (points)             | at most 3      | not built |         |         |         | model     |
-| OFDM efficiency, stretch (%)         | at least 55    | not built |         |         |         | model     |
+| quiescent current (mA)               | at most 2.6    | 2.54    |         |         |         | quiescent |
+| switcher share (%)                   | at least 70    | 92.2    | 85.6    | 87.1    | 92.2    | track     |
+| model agreement (points)             | at most 3      | 1.28 *  |         |         |         | model     |
+| OFDM efficiency, stretch (%)         | at least 55    | 73.1 *  |         |         |         | model     |
+
+\* from the model bench run after the fix of section 2.2 (`signoff sim signoff/akeso.toml model --corner tt --samples 0` at commit 67eea30); in the whole run the model bench stopped, as told there.
 
 The design's own rows, listed in `signoff/akeso.toml`, are below. Overlap
 counts the time with both arrays above 5 mA of channel current while LX lies
 between the on-chip rails. Outside the rails the channel of the off array
 conducts in reverse beside its body diode, which feeds the coil and is no
-path from PVDD to PGND.
+path from PVDD to PGND. The gate-oxide rows read the largest gate-source
+voltage of every driver and power device whose gate, source or body sits on
+a net tied to PVDD or PGND through channels and resistors.
 
 | Row                                  | Limit          | tt      | ss_hot  | ss_cold | ff_cold | Bench     |
 |--------------------------------------|----------------|---------|---------|---------|---------|-----------|
 | interlock overlap (ns)               | at most 0      | 0.00    | 0.00    | 0.00    | 0.00    | driver    |
-| current at each release (mA)         | at most 5      | 0.54    | 0.25    | 0.45    | 2.01    | driver    |
+| current at each release (mA)         | at most 5      | 0.37    | 0.16    | 0.24    | 0.96    | driver    |
 | overlap while tracking (ns)          | at most 0      | 0.00    | 0.00    | 0.00    | 0.00    | track     |
-| LX beyond the rails (V)              | at most 1.0    | 0.917   | 0.832   | 0.988   | 0.980   | track     |
-| PMOS array gate-source (V)           | at most 5.5    | 4.945   | 4.467   | 4.455   | 5.381   | track     |
-| NMOS array gate-source (V)           | at most 5.5    | 4.935   | 4.439   | 4.427   | 5.416   | track     |
+| LX beyond the rails (V)              | at most 1.0    | 0.916   | 0.830   | 0.986   | 0.981   | track     |
+| PMOS array gate-source (V)           | at most 5.5    | 4.958   | 4.472   | 4.472   | 5.403   | track     |
+| NMOS array gate-source (V)           | at most 5.5    | 4.911   | 4.409   | 4.410   | 5.406   | track     |
 | mode-change overlap (ns)             | at most 0      | 0.00    |         |         | 0.00    | modes     |
 | mode-change recovery (us)            | at most 1      | 0.53    |         |         | 0.46    | modes     |
-| threshold gap (mV)                   | at least 0     | 38.3    | 41.2    | 37.3    | 39.7    | sense     |
-| same, 30 samples at tt               | at least 0     | 21.3 to 52.9 |         |         |         | sense     |
+| threshold gap (mV)                   | at least 0     | 38.2    | 41.4    | 37.5    | 36.3    | sense     |
+| same, 30 samples at tt               | at least 0     | 24.4 to 55.2 |         |         |         | sense     |
 | hand-over overlap (ns)               | at most 0      | 0.00    | 0.00    | 0.00    | 0.00    | sense     |
 | same, 30 samples at tt               | at most 0      | 0.00 in all |         |         |         | sense     |
-| TOUT trip error (mV)                 | at most 0.5    | 0.44    | 0.44    | 0.41    | 0.38    | tout      |
+| TOUT trip error (mV)                 | at most 0.5    | 0.43    | 0.44    | 0.40    | 0.36    | tout      |
 | linear-only headroom (V)             | at least 3.98  | 3.999   | 3.998   | 3.999   | 3.999   | linear    |
 | DAC drift (ppm/K)                    | at most 1000   | 58      | 99      | 99      | 28      | bias      |
 | LX swing in test mode (uV)           | at most 100000 | 77      | 66      | 66      | 91      | trim      |
-| arrays' supply in test mode (nA)     | at most 10000  | 9.3     | 98.0    | 98.0    | 6.4     | trim      |
+| arrays' supply in test mode (nA)     | at most 10000  | 1.1     | 0.9     | 0.9     | 4.3     | trim      |
+| PMOS array on-resistance (ohm)       | at most 1.2    | 0.812   | 1.027   | 0.743   | 0.626   | switches  |
+| NMOS array on-resistance (ohm)       | at most 0.75   | 0.474   | 0.599   | 0.420   | 0.378   | switches  |
+| slowest gate edge (ns)               | at most 3      | 1.13    | 1.36    | 1.05    | 0.91    | switches  |
+| gate oxide, PVDD domain (V)          | at most 5.5    | 4.979   | 4.495   | 4.498   | 5.467   | track     |
+| same, in mode changes (V)            | at most 5.5    | 5.000   |         |         | 5.500   | modes     |
 
-The same run printed the figures below, which carry no row. The shortest dead
-time is judged by channel current too, so it ends when the NMOS array starts
-to conduct in reverse as LX falls below PGND, and it reads the switch node's
-transition rather than the gap between the gate drives.
+The same run printed the figures below, which carry no row. The switching
+frequency counts a PMOS-array turn-on only after the array has been off for
+2 ns, so the ring of its channel current at a hard turn-off is no cycle. The
+shortest dead time is judged by channel current too, so it ends when the
+NMOS array starts to conduct in reverse as LX falls below PGND, and it reads
+the switch node's transition rather than the gap between the gate drives.
 
 | Figure                                   | tt      | ss_hot  | ss_cold | ff_cold | Bench   |
 |------------------------------------------|---------|---------|---------|---------|---------|
-| average switching frequency (MHz)        | 10.5    | 5.0     | 8.0     | 17.5    | track   |
-| output ripple, peak to peak (mV)         | 264     | 337     | 203     | 181     | track   |
-| VDD ring, peak to peak (mV)              | 16      | 11      | 13      | 24      | track   |
-| PVDD ring, peak to peak (mV)             | 286     | 254     | 257     | 278     | track   |
-| body-diode share of time (%)             | 7.1     | 5.2     | 5.3     | 10.6    | track   |
+| average switching frequency (MHz)        | 7.5     | 5.0     | 6.0     | 12.0    | track   |
+| output ripple, peak to peak (mV)         | 268     | 337     | 203     | 180     | track   |
+| VDD ring, peak to peak (mV)              | 9       | 7       | 7       | 12      | track   |
+| PVDD ring, peak to peak (mV)             | 284     | 243     | 246     | 284     | track   |
+| body-diode share of time (%)             | 7.5     | 5.6     | 5.6     | 11.1    | track   |
 | shortest dead time by current (ns)       | 0.13    | 0.12    | 0.18    | 0.18    | track   |
 | trim code                                | 9       | 9       | 9       | 8       | track   |
 | LS offset before trim, code 10 (mV)      | 46.7    | 46.9    | 46.9    | 47.2    | trim    |
 | HS offset (mV)                           | 0.00    | 0.06    | 0.05    | -0.01   | trim    |
-| LS hysteresis in test mode (mV)          | 18.2    | 22.2    | 15.0    | 13.7    | trim    |
-| HS comparator delay (ns)                 | 15.3    | 17.9    | 13.8    | 13.5    | sense   |
-| LS comparator delay (ns)                 | 9.2     | 11.2    | 8.2     | 8.1     | sense   |
-| comparator and driver to the gates (ns)  | 18.5    | 21.7    | 16.9    | 16.2    | sense   |
-| PMOS switch Ron (ohm)                    | 0.80    | 1.01    | 0.73    | 0.62    | driver  |
-| NMOS switch Ron (ohm)                    | 0.47    | 0.59    | 0.42    | 0.38    | driver  |
-| driver delay, worst edge (ns)            | 2.29    | 2.44    | 2.67    | 2.10    | driver  |
+| LS hysteresis in test mode (mV)          | 18.2    | 22.2    | 14.9    | 13.7    | trim    |
+| HS comparator delay (ns)                 | 10.4    | 13.3    | 9.9     | 7.7     | sense   |
+| LS comparator delay (ns)                 | 7.0     | 9.1     | 6.6     | 5.1     | sense   |
+| comparator and driver to the gates (ns)  | 13.5    | 17.0    | 13.0    | 10.3    | sense   |
+| LX capacitance, both arrays off (pF)     | 5.58    | 5.67    | 5.64    | 5.50    | switches |
+| drive energy per cycle (nJ)              | 0.424   | 0.347   | 0.316   | 0.499   | switches |
+| on-chip PVDD - PGND peak while tracking (V) | 5.142   | 4.628   | 4.628   | 5.642   | track   |
+| driver delay, worst edge (ns)            | 2.31    | 2.48    | 2.69    | 2.12    | driver  |
 | linear-only bandwidth at 160 mA (MHz)    | 33.1    | 3.8     | 11.0    | 58.5    | linear  |
 | on-chip PVDD peak in mode changes (V)    | 5.12    |         |         | 5.64    | modes   |
 
@@ -123,21 +139,81 @@ The LS offset before trim is read at the nominal code 10. In linear-only mode
 at 160 mA the output PMOS works in triode, so the closed-loop bandwidth there
 falls to 3.8 MHz at ss_hot. The bandwidth row reads the nine tracking points
 of the linear bench, where the linear stage carries at most 30 mA. The on-chip
-PVDD peaks above 5.5 V at ff_cold, but no gate oxide spans PVDD - PGND
-(section 4). The rows rail_stress and mode_rail_stress read the largest
-gate-source voltage of every driver and power device with its gate, source or
-body on a net tied to PVDD or PGND through channels and resistors. The crossed
-corners, the mismatch figures and the runs with a forced HS offset are in
-doc/failures.rst, section 3, and the budgets that are missed in section 2.
+PVDD - PGND peaks at 5.64 V at ff_cold, but no gate oxide spans it: the last two
+stages of each gate driver work between a filtered gate-drive rail and PVDD
+or PGND, the gates driven across the domains swing between crossing rails
+0.15 to 0.4 V inside VDD and VSS, and the PVDD decoupling is MIM capacitance.
+The crossed corners, the mismatch figures and the runs with a forced HS
+offset are in doc/failures.rst, section 3, and the budgets that are missed in
+section 2.
 
-Two faults are planted as patches in tests/faults/, each applied by the
-sign-off to a copy of the project. The layout fault (a drain of the HS input
-pair routed to the wrong side) is caught by LVS. The circuit fault in the
-driver (the release detector's reference sink drawn short) raises the release
-current to 9.3 mA at ff_cold, but its driver run aborts at tt, which counts as
-no catch, so that item is open in `signoff/pending`. In the run named above
-this abort made `signoff run signoff/akeso.toml` end in SIGNOFF FAIL before the
-item was listed.
+### 2.1 Model
+
+akeso/model.py models the hysteretic loop in the time domain, after the
+behavioural model of the dissertation on wideband envelope tracking and
+hybrid EER power amplifiers for WLAN 802.11g OFDM signals (Chapter 4), and
+takes each loss term on the waveform after Kwak, "High efficiency wideband
+envelope tracking power amplifier for next-generation wireless
+communications" (Chapter 2, eqs. 2.2 to 2.6, and Chapter 4, eqs. 4.2 and
+4.3). The model bench measures its parameters at the corner: each array's
+on-resistance, LX capacitance, drive energy and body diode (the switches
+deck), the four trip levels on S and the four delays to the arrays' channel
+currents after the production trim (sense, bias and driver cells with the
+arrays), the linear stage's sense curve, bandwidth, output impedance at seven
+stage currents, lag and `.noise` (linear cell), and the quiescent current.
+It then runs the whole macro's tracking transient and prints both. At tt in
+the run above:
+
+| Figure at tt                          | Model   | Transistors |
+|---------------------------------------|---------|-------------|
+| efficiency (%)                        | 84.03   | 85.31       |
+| average switching frequency (MHz)     | 7.50    | 7.50        |
+| tracking error (mV rms)               | 42.2    | 43.2        |
+| output ripple, peak to peak (mV)      | 244     | 268         |
+| switcher share (%)                    | 91.6    | 92.2        |
+| body-diode share of time (%)          | 7.48    | 7.47        |
+
+The model's tracking error holds 123 uV rms of the linear stage's output noise from `.noise` (10 kHz to 20 MHz), added in quadrature as an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. On the synthesised OFDM envelope of 7.7 dB peak-to-average
+power ratio (akeso/envelope.py: 52 of 64 subcarriers at 312.5 kHz, 16-QAM,
+five 4 us symbols, seed 1, mapped to VOUT of 1 to 4 V) the model gives
+73.1 % efficiency and 85 mV of tracking error. Against envelope frequency it gives
+84.0 % and 42 mV at 1 MHz, 80.1 % and 26 mV at 2 MHz, 76.0 % and 62 mV at 5 MHz, 74.6 % and 180 mV at 10 MHz, 72.8 % and 443 mV at 20 MHz. The linear stage would need about 67 MHz of closed-loop bandwidth
+to hold 60 mV at 20 MHz in the model, against its 15.4 MHz at idle now. These
+records gate nothing.
+
+### 2.2 Planted faults and the release
+
+Five faults are planted as patches in tests/faults/, each applied by the
+sign-off to a copy of the project. In the whole run named above all five were caught: the layout fault by LVS, the
+three faults on the switches bench at every corner (pmos_ron 6.9 to 12.9 ohm,
+gate_edge 8.8 to 14.1 and 10.5 to 17.6 ns), and the release-detector fault at
+ff_cold (6.14 mA, with 0.71 to 2.60 mA at the other corners). The layout fault (a drain of the HS input pair routed to the wrong side) is caught
+by LVS in signoff/sense.toml. In the driver, the release detector's reference
+sink drawn at L 2 in place of L 20 fails interlock_release, and
+the last stages of the gate chains drawn with one finger's width in place of
+the whole (the GP pull-down, and the GN pull-up) fail gate_edge. The PMOS
+array drawn with 7 units in place of 70 fails pmos_ron and moves the
+on-resistance that the model reads.
+
+In that run (`.ci/run`, exit 2 after 3155 s beside the release run) `signoff run signoff/sense.toml` ended in SIGNOFF PASS, and
+`signoff run signoff/akeso.toml` met 32 of its 33 spec items and passed its
+faults check, and ended in SIGNOFF FAIL for the one item. The model bench
+stopped at tt: one of its comparator step runs hit ngspice's time-step stop
+at its last time point, and the bench's repeat with Gear integration looked
+for the stop in the error text, where ngspice's exit status of 1 had put
+another message. The repeat now reads the run's log (commit 67eea30), and
+the model bench run alone on that commit met both of its rows (model
+agreement 1.28 points, OFDM 73.1 %), the figures marked with an asterisk
+above. No whole run was made after that fix. `signoff run
+signoff/akeso.toml --release` was started beside that run at the end of the
+work and stopped unfinished for lack of time, so no release verdict is
+recorded; the specification is not released. The run also noted, for the first
+time, that the linear bench's operating point converged only by ngspice's
+transient fallback; its figures equal those of the earlier runs, but the
+cause is not yet found and the item is listed in `signoff/pending`.
+
+The macro has no clocked logic. The gating of EN, SWEN, BGOOD and TEST is
+static CMOS, so no logic bench, reset test or digital flow applies.
 
 ## 3. Drawn comparator pair
 
@@ -161,9 +237,10 @@ KLayout's deck and in Magic's full rules, an LVS match, the planted layout
 fault caught, and the low-side offset after trim on the extracted cell alone
 at 41.9, 42.7, 40.4 and 39.9 mV at tt, ss_hot, ss_cold and ff_cold (32 to
 48 mV). On the sense bench at tt (`signoff sim signoff/akeso.toml sense
---corner tt --samples 0`, with and without `--schematic`) the extracted cell
-is slower than its schematic (HS delay 15.3 against 10.8 ns, LS 9.2 against
-5.4 ns), because the wiring adds about 2 pF, and its trip points move by under
+--corner tt --samples 0`, with and without `--schematic`), before that bench
+took the linear stage's own common mode, the extracted cell was slower than
+its schematic (HS delay 15.3 against 10.8 ns, LS 9.2 against 5.4 ns),
+because the wiring adds about 2 pF, and its trip points moved by under
 0.7 mV.
 
 ## 4. Pins
@@ -235,6 +312,10 @@ The make targets are listed below.
 | `make layout`     | the sense cell's GDS in build/sense.gds, from layout/sense.tcl              |
 | `make layout-png` | doc/sense_layout.png, drawn from that GDS by layout/plot_sense.py            |
 | `make crossings`  | the block benches at the crossed corners and the track bench with a forced HS offset, outside CI (doc/failures.rst, section 3) |
+| `make sweep-code`, `sweep-supply`, `sweep-frequency`, `loop-gain`, `offset-samples` | the datasheet's sweeps outside CI, each writing its table under doc/data with the command that made it |
+| `make model-record` | the model bench at 4.5, 5.0 and 5.5 V and the model against envelope frequency, as tables under doc/data |
+| `make datasheet-plots` | the datasheet's curves from those tables, by doc/plot_datasheet.py |
+| `make area-estimate` | the macro's area estimate from the netlists' device sizes, by doc/area_estimate.py |
 | `make check`      | the Python tests, the layout, then `signoff run` on signoff/sense.toml and signoff/akeso.toml |
 
 `.ci/run` installs what the project uses and calls `make check`. The open
@@ -247,8 +328,8 @@ items are in `signoff/pending`, which CI prints.
 | cells/                 | xschem leaf cells, netlisted into build/ by make                  |
 | spice/akeso.spice      | top level with the estimated wire loads between blocks            |
 | layout/                | Magic script of the sense cell (sense.tcl, with the DAC block in sense_dac.tcl) and its picture script |
-| benches/               | ngspice decks, the command benches (track, trim, sense_trim, modes) and the crossed-corner configuration |
-| akeso/                 | measurements, production trim routine and its ngspice testers     |
+| benches/               | ngspice decks, the command benches (track, trim, sense_trim, modes, model) and the crossed-corner and sweep configurations |
+| akeso/                 | measurements, production trim routine and its ngspice testers, the model of errors and losses (model.py), its block simulations (blocks.py), the OFDM envelope and the gate-oxide reader |
 | tests/                 | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/               | sign-off configurations, the locked limits and the pending list   |
-| doc/                   | design review table, design failure notes, crossed corners and the pictures |
+| doc/                   | the datasheet, design review table, design failure notes, crossed corners, the curves and their tables and scripts |
