@@ -282,15 +282,19 @@ signoff/pending.
 
 The figures below come from one whole run of ``make check`` on a clean clone
 of commit 276ad96, which ran ``signoff run`` on signoff/sense.toml and
-signoff/akeso.toml. Every row was met in that run except model_agreement, whose bench stopped on an ngspice time-step abort in one of its block runs, and the verdict was SIGNOFF FAIL for that reason. The model's figures below therefore come from the model bench run once more after the fix, at commit 67eea30 (``signoff sim signoff/akeso.toml model --corner tt --samples 0``), marked M. Typical is the tt corner, and minimum and
-maximum are taken over tt, ss_hot, ss_cold and ff_cold. Every bench that
-holds the comparator pair (track, trim, sense, tout, linear, quiescent, modes
-and model) simulates the sense cell as extracted from its layout, with its
-wiring capacitance, marked E below. The bias, startup, switches and driver
-benches hold schematics only, marked S.
-Every other cell is simulated from its schematic with estimated wire loads.
-Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into 25
-ohm, with the trim code found by the production search at 27 C.
+signoff/akeso.toml. Every row was met in that run except model_agreement,
+whose bench stopped on an ngspice time-step abort in one of its block runs,
+and the verdict was SIGNOFF FAIL for that reason. The model's figures below
+therefore come from the model bench run once more after the fix, at commit
+67eea30 (``signoff sim signoff/akeso.toml model --corner tt --samples 0``),
+marked M. Typical is the tt corner, and minimum and maximum are taken over tt,
+ss_hot, ss_cold and ff_cold. Every bench that holds the comparator pair
+(track, trim, sense, tout, linear, quiescent, modes and model) simulates the
+sense cell as extracted from its layout, with its wiring capacitance, marked E
+below. The bias, startup, switches and driver benches hold schematics only,
+marked S. Every other cell is simulated from its schematic with estimated wire
+loads. Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into
+25 ohm, with the trim code found by the production search at 27 C.
 
 .. list-table::
    :header-rows: 1

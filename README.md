@@ -173,44 +173,50 @@ the run above:
 | switcher share (%)                    | 91.6    | 92.2        |
 | body-diode share of time (%)          | 7.48    | 7.47        |
 
-The model's tracking error holds 123 uV rms of the linear stage's output noise from `.noise` (10 kHz to 20 MHz), added in quadrature as an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. On the synthesised OFDM envelope of 7.7 dB peak-to-average
-power ratio (akeso/envelope.py: 52 of 64 subcarriers at 312.5 kHz, 16-QAM,
-five 4 us symbols, seed 1, mapped to VOUT of 1 to 4 V) the model gives
-73.1 % efficiency and 85 mV of tracking error. Against envelope frequency it gives
-84.0 % and 42 mV at 1 MHz, 80.1 % and 26 mV at 2 MHz, 76.0 % and 62 mV at 5 MHz, 74.6 % and 180 mV at 10 MHz, 72.8 % and 443 mV at 20 MHz. The linear stage would need about 67 MHz of closed-loop bandwidth
-to hold 60 mV at 20 MHz in the model, against its 15.4 MHz at idle now. These
-records gate nothing.
+The model's tracking error holds 123 uV rms of the linear stage's output noise
+from `.noise` (10 kHz to 20 MHz), added in quadrature as an estimate, since
+ngspice has no periodic noise analysis and its devices are silent in
+transient. On the synthesised OFDM envelope of 7.7 dB peak-to-average power
+ratio (akeso/envelope.py: 52 of 64 subcarriers at 312.5 kHz, 16-QAM, five 4 us
+symbols, seed 1, mapped to VOUT of 1 to 4 V) the model gives 73.1 % efficiency
+and 85 mV of tracking error. Against envelope frequency it gives 84.0 % and 42
+mV at 1 MHz, 80.1 % and 26 mV at 2 MHz, 76.0 % and 62 mV at 5 MHz, 74.6 % and
+180 mV at 10 MHz, 72.8 % and 443 mV at 20 MHz. The linear stage would need
+about 67 MHz of closed-loop bandwidth to hold 60 mV at 20 MHz in the model,
+against its 15.4 MHz at idle now. These records gate nothing.
 
 ### 2.2 Planted faults and the release
 
 Five faults are planted as patches in tests/faults/, each applied by the
-sign-off to a copy of the project. In the whole run named above all five were caught: the layout fault by LVS, the
-three faults on the switches bench at every corner (pmos_ron 6.9 to 12.9 ohm,
-gate_edge 8.8 to 14.1 and 10.5 to 17.6 ns), and the release-detector fault at
-ff_cold (6.14 mA, with 0.71 to 2.60 mA at the other corners). The layout fault (a drain of the HS input pair routed to the wrong side) is caught
-by LVS in signoff/sense.toml. In the driver, the release detector's reference
-sink drawn at L 2 in place of L 20 fails interlock_release, and
-the last stages of the gate chains drawn with one finger's width in place of
-the whole (the GP pull-down, and the GN pull-up) fail gate_edge. The PMOS
-array drawn with 7 units in place of 70 fails pmos_ron and moves the
-on-resistance that the model reads.
+sign-off to a copy of the project. In the whole run named above all five were
+caught: the layout fault by LVS, the three faults on the switches bench at
+every corner (pmos_ron 6.9 to 12.9 ohm, gate_edge 8.8 to 14.1 and 10.5 to 17.6
+ns), and the release-detector fault at ff_cold (6.14 mA, with 0.71 to 2.60 mA
+at the other corners). The layout fault (a drain of the HS input pair routed
+to the wrong side) is caught by LVS in signoff/sense.toml. In the driver, the
+release detector's reference sink drawn at L 2 in place of L 20 fails
+interlock_release, and the last stages of the gate chains drawn with one
+finger's width in place of the whole (the GP pull-down, and the GN pull-up)
+fail gate_edge. The PMOS array drawn with 7 units in place of 70 fails
+pmos_ron and moves the on-resistance that the model reads.
 
-In that run (`.ci/run`, exit 2 after 3155 s beside the release run) `signoff run signoff/sense.toml` ended in SIGNOFF PASS, and
-`signoff run signoff/akeso.toml` met 32 of its 33 spec items and passed its
-faults check, and ended in SIGNOFF FAIL for the one item. The model bench
-stopped at tt: one of its comparator step runs hit ngspice's time-step stop
-at its last time point, and the bench's repeat with Gear integration looked
-for the stop in the error text, where ngspice's exit status of 1 had put
-another message. The repeat now reads the run's log (commit 67eea30), and
-the model bench run alone on that commit met both of its rows (model
-agreement 1.28 points, OFDM 73.1 %), the figures marked with an asterisk
-above. No whole run was made after that fix. `signoff run
-signoff/akeso.toml --release` was started beside that run at the end of the
-work and stopped unfinished for lack of time, so no release verdict is
-recorded; the specification is not released. The run also noted, for the first
-time, that the linear bench's operating point converged only by ngspice's
-transient fallback; its figures equal those of the earlier runs, but the
-cause is not yet found and the item is listed in `signoff/pending`.
+In that run (`.ci/run`, exit 2 after 3155 s beside the release run) `signoff
+run signoff/sense.toml` ended in SIGNOFF PASS, and `signoff run
+signoff/akeso.toml` met 32 of its 33 spec items and passed its faults check,
+and ended in SIGNOFF FAIL for the one item. The model bench stopped at tt: one
+of its comparator step runs hit ngspice's time-step stop at its last time
+point, and the bench's repeat with Gear integration looked for the stop in the
+error text, where ngspice's exit status of 1 had put another message. The
+repeat now reads the run's log (commit 67eea30), and the model bench run alone
+on that commit met both of its rows (model agreement 1.28 points, OFDM 73.1 %),
+the figures marked with an asterisk above. No whole run was made after
+that fix. `signoff run signoff/akeso.toml --release` was started beside that
+run at the end of the work and stopped unfinished for lack of time, so no
+release verdict is recorded; the specification is not released. The run also
+noted, for the first time, that the linear bench's operating point converged
+only by ngspice's transient fallback; its figures equal those of the earlier
+runs, but the cause is not yet found and the item is listed in
+`signoff/pending`.
 
 The macro has no clocked logic. The gating of EN, SWEN, BGOOD and TEST is
 static CMOS, so no logic bench, reset test or digital flow applies.
@@ -274,15 +280,15 @@ on the board. Each bench that switches the arrays models every bond as 20
 milliohm and 1 nH a wire, with two wires on PVDD and on PGND and one on VDD
 and on VSS.
 
-The high level of GN comes from a rail filtered from PVDD (500 ohm, 200 pF
-to PGND) and the low level of GP from a rail filtered from PGND (330 ohm,
-300 pF to PVDD). Each follows the mean of PVDD - PGND, not its ring, less
-the drop of the gate charge and of a bleed in its resistor. The bleed is one
-string of 150 uA at 5.5 V from the GN rail to the GP rail, on while EN is
-high outside test mode, so the rails sit 75 and 50 mV inside PVDD - PGND
-before the first edge after a pause. The last two stages of each gate driver work between one of
-these rails and PVDD or PGND, so no gate-source voltage there reaches the
-5.5 V allowed across the gate oxide at the top of the supply range. The PVDD
+The high level of GN comes from a rail filtered from PVDD (500 ohm, 200 pF to
+PGND) and the low level of GP from a rail filtered from PGND (330 ohm, 300 pF
+to PVDD). Each follows the mean of PVDD - PGND, not its ring, less the drop of
+the gate charge and of a bleed in its resistor. The bleed is one string of 150
+uA at 5.5 V from the GN rail to the GP rail, on while EN is high outside test
+mode, so the rails sit 75 and 50 mV inside PVDD - PGND before the first edge
+after a pause. The last two stages of each gate driver work between one of
+these rails and PVDD or PGND, so no gate-source voltage there reaches the 5.5
+V allowed across the gate oxide at the top of the supply range. The PVDD
 decoupling is MIM capacitance, which has no gate oxide.
 
 Every gate that the VDD domain drives in the PVDD domain, or the reverse,
