@@ -119,28 +119,30 @@ def plot_code(table, path):
     save(figure, path)
 
 
-def plot_supply(table, model, path):
-    rows = read_table(table)
-    supply = column(rows, "vdd_v")
+def points_and_model(x, efficiency, error, model, columns):
+    """Transistor points, and the model's lines where its table is given."""
     figure, axes = new_axes()
-    efficiency = column(rows, "efficiency_pct")
-    error = column(rows, "tracking_error_mv")
-    axes.plot(supply, efficiency, "o", color="tab:blue", label="efficiency, transistors")
-    right = twin_error_axis(axes, supply, error, "s")
+    axes.plot(x, efficiency, "o", color="tab:blue", label="efficiency, transistors")
+    right = twin_error_axis(axes, x, error, "s")
     right.lines[-1].set_label("tracking error, transistors")
     if model is not None:
         model_rows = read_table(model)
-        model_supply = column(model_rows, "vdd_v")
-        model_efficiency = column(model_rows, "model_efficiency_pct")
-        model_error = column(model_rows, "model_tracking_error_mv")
-        axes.plot(model_supply, model_efficiency, "-", color="tab:blue",
-                  label="efficiency, model")
-        right.plot(model_supply, model_error, "--", color="tab:red",
-                   label="tracking error, model")
+        model_x, model_efficiency, model_error = (column(model_rows, name) for name in columns)
+        axes.plot(model_x, model_efficiency, "-", color="tab:blue", label="efficiency, model")
+        right.plot(model_x, model_error, "--", color="tab:red", label="tracking error, model")
         efficiency = np.concatenate([efficiency, model_efficiency])
         error = np.concatenate([error, model_error])
     widen(axes, efficiency, EFFICIENCY_SPAN)
     widen(right, error, ERROR_SPAN)
+    return figure, axes, right
+
+
+def plot_supply(table, model, path):
+    rows = read_table(table)
+    supply = column(rows, "vdd_v")
+    figure, axes, right = points_and_model(
+        supply, column(rows, "efficiency_pct"), column(rows, "tracking_error_mv"), model,
+        ("vdd_v", "model_efficiency_pct", "model_tracking_error_mv"))
     axes.set_xticks(supply)
     axes.set_xlabel("supply VDD = PVDD (V)")
     axes.set_ylabel("efficiency (%)", color="tab:blue")
@@ -152,25 +154,9 @@ def plot_supply(table, model, path):
 def plot_frequency(table, model, path):
     rows = read_table(table)
     frequency = column(rows, "frequency_mhz")
-    efficiency = column(rows, "efficiency_pct")
-    error = column(rows, "tracking_error_mv")
-    figure, axes = new_axes()
-    axes.plot(frequency, efficiency, "o", color="tab:blue", label="efficiency, transistors")
-    right = twin_error_axis(axes, frequency, error, "s")
-    right.lines[-1].set_label("tracking error, transistors")
-    if model is not None:
-        model_rows = read_table(model)
-        model_frequency = column(model_rows, "frequency_mhz")
-        model_efficiency = column(model_rows, "efficiency_pct")
-        model_error = column(model_rows, "tracking_error_mv")
-        axes.plot(model_frequency, model_efficiency, "-", color="tab:blue",
-                  label="efficiency, model")
-        right.plot(model_frequency, model_error, "--", color="tab:red",
-                   label="tracking error, model")
-        efficiency = np.concatenate([efficiency, model_efficiency])
-        error = np.concatenate([error, model_error])
-    widen(axes, efficiency, EFFICIENCY_SPAN)
-    widen(right, error, ERROR_SPAN)
+    figure, axes, right = points_and_model(
+        frequency, column(rows, "efficiency_pct"), column(rows, "tracking_error_mv"), model,
+        ("frequency_mhz", "efficiency_pct", "tracking_error_mv"))
     axes.set_xscale("log")
     ticks = [0.5, 1, 2, 4, 10, 20] if model is not None else [0.5, 1, 2, 4]
     axes.set_xticks(ticks)
