@@ -47,6 +47,22 @@ Bench arithmetic in ngspice
    parentheses. ``if`` does not evaluate plot-qualified vectors, so the bench
    copies them into local vectors first.
 
+Operating point by transient fallback at ss_cold
+   In the first whole run after the rail rework, the operating point of the
+   linear-only point at VREF 2.0 V (160 mA through MP) at ss_cold failed gmin
+   and source stepping, and ngspice found it only by its transient fallback,
+   which signoff notes.
+   The hard nodes are leakage-defined ones at -40 C: the stack nodes of the
+   sense cell's test-select gates (TEST and TSEL low) and of the driver's
+   interlock gates (SWEN low). The fallback leaves them unsettled, with one
+   stack node at -0.14 V. Larger iteration limits and more gmin or source
+   steps did not help. As a diagnostic only, a 10 Mohm resistor from the
+   sense cell's g1_0 node to VSS let true gmin stepping converge, and every
+   node of the linear stage then agreed with the fallback solution within
+   18 uV (VOUT 3.998883 V in both), so the bench's figures do not depend on
+   the unsettled nodes. The gates are ordinary static CMOS, and the sense
+   cell is drawn, so the circuit is unchanged and the note stays in the run.
+
 1.2 Comparator pair
 -------------------
 
