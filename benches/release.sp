@@ -74,7 +74,7 @@ save v(vdd_n) v(vdd_p)
 + v(gp_n) v(xdrv_n.gphigh) @m.xpow_n.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
 + v(gn_p) v(xdrv_p.gnlow) @m.xpow_p.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
 * The largest step is 500 ps. At 1 ns the planted sink fault read 7 % low
-* at tt, while 500 ps keeps it and the clean figures within 0.2 % of a run
+* at tt, while 500 ps keeps it and the clean figures within 0.3 % of a run
 * held to 20 ps.
 tran 20p 1800n 0 500p
 
