@@ -57,7 +57,7 @@ run: netlists layout
 crossings: netlists layout
 	signoff sim benches/crossings.toml bias startup linear -j 1 \
 	  --corner ss_cold_hv,ff_hot_lv,ss_hot_rc_low,ff_cold_rc_high --out build/signoff/crossings_analog
-	signoff sim benches/crossings.toml sense tout driver -j 2 --samples 0 \
+	signoff sim benches/crossings.toml sense tout driver release -j 2 --samples 0 \
 	  --corner ss_cold_hv,ff_hot_lv,ss_hot_rc_low,ff_cold_rc_high,sf_lv,fs_lv --out build/signoff/crossings_switch
 	signoff sim benches/crossings.toml track_hs_high track_hs_low -j 2 --schematic \
 	  --corner tt --out build/signoff/crossings_offset
