@@ -125,7 +125,8 @@ save v(vgp) v(vgn) v(vgpq) v(vgnq) v(hs_p) v(hs_n) v(ls_p) v(ls_n)
 * ---------------------------------------------------------------------------
 * Slow sweep, switcher off
 * ---------------------------------------------------------------------------
-tran 2n 7.8u
+* 10 ns largest step, 0.5 mV of S; the crossings are interpolated
+tran 2n 7.8u 0 10n
 let sig = v(vgp) - v(vgpq) + v(vgn) - v(vgnq)
 let hs_rel = v(hs_n) - v(hs_p)
 let ls_asrt = v(ls_p) - v(ls_n)
@@ -180,7 +181,9 @@ alterparam ls_dn = $&ls_dn_v
 reset
 save v(hs_p) v(hs_n) v(ls_p) v(ls_n) v(gp) v(gn) v(pvdd) v(pgnd) v(lx)
 + @m.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 0.1n 1.1u
+* The 1 ns largest step reads every delay within 0.1 ns of a 0.1 ns step,
+* because ngspice cuts the step itself at each edge.
+tran 0.1n 1.1u 0 1n
 let hs_rel = v(hs_n) - v(hs_p)
 let ls_asrt = v(ls_p) - v(ls_n)
 let vtop = v(pvdd)[0]
