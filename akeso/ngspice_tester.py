@@ -16,13 +16,30 @@ from .trim import HS, RampRecord, Tester
 # -----------------------------------------------------------------------------
 
 RAMP_RATE   = 0.1e6    # V/s, 0.1 mV/ns; the delay cancels in the trip-point centre
-SETTLE      = 1.5e-6   # s, past the worst-corner bias start-up of 1.2 us
-MAX_STEP    = 5e-9     # s
+SETTLE      = 0.3e-6   # s, with the bias already started, see OP_FROM_ZERO
+MAX_STEP    = 10e-9    # s, 1 mV of ATEST; the crossing is interpolated
 TOUT_LOAD   = 2e-12    # F, tester probe
 SOURCE_R    = 100      # ohm, tester source impedance of VREF and ATEST
 COIL        = 4.7e-6   # H
 COIL_R      = 1.0      # ohm
 LOAD_R      = 25.0     # ohm
+BIAS_ERROR  = 0.001    # bias current at the ramp's start against its end, relative
+
+# A ramp from zero takes its operating point straight from 10 us of transient
+# with the supplies on, so the bias has started before the settle begins.
+# Gmin and source stepping fail on half the decks at tt and cost up to 14 s
+# before ngspice falls back to that transient anyway.
+OP_FROM_ZERO = "optran 0 0 0 100n 10u 0"
+
+STATE_FILE   = "state.ic"
+
+# bias cell outputs to the DAC and the comparators
+BIAS_PROBES = {
+    "ib_dac":   ["@m.xdut.xcore.xbias.xmodp.msky130_fd_pr__pfet_g5v0d10v5[id]",
+                 "@m.xdut.xcore.xbias.xmodc.msky130_fd_pr__pfet_g5v0d10v5[id]"],
+    "ib_sense": ["@m.xdut.xcore.xbias.xmosp.msky130_fd_pr__pfet_g5v0d10v5[id]",
+                 "@m.xdut.xcore.xbias.xmosc.msky130_fd_pr__pfet_g5v0d10v5[id]"],
+}
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -41,12 +58,20 @@ class NgspiceTester(Tester):
     netlists are the cell netlists to include ahead of the top level.
     temp, where given, is written after the header so that it overrides the
     header's own temperature.
+
+    The part stays powered from one ramp to the next, as on a tester: every
+    ramp after the first starts from the node voltages that the last one
+    ended on (state, a file of .ic lines), with the new code and pins
+    applied at t = 0, and skips the operating point. state may be handed
+    over from another tester at the same temperature. A ramp that fails
+    from a state is repeated from zero.
     """
 
-    probes = ["v(atest)", "v(tout)", "v(lx)", "i(vdd)", "i(vpvdd)"]
+    probes = ["v(atest)", "v(tout)", "v(lx)", "i(vdd)", "i(vpvdd)",
+              *[probe for pair in BIAS_PROBES.values() for probe in pair]]
 
     def __init__(self, workdir, header, netlists, top, vdd, temp=None, swen=False,
-                 tag="ramp"):
+                 tag="ramp", state=None):
         self.workdir = Path(workdir)
         self.header = list(header)
         self.netlists = [Path(n).resolve() for n in netlists]
@@ -59,6 +84,9 @@ class NgspiceTester(Tester):
         self.vref = 0.9
         self.comparator = 0
         self.runs = 0
+        self.state = state
+        self.restarts = 0
+        self.bias_error = 0.0
         self.workdir.mkdir(parents=True, exist_ok=True)
 
     def set_code(self, code):
@@ -76,7 +104,7 @@ class NgspiceTester(Tester):
     # Deck
     # -------------------------------------------------------------------------
 
-    def deck(self, low, high):
+    def deck(self, low, high, state=None):
         stop = SETTLE + 2 * (high - low) / RAMP_RATE
         probes = " ".join(self.probes)
 
@@ -85,13 +113,17 @@ class NgspiceTester(Tester):
         if self.temp is not None:
             lines.append(f".temp {self.temp}")
         lines += self.circuit_lines(low, high)
+        if state is not None:
+            lines += ["* node voltages at the end of the last ramp", f".include {state}", ""]
+        analysis = f"tran {MAX_STEP} {stop} 0 {MAX_STEP}"
         lines += [
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
             f"save {probes}",
-            f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
+            *([OP_FROM_ZERO, analysis] if state is None else [analysis + " uic"]),
             f"wrdata ramp.txt {probes}",
+            f"wrnodev {STATE_FILE}",
             ".endc",
             ".end",
         ]
@@ -151,12 +183,33 @@ class NgspiceTester(Tester):
         self.runs += 1
         folder = self.workdir / f"{self.tag}_{self.runs:02d}"
         folder.mkdir(parents=True, exist_ok=True)
-        text, stop = self.deck(low, high)
+        try:
+            table = self.simulate(folder, low, high, self.state)
+        except SimulationError:
+            if self.state is None:
+                raise
+            (folder / "ramp.log").replace(folder / "from_state.log")
+            self.restarts += 1
+            table = self.simulate(folder, low, high, None)
+        self.state = self.save_state(folder)
+
+        # keep only the ramp, after the settling time
+        ramp = table[:, 0] >= SETTLE
+        time = table[ramp, 0]
+        columns = dict(zip(self.probes, table[ramp, 1:].T))
+        extra = self.ramp_figures(time, columns)
+        extra["folder"] = str(folder)
+        self.bias_error = max(self.bias_error, extra.get("bias_error", 0.0))
+        return RampRecord(columns["v(atest)"], columns["v(tout)"], self.vdd / 2, extra)
+
+    def simulate(self, folder, low, high, state):
+        text, stop = self.deck(low, high, state)
         (folder / "ramp.sp").write_text(text)
         (folder / ".spiceinit").write_text(SPICEINIT)
         data = folder / "ramp.txt"
-        if data.exists():
-            data.unlink()
+        for old in (data, folder / STATE_FILE):
+            if old.exists():
+                old.unlink()
 
         env = dict(os.environ, OMP_NUM_THREADS="1")
         with open(folder / "ramp.log", "w") as log:
@@ -174,21 +227,39 @@ class NgspiceTester(Tester):
         table = np.loadtxt(data)
         if table.ndim != 2 or table.shape[1] != len(self.probes) + 1 or table[-1, 0] < 0.999 * stop:
             raise SimulationError(f"ramp data in {folder} is incomplete")
+        return table
 
-        # keep only the ramp, after the settling time
-        ramp = table[:, 0] >= SETTLE
-        time = table[ramp, 0]
-        columns = dict(zip(self.probes, table[ramp, 1:].T))
-        extra = self.ramp_figures(time, columns)
-        extra["folder"] = str(folder)
-        return RampRecord(columns["v(atest)"], columns["v(tout)"], self.vdd / 2, extra)
+    def save_state(self, folder):
+        source = folder / STATE_FILE
+        if not source.exists():
+            return None
+        lines = [line for line in source.read_text().splitlines() if line.startswith(".ic ")]
+        if not lines:
+            return None
+        target = folder / "state.spice"
+        target.write_text("\n".join(lines) + "\n")
+        return target.resolve()
 
     def ramp_figures(self, time, columns):
         supply = -(columns["i(vdd)"] + columns["i(vpvdd)"])
         switcher = -columns["i(vpvdd)"]
         span = time[-1] - time[0]
-        return {
+        figures = {
             "lx_swing_v": float(np.ptp(columns["v(lx)"])),
             "supply_ma": 1000.0 * float(np.trapezoid(supply, time) / span),
             "switcher_ma": 1000.0 * float(np.trapezoid(switcher, time) / span),
         }
+
+        # Bias settled by the ramp's start. ATEST is the same at both ends of
+        # the record, whereas the comparator tails move the bias outputs by
+        # 0.1 % in between.
+        error = 0.0
+        for name, pair in BIAS_PROBES.items():
+            current = np.abs(sum(columns[probe] for probe in pair))
+            if current[-1] <= 0:
+                raise SimulationError(f"{name} carries no current")
+            error = max(error, abs(current[0] - current[-1]) / current[-1])
+        if error > BIAS_ERROR:
+            raise SimulationError(f"bias still moves by {100 * error:.2f} % at the ramp's start")
+        figures["bias_error"] = float(error)
+        return figures

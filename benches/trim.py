@@ -32,6 +32,7 @@ def main():
     top = ROOT / "spice" / "akeso.spice"
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED", "")
+    temp = os.environ.get("SIGNOFF_TEMP")
 
     # search at 27 C
     at_27 = NgspiceTester(workdir, header, netlists, top, vdd, temp=27, tag="search")
@@ -39,17 +40,31 @@ def main():
     log(f"trim: corner {corner} seed {seed or '-'} code {result.code}, offsets "
         + ", ".join(f"{code}: {value:.2f}" for code, value in sorted(result.offsets.items())))
 
-    # switcher enabled throughout, which test mode must hold off
+    # Switcher enabled throughout, which test mode must hold off. This ramp
+    # powers up with SWEN high rather than start from the search's state, so
+    # no latch is carried over from SWEN low.
     with_swen = NgspiceTester(workdir, header, netlists, top, vdd, temp=27, swen=True, tag="swen")
     with_swen.set_code(result.code)
     with_swen.select(LS)
     record = with_swen.ramp(*Trimmer(with_swen).window(result.offset_trimmed_mv))
     log(f"trim: SWEN high run in {record.extra['folder']}")
 
-    # check at the corner's own temperature
-    at_corner = Trimmer(NgspiceTester(workdir, header, netlists, top, vdd, tag="corner"))
-    offset, hysteresis = at_corner.measure(LS, result.code, result.offset_trimmed_mv)
+    # Check at the corner's own temperature. At 27 C the search already
+    # ramped LS at this code on the same deck, so its figures stand for the
+    # LS check, and the part stays powered from the search into the HS ramp.
+    same_temperature = temp is not None and float(temp) == 27
+    at_corner = Trimmer(NgspiceTester(workdir, header, netlists, top, vdd, tag="corner",
+                                      state=at_27.state if same_temperature else None))
+    if same_temperature:
+        offset, hysteresis = result.offset_trimmed_mv, result.hysteresis_mv
+        log(f"trim: corner at 27 C, LS check taken from the search at code {result.code}")
+    else:
+        offset, hysteresis = at_corner.measure(LS, result.code, result.offset_trimmed_mv)
     hs_offset, _ = at_corner.measure(HS, result.code)
+
+    testers = (at_27, with_swen, at_corner.tester)
+    log(f"trim: bias at each ramp's start within {100 * max(t.bias_error for t in testers):.4f} % "
+        f"of its end, {sum(t.restarts for t in testers)} ramps repeated from zero")
 
     figures = [("offset_untrimmed_mv", result.offset_untrimmed_mv),
                ("offset_trimmed_mv",   offset),

@@ -31,6 +31,10 @@ def main():
         return 0
 
     deck = Path(sys.argv[-1]).read_text()
+    from_state = re.search(r"^tran\s.*\suic$", deck, re.MULTILINE) is not None
+    if mode == "fail_from_state" and from_state:
+        print("tran simulation(s) aborted")
+        return 1
     code = sum(int(value(deck, f"vtrim{bit}") > VDD / 2) << bit for bit in range(4))
     hs = value(deck, "vtsel") > VDD / 2
     vref = value(deck, "vvref")
@@ -54,9 +58,19 @@ def main():
     if mode == "stuck":
         tout = [0.0] * len(tout)
 
+    # bias output currents, flowing out of the PMOS drains
+    bias = np.full_like(time, -2e-6)
+    if mode == "drift":
+        bias = bias * (1 + 0.01 * time / stop)
+
     columns = {"v(atest)": atest, "v(tout)": np.array(tout)}
-    table = [time] + [columns.get(probe, np.zeros_like(time)) for probe in probes]
+    table = [time] + [bias if probe.startswith("@m") else columns.get(probe, np.zeros_like(time))
+                      for probe in probes]
     np.savetxt("ramp.txt", np.column_stack(table))
+
+    if re.search(r"^wrnodev\s", deck, re.MULTILINE):
+        Path("state.ic").write_text(f"* state at {stop:g}\n.ic v(atest) = {atest[-1]:g}\n"
+                                    f".ic v(tout) = {tout[-1]:g}\n")
     return 0
 
 
