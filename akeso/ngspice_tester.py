@@ -16,8 +16,8 @@ from .trim import HS, RampRecord, Tester
 # -----------------------------------------------------------------------------
 
 RAMP_RATE   = 0.1e6    # V/s, 0.1 mV/ns; the delay cancels in the trip-point centre
-SETTLE      = 0.3e-6   # s, with the bias already started, see OP_FROM_ZERO
-MAX_STEP    = 10e-9    # s, 1 mV of ATEST; the crossing is interpolated
+SETTLE      = 0.3e-6   # s, from a settled operating point or state
+MAX_STEP    = 10e-9    # s, 1 mV of ATEST, with the crossing interpolated
 TOUT_LOAD   = 2e-12    # F, tester probe
 SOURCE_R    = 100      # ohm, tester source impedance of VREF and ATEST
 COIL        = 4.7e-6   # H
@@ -25,11 +25,13 @@ COIL_R      = 1.0      # ohm
 LOAD_R      = 25.0     # ohm
 BIAS_ERROR  = 0.001    # bias current at the ramp's start against its end, relative
 
-# A ramp from zero takes its operating point straight from 10 us of transient
-# with the supplies on, so the bias has started before the settle begins.
-# Gmin and source stepping fail on half the decks at tt and cost up to 14 s
-# before ngspice falls back to that transient anyway.
-OP_FROM_ZERO = "optran 0 0 0 100n 10u 0"
+# Operating points of a ramp from zero, tried in turn. Newton and gmin
+# stepping converge on most decks. Source stepping is left out, because it
+# has never converged here and costs about 2200 iterations. The transient
+# (10 us with the supplies on) must start from zero, because from a failed
+# gmin run it can stop on a latch in the driver with a time step too small.
+OP_FROM_ZERO = ["optran 1 1 0 0 10u 0",
+                "optran 0 0 0 100n 10u 0"]
 
 STATE_FILE   = "state.ic"
 
@@ -63,8 +65,9 @@ class NgspiceTester(Tester):
     ramp after the first starts from the node voltages that the last one
     ended on (state, a file of .ic lines), with the new code and pins
     applied at t = 0, and skips the operating point. state may be handed
-    over from another tester at the same temperature. A ramp that fails
-    from a state is repeated from zero.
+    over from another tester at the same temperature. A ramp that fails is
+    repeated with the next start in turn: the state, then each operating
+    point of OP_FROM_ZERO.
     """
 
     probes = ["v(atest)", "v(tout)", "v(lx)", "i(vdd)", "i(vpvdd)",
@@ -104,7 +107,7 @@ class NgspiceTester(Tester):
     # Deck
     # -------------------------------------------------------------------------
 
-    def deck(self, low, high, state=None):
+    def deck(self, low, high, state=None, op=OP_FROM_ZERO[0]):
         stop = SETTLE + 2 * (high - low) / RAMP_RATE
         probes = " ".join(self.probes)
 
@@ -121,7 +124,7 @@ class NgspiceTester(Tester):
             "set num_threads=1",
             "set wr_singlescale",
             f"save {probes}",
-            *([OP_FROM_ZERO, analysis] if state is None else [analysis + " uic"]),
+            *([op, analysis] if state is None else [analysis + " uic"]),
             f"wrdata ramp.txt {probes}",
             f"wrnodev {STATE_FILE}",
             ".endc",
@@ -183,14 +186,19 @@ class NgspiceTester(Tester):
         self.runs += 1
         folder = self.workdir / f"{self.tag}_{self.runs:02d}"
         folder.mkdir(parents=True, exist_ok=True)
-        try:
-            table = self.simulate(folder, low, high, self.state)
-        except SimulationError:
-            if self.state is None:
-                raise
-            (folder / "ramp.log").replace(folder / "from_state.log")
-            self.restarts += 1
-            table = self.simulate(folder, low, high, None)
+        starts = [(self.state, None)] if self.state is not None else []
+        starts += [(None, op) for op in OP_FROM_ZERO]
+        for attempt, (state, op) in enumerate(starts, 1):
+            try:
+                table = self.simulate(folder, low, high, state, op)
+                break
+            except SimulationError:
+                if attempt == len(starts):
+                    raise
+                log = folder / "ramp.log"
+                if log.exists():
+                    log.replace(folder / f"attempt_{attempt}.log")
+                self.restarts += 1
         self.state = self.save_state(folder)
 
         # keep only the ramp, after the settling time
@@ -202,8 +210,8 @@ class NgspiceTester(Tester):
         self.bias_error = max(self.bias_error, extra.get("bias_error", 0.0))
         return RampRecord(columns["v(atest)"], columns["v(tout)"], self.vdd / 2, extra)
 
-    def simulate(self, folder, low, high, state):
-        text, stop = self.deck(low, high, state)
+    def simulate(self, folder, low, high, state, op):
+        text, stop = self.deck(low, high, state, op)
         (folder / "ramp.sp").write_text(text)
         (folder / ".spiceinit").write_text(SPICEINIT)
         data = folder / "ramp.txt"

@@ -125,7 +125,7 @@ save v(vgp) v(vgn) v(vgpq) v(vgnq) v(hs_p) v(hs_n) v(ls_p) v(ls_n)
 * ---------------------------------------------------------------------------
 * Slow sweep, switcher off
 * ---------------------------------------------------------------------------
-* 10 ns largest step, 0.5 mV of S; the crossings are interpolated
+* 10 ns largest step (0.5 mV of S), with the crossings interpolated
 tran 2n 7.8u 0 10n
 let sig = v(vgp) - v(vgpq) + v(vgn) - v(vgnq)
 let hs_rel = v(hs_n) - v(hs_p)

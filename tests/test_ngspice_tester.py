@@ -41,10 +41,10 @@ def fake_ngspice(tmp_path, monkeypatch):
 # Deck
 # -----------------------------------------------------------------------------
 
-def test_first_ramp_powers_up_from_zero(tmp_path):
+def test_first_ramp_starts_from_an_operating_point(tmp_path):
     deck, _ = new_tester(tmp_path).deck(0.85, 1.02)
     lines = analysis_lines(deck)
-    assert lines[0] == OP_FROM_ZERO
+    assert lines[0] == OP_FROM_ZERO[0]
     assert not lines[1].endswith("uic")
     assert "wrnodev" in deck
 
@@ -83,8 +83,18 @@ def test_failed_ramp_from_a_state_is_repeated_from_zero(tmp_path, fake_ngspice):
     record = tester.ramp(0.85, 1.02)
     folder = tmp_path / "work" / "ramp_02"
     assert tester.restarts == 1
-    assert (folder / "from_state.log").exists()
-    assert OP_FROM_ZERO in (folder / "ramp.sp").read_text()
+    assert (folder / "attempt_1.log").exists()
+    assert OP_FROM_ZERO[0] in (folder / "ramp.sp").read_text().splitlines()
+    assert record.tout.max() == pytest.approx(5.0)
+
+
+def test_failed_gmin_start_falls_back_to_the_transient(tmp_path, fake_ngspice):
+    fake_ngspice.setenv("FAKE_NGSPICE", "fail_gmin")
+    tester = new_tester(tmp_path)
+    record = tester.ramp(0.85, 1.02)
+    folder = tmp_path / "work" / "ramp_01"
+    assert tester.restarts == 1
+    assert OP_FROM_ZERO[1] in (folder / "ramp.sp").read_text().splitlines()
     assert record.tout.max() == pytest.approx(5.0)
 
 

@@ -35,6 +35,9 @@ def main():
     if mode == "fail_from_state" and from_state:
         print("tran simulation(s) aborted")
         return 1
+    if mode == "fail_gmin" and re.search(r"^optran 1 1 ", deck, re.MULTILINE):
+        print("Error: The operating point could not be simulated successfully.")
+        return 1
     code = sum(int(value(deck, f"vtrim{bit}") > VDD / 2) << bit for bit in range(4))
     hs = value(deck, "vtsel") > VDD / 2
     vref = value(deck, "vvref")
