@@ -26,10 +26,12 @@ LOAD_R      = 25.0     # ohm
 BIAS_ERROR  = 0.001    # bias current at the ramp's start against its end, relative
 
 # Operating points of a ramp from zero, tried in turn. Newton and gmin
-# stepping converge on most decks. Source stepping is left out, because it
-# has never converged here and costs about 2200 iterations. The transient
-# (10 us with the supplies on) must start from zero, because from a failed
-# gmin run it can stop on a latch in the driver with a time step too small.
+# stepping converge on most decks. The zero step of the first entry stops
+# ngspice from going on to its transient operating point, which can fail on
+# a latch in the driver with a time step too small when it starts from a
+# failed gmin run. The second entry runs that transient (10 us with the
+# supplies on) from zero. Source stepping is left out, because it has never
+# converged here and costs about 2200 iterations.
 OP_FROM_ZERO = ["optran 1 1 0 0 10u 0",
                 "optran 0 0 0 100n 10u 0"]
 
@@ -67,14 +69,16 @@ class NgspiceTester(Tester):
     applied at t = 0, and skips the operating point. state may be handed
     over from another tester at the same temperature. A ramp that fails is
     repeated with the next start in turn: the state, then each operating
-    point of OP_FROM_ZERO.
+    point of OP_FROM_ZERO. transient_first skips gmin stepping for a tester
+    whose first ramp starts near a trip point, where it fails on about half
+    the decks.
     """
 
     probes = ["v(atest)", "v(tout)", "v(lx)", "i(vdd)", "i(vpvdd)",
               *[probe for pair in BIAS_PROBES.values() for probe in pair]]
 
     def __init__(self, workdir, header, netlists, top, vdd, temp=None, swen=False,
-                 tag="ramp", state=None):
+                 tag="ramp", state=None, transient_first=False):
         self.workdir = Path(workdir)
         self.header = list(header)
         self.netlists = [Path(n).resolve() for n in netlists]
@@ -88,6 +92,7 @@ class NgspiceTester(Tester):
         self.comparator = 0
         self.runs = 0
         self.state = state
+        self.operating_points = OP_FROM_ZERO[1:] if transient_first else OP_FROM_ZERO
         self.restarts = 0
         self.bias_error = 0.0
         self.workdir.mkdir(parents=True, exist_ok=True)
@@ -187,7 +192,7 @@ class NgspiceTester(Tester):
         folder = self.workdir / f"{self.tag}_{self.runs:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         starts = [(self.state, None)] if self.state is not None else []
-        starts += [(None, op) for op in OP_FROM_ZERO]
+        starts += [(None, op) for op in self.operating_points]
         for attempt, (state, op) in enumerate(starts, 1):
             try:
                 table = self.simulate(folder, low, high, state, op)

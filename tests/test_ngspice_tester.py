@@ -49,6 +49,15 @@ def test_first_ramp_starts_from_an_operating_point(tmp_path):
     assert "wrnodev" in deck
 
 
+def test_transient_first_skips_gmin_stepping(tmp_path, fake_ngspice):
+    fake_ngspice.setenv("FAKE_NGSPICE", "comparator")
+    tester = new_tester(tmp_path, transient_first=True)
+    tester.ramp(0.85, 1.02)
+    deck = (tmp_path / "work" / "ramp_01" / "ramp.sp").read_text()
+    assert analysis_lines(deck)[0] == OP_FROM_ZERO[1]
+    assert tester.restarts == 0
+
+
 def test_ramp_from_a_state_skips_the_operating_point(tmp_path):
     state = tmp_path / "state.spice"
     deck, _ = new_tester(tmp_path).deck(0.85, 1.02, state)
