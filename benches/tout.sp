@@ -93,7 +93,8 @@ let failed = 0
 * LS shown on TOUT
 * ---------------------------------------------------------------------------
 save v(atest) v(vref) v(ls_p) v(ls_n) v(hs_p) v(hs_n) v(tout) v(vdd)
-tran 2n 7.6u
+* 10 ns largest step (0.5 mV of ATEST), with the crossings interpolated
+tran 2n 7.6u 0 10n
 let input = v(atest) - v(vref)
 let asserted = v(ls_p) - v(ls_n)
 let tout_mid = v(tout) - 0.5 * v(vdd)
@@ -120,7 +121,8 @@ print ls_tout_up_mv ls_tout_down_mv ls_offset_mv
 alterparam tsel_on = 1
 reset
 save v(atest) v(vref) v(ls_p) v(ls_n) v(hs_p) v(hs_n) v(tout) v(vdd)
-tran 2n 7.6u
+* 10 ns largest step (0.5 mV of ATEST), with the crossings interpolated
+tran 2n 7.6u 0 10n
 let input = v(atest) - v(vref)
 let released = v(hs_n) - v(hs_p)
 let tout_mid = v(tout) - 0.5 * v(vdd)
