@@ -69,9 +69,8 @@ class NgspiceTester(Tester):
     applied at t = 0, and skips the operating point. state may be handed
     over from another tester at the same temperature. A ramp that fails is
     repeated with the next start in turn: the state, then each operating
-    point of OP_FROM_ZERO. transient_first skips gmin stepping for a tester
-    whose first ramp starts near a trip point, where it fails on about half
-    the decks.
+    point of OP_FROM_ZERO. transient_first skips gmin stepping, for a tester
+    whose decks defeat it often.
     """
 
     probes = ["v(atest)", "v(tout)", "v(lx)", "i(vdd)", "i(vpvdd)",

@@ -42,7 +42,8 @@ def main():
 
     # Switcher enabled throughout, which test mode must hold off. This ramp
     # powers up with SWEN high rather than start from the search's state, so
-    # no latch is carried over from SWEN low.
+    # no latch is carried over from SWEN low. Gmin stepping fails on about
+    # half of these decks, so the transient operating point comes first.
     with_swen = NgspiceTester(workdir, header, netlists, top, vdd, temp=27, swen=True, tag="swen",
                               transient_first=True)
     with_swen.set_code(result.code)
@@ -55,8 +56,7 @@ def main():
     # LS check, and the part stays powered from the search into the HS ramp.
     same_temperature = temp is not None and float(temp) == 27
     at_corner = Trimmer(NgspiceTester(workdir, header, netlists, top, vdd, tag="corner",
-                                      state=at_27.state if same_temperature else None,
-                                      transient_first=True))
+                                      state=at_27.state if same_temperature else None))
     if same_temperature:
         offset, hysteresis = result.offset_trimmed_mv, result.hysteresis_mv
         log(f"trim: corner at 27 C, LS check taken from the search at code {result.code}")
