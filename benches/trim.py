@@ -43,7 +43,8 @@ def main():
     # Switcher enabled throughout, which test mode must hold off. This ramp
     # powers up with SWEN high rather than start from the search's state, so
     # no latch is carried over from SWEN low. Gmin stepping fails on about
-    # half of these decks, so the transient operating point comes first.
+    # half of these decks in the mismatch run, so the transient operating
+    # point comes first.
     with_swen = NgspiceTester(workdir, header, netlists, top, vdd, temp=27, swen=True, tag="swen",
                               transient_first=True)
     with_swen.set_code(result.code)
@@ -66,7 +67,7 @@ def main():
 
     testers = (at_27, with_swen, at_corner.tester)
     log(f"trim: bias at each ramp's start within {100 * max(t.bias_error for t in testers):.4f} % "
-        f"of its end, {sum(t.restarts for t in testers)} ramps repeated from zero")
+        f"of its end, {sum(t.restarts for t in testers)} ramps repeated with another start")
 
     figures = [("offset_untrimmed_mv", result.offset_untrimmed_mv),
                ("offset_trimmed_mv",   offset),
