@@ -91,7 +91,7 @@ The table below lists the findings of the first review.
        0.5 ohm of the loss budget.
      - moderate
      - PMOS array of about 7 mm and NMOS array of about 4 mm.
-     - driver bench: ron_p_ohm and ron_n_ohm
+     - switches bench: ron_p_ohm and ron_n_ohm
 
 3. Second review
 ================
@@ -176,7 +176,7 @@ table below lists what that reading found and how each case is covered now.
      - Detectors compare each array's gate with a replica of that array in
        its own domain and release a turn-on only below 5 mA in the other
        array.
-     - driver bench: current in the other array at each release, at every
+     - release bench: current in the other array at each release, at every
        corner
    * - The TOUT restorer was late on one edge by 6.5 mV at tt and 22.5 mV at
        ss and never fell at ss_cold, so the trimmed offset read about 3.5 mV
@@ -251,4 +251,4 @@ was drawn.
        releases the NMOS array with 7 to 16 mA still in the PMOS array.
      - moderate
      - Detectors referred to each array's own supply.
-     - driver bench
+     - release bench

@@ -377,6 +377,46 @@ Planted gate-edge fault aborts at ss_cold
    the rework of the gate-drive rails the first fault runs at every corner
    too and is caught there (8.8 to 14.1 ns).
 
+CI over its 30 minutes
+   The whole CI run took 45 minutes on 8 cores. The driver bench held the
+   main driver, two slow-ramp copies for the release test and two Ron copies
+   in one 1.8 us run, and its 20 ps print step also capped ngspice's largest
+   step, so it took 280 to 360 s a corner and the release fault reran it
+   whole at four corners. The release test is now its own bench, the Ron
+   copies are gone (the switches bench holds those rows), and the decks take
+   their largest step from accuracy: 200 ps in the driver bench and 500 ps in
+   the release bench, together 30 s a corner. A 1 ns step met the tolerance
+   on the clean release bench but read the planted sink fault 7 % low at tt.
+   The sense, tout and trim benches, run 34 times each with the mismatch
+   samples, had the same cap. The sense bench now takes 10 ns in its slow
+   sweep and 1 ns in its steps, since ngspice shortens the step at each edge
+   anyway, and reads every trip within 0.01 mV and every delay within 0.1 ns
+   of the old bench, for 61 to 68 % less time.
+
+Trim tester paid for an operating point on every ramp
+   Each of the trim bench's six ramps started the macro from an operating
+   point, on which gmin and source stepping failed on two of six ramps at tt
+   and cost 16 s before ngspice's transient fallback converged, and then
+   settled for 1.5 us. The tester now keeps the part powered between ramps
+   (each ramp starts from the node voltages the last one ended on), settles
+   0.3 us after each change of code or TSEL, and fails the run if the bias
+   current at a ramp's start differs from its end by more than 0.1 %. Ramps
+   from zero try Newton and gmin stepping, then a transient from a clean
+   start. Nodesets from the last ramp did not work (Newton failed after a
+   code change, and the transient then stopped at the driver's allowb node).
+   At 27 C the corner's LS check reuses the search's ramp at the chosen
+   code. The bench is 41 to 49 % faster at tt and 19 to 38 % on a mismatch
+   sample, and every figure stays within 0.01 mV of the old one.
+
+Release figure hangs on the operating point at ss_cold
+   With the release test on its own bench, release_current_ma at ss_cold
+   read 0.296 mA against 0.241 mA in the combined deck, at every time step
+   tried. The operating point of the driver's allow node differs by 3.2 mV
+   between the two decks, which moves the detector's edge by 0.42 ns, and at
+   ss_cold the release then falls inside that copy's own GN turn-on, where
+   the PMOS array's current swings by about 20 %. The figure stays far under
+   its 5 mA limit, and the cause is not changed.
+
 2. Budgets not met
 ==================
 
