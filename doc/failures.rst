@@ -406,7 +406,8 @@ Trim tester paid for an operating point on every ramp
    code change, and the transient then stopped at the driver's allowb node).
    At 27 C the corner's LS check reuses the search's ramp at the chosen
    code. The bench is 41 to 49 % faster at tt and 19 to 38 % on a mismatch
-   sample, and every figure stays within 0.01 mV of the old one.
+   sample. Every offset stays within 0.01 mV of the old bench and the
+   hysteresis within 0.03 mV.
 
 Release figure hangs on the operating point at ss_cold
    With the release test on its own bench, release_current_ma at ss_cold
