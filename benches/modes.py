@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from akeso import measure, ngspice, oxide
+from akeso import measure, ngspice, oxide, tracking
 
 LOAD_OHM = 25.0
 CODE = 9          # trim result at tt, held fixed so that no trim search runs here
@@ -26,7 +26,7 @@ CHANGES = [
 PMOS_CURRENT = "@m.xdut.xcore.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]"
 NMOS_CURRENT = "@m.xdut.xcore.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
 COLUMNS = ["time", "v(vref)", "v(vout)", "v(lx)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)",
-           "v(vdd)", "v(vss)", "v(pvdd)", "v(pgnd)", PMOS_CURRENT, NMOS_CURRENT]
+           "v(vdd)", "v(vss)", "v(pvdd)", "v(pgnd)", "i(vsup_core)", PMOS_CURRENT, NMOS_CURRENT]
 
 DECK = """\
 akeso-tracker mode changes while tracking a 2.5 V +/- 1.5 V, 1 MHz envelope
@@ -89,8 +89,10 @@ def trim_sources(code):
     return "\n".join(lines)
 
 
-def simulate(folder, stress):
-    columns = COLUMNS + [name for name in stress.columns() if name not in COLUMNS]
+def simulate(folder, stress, core):
+    columns = list(COLUMNS)
+    for reader in (stress, core):
+        columns += [name for name in reader.columns() if name not in columns]
     deck = DECK.format(preamble=ngspice.preamble(), trim_sources=trim_sources(CODE),
                        load=LOAD_OHM, stop=STOP, vectors=" ".join(columns[1:]))
     ngspice.run(deck, folder, "modes")
@@ -134,11 +136,16 @@ def main():
     folder = ngspice.run_folder()
     supply = ngspice.supply_volts()
     stress = oxide.of_this_run()
-    record = simulate(folder, stress)
+    core = tracking.core_of_this_run()
+    record = simulate(folder, stress, core)
     results = figures(record, supply)
+
     peaks = stress.peaks_v(record["time"], record)
     stress.write(folder / "oxide.csv", peaks)
     results["oxide_peak_v"] = max(peaks.values())
+    core_peaks = core.peaks_v(record["time"], record)
+    core.write(folder / "core_oxide.csv", core_peaks)
+    results["core_oxide_peak_v"] = max(core_peaks.values())
     for name, value in results.items():
         print(f"{name} = {measure.finite(float(value), name):.6g}")
 

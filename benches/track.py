@@ -29,11 +29,18 @@ def main():
     if code is None:
         code = tracking.trim_at_27c(folder, supply)
     stress = oxide.of_this_run()
-    record = tracking.simulate(code, folder, arguments.hs_shift, arguments.frequency, stress)
+    core = tracking.core_of_this_run()
+    record = tracking.simulate(code, folder, arguments.hs_shift, arguments.frequency, stress,
+                               core)
     results = tracking.figures(record, supply)
+
     peaks = tracking.oxide_peaks(record, stress)
     stress.write(folder / "oxide.csv", peaks)
     results["oxide_peak_v"] = max(peaks.values())
+    core_peaks = tracking.oxide_peaks(record, core)
+    core.write(folder / "core_oxide.csv", core_peaks)
+    results["core_oxide_peak_v"] = max(core_peaks.values())
+
     results["code"] = code
     for name, value in results.items():
         print(f"{name} = {measure.finite(float(value), name):.6g}")
