@@ -60,28 +60,28 @@ T {16 kohm, sets 5 uA with K = 8} 420 1050 0 0 0.25 0.25 {}
 T {start-up} 240 1150 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1290 0 0 {name=msu1 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1320 0 0 {name=l28 sig_type=std_logic lab=su1}
-C {devices/lab_pin.sym} 280 1290 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1290 0 1 {name=l29 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 320 1260 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 1290 0 0 {name=l31 sig_type=std_logic lab=vdd}
-T {four in series, about 1 uA pull-up, always on} 420 1280 0 0 0.25 0.25 {}
+T {four in series, about 1 uA pull-up} 420 1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1420 0 0 {name=msu2 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1450 0 0 {name=l32 sig_type=std_logic lab=su2}
-C {devices/lab_pin.sym} 280 1420 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1420 0 1 {name=l33 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 320 1390 0 0 {name=l34 sig_type=std_logic lab=su1}
 C {devices/lab_pin.sym} 320 1420 0 0 {name=l35 sig_type=std_logic lab=vdd}
-T {always on} 420 1410 0 0 0.25 0.25 {}
+T {four in series, about 1 uA pull-up} 420 1410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 80 0 0 {name=msu3 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 110 0 0 {name=l36 sig_type=std_logic lab=su3}
-C {devices/lab_pin.sym} 1180 80 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 80 0 1 {name=l37 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1220 50 0 0 {name=l38 sig_type=std_logic lab=su2}
 C {devices/lab_pin.sym} 1220 80 0 0 {name=l39 sig_type=std_logic lab=vdd}
-T {always on} 1320 70 0 0 0.25 0.25 {}
+T {four in series, about 1 uA pull-up} 1320 70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 210 0 0 {name=msu4 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 240 0 0 {name=l40 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1180 210 0 1 {name=l41 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1220 180 0 0 {name=l42 sig_type=std_logic lab=su3}
 C {devices/lab_pin.sym} 1220 210 0 0 {name=l43 sig_type=std_logic lab=vdd}
-T {Switch at the bottom of the stack, so that su1 to su3 stay tied to VDD. Switched at the top, the floating stack nodes swung to -20 V at an enable edge.} 1320 200 0 0 0.25 0.25 {}
+T {four in series, about 1 uA pull-up} 1320 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 340 0 0 {name=msd L=2 W=25 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 310 0 0 {name=l44 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1180 340 0 1 {name=l45 sig_type=std_logic lab=ngate}
@@ -150,28 +150,28 @@ C {devices/lab_pin.sym} 2120 210 0 0 {name=l85 sig_type=std_logic lab=vss}
 T {matches the Vgs device, trips at 80 %} 2220 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 340 0 0 {name=mbu1 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 370 0 0 {name=l86 sig_type=std_logic lab=bu1}
-C {devices/lab_pin.sym} 2080 340 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 340 0 1 {name=l87 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 2120 310 0 0 {name=l88 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 340 0 0 {name=l89 sig_type=std_logic lab=vdd}
-T {four in series, about 1 uA load, always on} 2220 330 0 0 0.25 0.25 {}
+T {four in series, about 1 uA load} 2220 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 470 0 0 {name=mbu2 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 500 0 0 {name=l90 sig_type=std_logic lab=bu2}
-C {devices/lab_pin.sym} 2080 470 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 470 0 1 {name=l91 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 2120 440 0 0 {name=l92 sig_type=std_logic lab=bu1}
 C {devices/lab_pin.sym} 2120 470 0 0 {name=l93 sig_type=std_logic lab=vdd}
-T {always on} 2220 460 0 0 0.25 0.25 {}
+T {four in series, about 1 uA load} 2220 460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 600 0 0 {name=mbu3 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=l94 sig_type=std_logic lab=bu3}
-C {devices/lab_pin.sym} 2080 600 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 600 0 1 {name=l95 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 2120 570 0 0 {name=l96 sig_type=std_logic lab=bu2}
 C {devices/lab_pin.sym} 2120 600 0 0 {name=l97 sig_type=std_logic lab=vdd}
-T {always on} 2220 590 0 0 0.25 0.25 {}
+T {four in series, about 1 uA load} 2220 590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 730 0 0 {name=mbu4 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 760 0 0 {name=l98 sig_type=std_logic lab=bgd}
 C {devices/lab_pin.sym} 2080 730 0 1 {name=l99 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 2120 700 0 0 {name=l100 sig_type=std_logic lab=bu3}
 C {devices/lab_pin.sym} 2120 730 0 0 {name=l101 sig_type=std_logic lab=vdd}
-T {switch at the bottom, as for the start-up pull-up} 2220 720 0 0 0.25 0.25 {}
+T {four in series, about 1 uA load} 2220 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 860 0 0 {name=mbe L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 890 0 0 {name=l102 sig_type=std_logic lab=bgd}
 C {devices/lab_pin.sym} 2080 860 0 1 {name=l103 sig_type=std_logic lab=en}
