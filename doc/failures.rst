@@ -210,10 +210,42 @@ Gate oxide across the PVDD rail
    2.6 mA, and the damper's leakage while switching at ff_cold from 23 to
    87 uA.
 
-Core supply above 5.5 V
+Gate oxide of the core domain
    The same runs print VDD - VSS on chip, which peaks at 5.506 V on the track
-   bench and 5.708 V on the modes bench at ff_cold. The devices of the VDD
-   domain are outside the rail rows, so this is listed in signoff/pending.
+   bench and 5.708 V on the modes bench at ff_cold. The rows core_stress and
+   mode_core_stress now read the largest gate-source voltage, and gate-body
+   voltage where the body is not the source, of every device on a net joined
+   to VDD or VSS that rail_stress does not read. Both are missed. While
+   tracking, core_stress reads 5.600 V at ff_cold and is met elsewhere
+   (5.093 V at tt). The worst device is the sense cell's TOUT-select gate
+   X110, whose series node floats to -0.10 V with TEST low, and NAND edges
+   lift the driver's restorer latch nodes 0.05 to 0.08 V past the rails.
+   Over the mode changes, mode_core_stress reads 36.07 V at tt and 20.61 V at
+   ff_cold. The inner nodes of the bias cell's L 20 pull-up stacks, with
+   every device gated by ENB, have no DC path and swing to -19.5 V in the
+   simulation at the EN rise. Separately, the linear stage's restart after EN
+   hangs for about 90 ns with its cascode bias half on, MP and MN then carry
+   127 mA from VDD to VSS together, and the end of that within 3 ns rings
+   VDD - VSS to 5.708 V at ff_cold.
+
+   Three recorded attempts followed, at ff_cold unless stated. The upper
+   three devices of each bias stack always on, with the linear stage's start
+   devices at L 1 instead of 4, gave 18.25 V, because the top node still
+   swung to -18 V, and the restart hang only fell from 93 to 77 ns. The
+   enable switch at the bottom of each stack, the driver's NAND gates reading
+   the restorers through inverters, and MP and MN held off until the cascode
+   bias is up gave 5.857 V, but the hold released 120 mA at once and pulled
+   VOUT below ground, and mode_rail_stress rose to 5.541 V. The stack switch
+   at the bottom with the inverters, without the hold, met every other row
+   run (mode_core_stress 5.330 V at tt) but left 5.846 V at ff_cold, raised
+   core_stress to 5.679 V through the inverters' own outputs, slowed the
+   PMOS turn-off by 1.1 ns, and left the model bench's operating points to
+   ngspice's transient fallback. All three were taken out, and both rows stay
+   in signoff/pending with the figures of the unchanged circuit. At the top
+   of the supply range there is no margin between the oxide limit and the
+   supply, so a likely fix is a filtered core rail held below VDD, as the
+   gate-drive rails are on PVDD, together with a change to the drawn sense
+   cell.
 
 1.4 Trim routine and measurements
 ---------------------------------
