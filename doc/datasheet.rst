@@ -249,6 +249,13 @@ the whole sign-off run named in section 4.
      - 4.503
      - 5.506
      - track
+   * - largest gate oxide voltage, VDD domain (V)
+     - 5.5
+     - 5.093
+     - 4.583
+     - 4.594
+     - 5.600
+     - track
    * - largest gate oxide voltage in mode changes (V)
      - 5.5
      - 5.000
@@ -270,31 +277,41 @@ the whole sign-off run named in section 4.
      -
      - 5.708
      - modes
+   * - largest gate oxide voltage, VDD domain, in mode changes (V)
+     - 5.5
+     - 36.07
+     -
+     -
+     - 20.61
+     - modes
 
 The on-chip PVDD - PGND still peaks above 5.5 V at ff_cold, but no gate oxide
-spans it. The on-chip VDD - VSS peaks above 5.5 V at ff_cold as well, and the
-devices of the VDD domain are not yet read by a row, so that item is open in
-signoff/pending.
+spans it. The VDD domain has no filtered rail, and both of its oxide rows are
+missed and open in signoff/pending. While tracking at ff_cold the worst is
+the sense cell's TOUT-select gate (5.600 V), whose series node floats 0.10 V
+below VSS with TEST low. In the mode changes the inner nodes of the bias
+cell's long pull-up stacks have no DC path while EN is low and swing to
+-19.5 V in the simulation at the EN rise, and the linear stage's restart after
+EN rings VDD - VSS to 5.708 V at ff_cold.
 
 
 4. Electrical characteristics
 =============================
 
-The figures below come from one whole run of ``make check`` on a clean clone
-of commit 276ad96, which ran ``signoff run`` on signoff/sense.toml and
-signoff/akeso.toml. Every row was met in that run except model_agreement,
-whose bench stopped on an ngspice time-step abort in one of its block runs,
-and the verdict was SIGNOFF FAIL for that reason. The model's figures below
-therefore come from the model bench run once more after the fix, at commit
-67eea30 (``signoff sim signoff/akeso.toml model --corner tt --samples 0``),
-marked M. Typical is the tt corner, and minimum and maximum are taken over tt,
-ss_hot, ss_cold and ff_cold. Every bench that holds the comparator pair
-(track, trim, sense, tout, linear, quiescent, modes and model) simulates the
-sense cell as extracted from its layout, with its wiring capacitance, marked E
-below. The bias, startup, switches and driver benches hold schematics only,
-marked S. Every other cell is simulated from its schematic with estimated wire
-loads. Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into
-25 ohm, with the trim code found by the production search at 27 C.
+The figures below come from one whole run of ``make check`` by ``.ci/run`` on
+a clean clone of commit 976eefc, which ran ``signoff run`` on
+signoff/sense.toml and signoff/akeso.toml. Every row was met in that run
+except the two VDD-domain gate-oxide rows, which are listed in
+signoff/pending, and the verdict was SIGNOFF OPEN. The model's figures come
+from the model bench of the same run, marked M. Typical is the tt corner, and
+minimum and maximum are taken over tt, ss_hot, ss_cold and ff_cold. Every
+bench that holds the comparator pair (track, trim, sense, tout, linear,
+quiescent, modes and model) simulates the sense cell as extracted from its
+layout, with its wiring capacitance, marked E below. The bias, startup,
+switches, driver and release benches hold schematics only, marked S. Every
+other cell is simulated from its schematic with estimated wire loads. Unless
+stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into 25 ohm, with
+the trim code found by the production search at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -421,7 +438,7 @@ loads. Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into
      - trim, E
    * - LS offset after trim at 27 C, measured at the corner
      - 37.9
-     - 42.0
+     - 42.1
      - 42.6
      - mV
      - 32 to 48
@@ -443,13 +460,13 @@ loads. Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into
    * - HS offset
      - -0.01
      - 0.00
-     - 0.06
+     - 0.07
      - mV
      -
      - trim, E
    * - LS hysteresis in test mode
      - 13.7
-     - 18.2
+     - 18.1
      - 22.2
      - mV
      -
@@ -471,7 +488,7 @@ loads. Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into
    * - HS comparator delay
      - 7.7
      - 10.4
-     - 13.3
+     - 13.2
      - ns
      -
      - sense, E
@@ -483,9 +500,9 @@ loads. Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into
      -
      - sense, E
    * - comparator and driver to the array gates
-     - 10.3
-     - 13.5
-     - 17.0
+     - 10.2
+     - 13.4
+     - 16.9
      - ns
      -
      - sense, E
@@ -546,8 +563,8 @@ loads. Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into
      -
      - switches, S
    * - driver delay, worst edge
-     - 2.12
-     - 2.31
+     - 2.11
+     - 2.30
      - 2.69
      - ns
      -
@@ -561,11 +578,11 @@ loads. Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into
      - driver, S
    * - other array's current at each release
      - 0.16
-     - 0.37
+     - 0.36
      - 0.96
      - mA
      - at most 5
-     - driver, S
+     - release, S
    * - largest gate oxide voltage, PVDD domain, tracking
      - 4.495
      - 4.979
@@ -601,6 +618,34 @@ loads. Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into
      - V
      - at most 5.5
      - modes, E
+   * - largest gate oxide voltage, VDD domain, tracking
+     - 4.583
+     - 5.093
+     - 5.600
+     - V
+     - at most 5.5
+     - track, E
+   * - on-chip VDD - VSS peak while tracking
+     - 4.503
+     - 5.004
+     - 5.506
+     - V
+     -
+     - track, E
+   * - largest gate oxide voltage, VDD domain, mode changes (tt and ff_cold)
+     - 20.61
+     - 36.07
+     - 36.07
+     - V
+     - at most 5.5
+     - modes, E
+   * - on-chip VDD - VSS peak in mode changes (tt and ff_cold)
+     - 5.094
+     - 5.094
+     - 5.708
+     - V
+     -
+     - modes, E
    * - LX swing through a trim ramp with SWEN high
      - 66
      - 77
@@ -609,9 +654,9 @@ loads. Unless stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into
      - at most 100000
      - trim, E
    * - arrays' supply current through that ramp
-     - 0.9
-     - 1.1
-     - 4.3
+     - 0.5
+     - 1.2
+     - 4.4
      - nA
      - at most 10000
      - trim, E
@@ -847,14 +892,14 @@ The decoupling is on chip and is listed below.
      - Construction
    * - PVDD and PGND
      - 1.25 nF
-     - 250 pF of MOS capacitance undamped, and 1 nF of stacked MIM
+     - 250 pF of stacked MIM capacitance undamped, and 1 nF of stacked MIM
        capacitance in series with 1.0 ohm (near the square root of 1 nH over
-       1.25 nF)
+       1.25 nF), so that no gate oxide spans the rail
    * - VDD and VSS
      - 120 pF
-     - about 20 pF of MOS capacitance undamped, and about 100 pF of stacked
-       MIM capacitance in series with 3 ohm (near the square root of 1 nH
-       over 100 pF)
+     - 21 pF of MOS capacitance undamped, and 102 pF of stacked MIM
+       capacitance in series with 3 ohm (near the square root of 1 nH over
+       100 pF)
    * - GN rail to PGND
      - 200 pF
      - filtered from PVDD through 500 ohm
@@ -976,7 +1021,7 @@ transient.
 Every parameter comes from the block simulations of the model bench
 (benches/model.py) at the corner, with the sense cell extracted and the
 other cells as schematics, after the production trim at 27 C. The table
-below gives them at tt, from the model bench run at commit 67eea30 named in
+below gives them at tt, from the model bench of the whole run named in
 section 4.
 
 .. list-table::

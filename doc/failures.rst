@@ -303,7 +303,9 @@ Planted driver fault aborts at tt
    and was listed in signoff/pending. After the gate-drive rails and
    pre-drivers were reworked against the PVDD rail's stress (section 1.3),
    the patched bench runs at every corner and the fault is caught at
-   ff_cold (6.14 mA).
+   ff_cold (6.14 mA). The release test has since moved to its own bench,
+   where the patched run reads 2.59, 0.71, 2.11 and 6.14 mA at tt, ss_hot,
+   ss_cold and ff_cold.
 
 1.5 Layout of the sense cell
 ----------------------------
@@ -390,7 +392,7 @@ Model's output inductance taken at idle
    currents, and the model reads them against the stage's current.
 
 Model bench stopped in the whole run
-   In the whole run at commit 276ad96 one of the model bench's comparator
+   In the whole run at commit 976eefc one of the model bench's comparator
    step runs stopped with a time step too small at its last time point. The
    bench repeats such a run once with Gear integration, but it looked for
    the stop in the error text, which carried ngspice's exit status of 1
@@ -469,9 +471,9 @@ CI with the sense cell extracted.
        current (30 samples); the trimmed offset holds over 30 samples
      - sense bench at tt, schematic
    * - comparator delay 5 ns at 20 mV overdrive
-     - HS 7.7 to 13.3 ns and LS 5.1 to 9.1 ns on the extracted cell over
+     - HS 7.7 to 13.2 ns and LS 5.1 to 9.1 ns on the extracted cell over
        the four corners, at the linear stage's own common mode
-     - sense bench, whole run at commit 276ad96
+     - sense bench, whole run at commit 976eefc
    * - BGOOD at 80 % of the final bias current
      - 67 to 76 % on a 100 us supply ramp, where BGOOD watches the Vgs/R leg
      - startup bench, schematic, locked and crossed corners
@@ -481,15 +483,15 @@ CI with the sense cell extracted.
    * - average switching frequency 6 to 12 MHz
      - 5.0 MHz at ss_hot to 12.0 MHz at ff_cold, counting a turn-on only
        after 2 ns off
-     - track bench, whole run at commit 276ad96
+     - track bench, whole run at commit 976eefc
    * - output ripple under 200 mV peak to peak after the supply repairs
      - 268, 337, 203 and 180 mV at tt, ss_hot, ss_cold and ff_cold. The VDD
        ring is down to 7 to 12 mV, and what remains is the switching ripple
        through the linear stage, which grows with the loop delay
-     - track bench, whole run at commit 276ad96
+     - track bench, whole run at commit 976eefc
    * - tracking error under 45 mV at every corner (the row is 60 mV)
      - 53.5 mV at ss_hot, 43.2 mV at tt
-     - track bench, whole run at commit 276ad96
+     - track bench, whole run at commit 976eefc
    * - PVDD decoupling of about 0.1 mm2
      - about 0.34 mm2 with the gate-drive rail filters and the VDD
        decoupling, 0.25 mm2 of it MIM on PVDD
@@ -546,7 +548,9 @@ corners above. The bias, start-up and linear figures come from
 ss_cold_hv,ff_hot_lv,ss_hot_rc_low,ff_cold_rc_high`` on the schematic. The
 sense and tout figures come from the same command for those benches at all
 six corners, with the sense cell extracted from its final layout, and the
-driver figures from the driver bench on the final driver schematic.
+driver figures from the driver bench on the final driver schematic, which
+then also held the release test (now the release bench, which ``make
+crossings`` runs too; it was not rerun at the crossings).
 
 .. list-table::
    :header-rows: 1

@@ -39,7 +39,7 @@ that uses it simulates the netlist extracted from that layout.
 ## 2. Results
 
 The figures below come from one whole run of `make check` by `.ci/run` on a
-clean clone of commit 276ad96. In every bench that holds the comparator pair
+clean clone of commit 976eefc, with an empty HOME, alone on 8 cores. In every bench that holds the comparator pair
 (track, trim, sense, tout, linear, quiescent, modes and model) the sense cell
 is the netlist extracted from its layout, with its wiring capacitance, and
 the other four cells are schematics with estimated wire loads. The model's
@@ -63,28 +63,30 @@ row on the model, and gates nothing.
 | tracking error (mV rms)              | at most 60     | 43.2    | 53.5    | 31.6    | 30.6    | track     |
 | linear bandwidth (MHz)               | at least 8     | 15.7    | 9.4     | 15.0    | 27.9    | linear    |
 | linear phase margin (deg)            | at least 50    | 72.4    | 74.6    | 75.2    | 70.1    | linear    |
-| LS offset after trim (mV)            | 32 to 48       | 42.0    | 42.0    | 42.6    | 37.9    | trim      |
+| LS offset after trim (mV)            | 32 to 48       | 42.1    | 42.0    | 42.6    | 37.9    | trim      |
 | same, 30 samples at tt               | 32 to 48       | 37.8 to 42.3 |         |         |         | trim      |
 | bias start-up (us)                   | at most 5      | 0.95    | 1.15    | 1.03    | 0.79    | startup   |
 | quiescent current (mA)               | at most 2.6    | 2.54    |         |         |         | quiescent |
 | switcher share (%)                   | at least 70    | 92.2    | 85.6    | 87.1    | 92.2    | track     |
-| model agreement (points)             | at most 3      | 1.28 *  |         |         |         | model     |
-| OFDM efficiency, stretch (%)         | at least 55    | 73.1 *  |         |         |         | model     |
-
-\* from the model bench run after the fix of section 2.2 (`signoff sim signoff/akeso.toml model --corner tt --samples 0` at commit 67eea30); in the whole run the model bench stopped, as told there.
+| model agreement (points)             | at most 3      | 1.28    |         |         |         | model     |
+| OFDM efficiency, stretch (%)         | at least 55    | 73.1    |         |         |         | model     |
 
 The design's own rows, listed in `signoff/akeso.toml`, are below. Overlap
 counts the time with both arrays above 5 mA of channel current while LX lies
 between the on-chip rails. Outside the rails the channel of the off array
 conducts in reverse beside its body diode, which feeds the coil and is no
-path from PVDD to PGND. The gate-oxide rows read the largest gate-source
-voltage of every driver and power device whose gate, source or body sits on
-a net tied to PVDD or PGND through channels and resistors.
+path from PVDD to PGND. The PVDD-domain gate-oxide rows read the largest
+gate-source voltage of every driver and power device whose gate, source or
+body sits on a net tied to PVDD or PGND through channels and resistors. The
+VDD-domain rows read the largest gate-source voltage, and gate-body voltage
+where the body is not the source, of every other device on a net tied to VDD
+or VSS. Both VDD-domain rows are missed and listed in `signoff/pending`, as
+told below the tables.
 
 | Row                                  | Limit          | tt      | ss_hot  | ss_cold | ff_cold | Bench     |
 |--------------------------------------|----------------|---------|---------|---------|---------|-----------|
 | interlock overlap (ns)               | at most 0      | 0.00    | 0.00    | 0.00    | 0.00    | driver    |
-| current at each release (mA)         | at most 5      | 0.37    | 0.16    | 0.24    | 0.96    | driver    |
+| current at each release (mA)         | at most 5      | 0.36    | 0.16    | 0.30    | 0.96    | release   |
 | overlap while tracking (ns)          | at most 0      | 0.00    | 0.00    | 0.00    | 0.00    | track     |
 | LX beyond the rails (V)              | at most 1.0    | 0.916   | 0.830   | 0.986   | 0.981   | track     |
 | PMOS array gate-source (V)           | at most 5.5    | 4.958   | 4.472   | 4.472   | 5.403   | track     |
@@ -94,17 +96,19 @@ a net tied to PVDD or PGND through channels and resistors.
 | threshold gap (mV)                   | at least 0     | 38.2    | 41.4    | 37.5    | 36.3    | sense     |
 | same, 30 samples at tt               | at least 0     | 24.4 to 55.2 |         |         |         | sense     |
 | hand-over overlap (ns)               | at most 0      | 0.00    | 0.00    | 0.00    | 0.00    | sense     |
-| same, 30 samples at tt               | at most 0      | 0.00 in all |         |         |         | sense     |
+| same, 30 samples at tt               | at most 0      | 0.00 to 0.00 |         |         |         | sense     |
 | TOUT trip error (mV)                 | at most 0.5    | 0.43    | 0.44    | 0.40    | 0.36    | tout      |
 | linear-only headroom (V)             | at least 3.98  | 3.999   | 3.998   | 3.999   | 3.999   | linear    |
 | DAC drift (ppm/K)                    | at most 1000   | 58      | 99      | 99      | 28      | bias      |
 | LX swing in test mode (uV)           | at most 100000 | 77      | 66      | 66      | 91      | trim      |
-| arrays' supply in test mode (nA)     | at most 10000  | 1.1     | 0.9     | 0.9     | 4.3     | trim      |
+| arrays' supply in test mode (nA)     | at most 10000  | 1.2     | 0.5     | 0.5     | 4.4     | trim      |
 | PMOS array on-resistance (ohm)       | at most 1.2    | 0.812   | 1.027   | 0.743   | 0.626   | switches  |
 | NMOS array on-resistance (ohm)       | at most 0.75   | 0.474   | 0.599   | 0.420   | 0.378   | switches  |
 | slowest gate edge (ns)               | at most 3      | 1.13    | 1.36    | 1.05    | 0.91    | switches  |
 | gate oxide, PVDD domain (V)          | at most 5.5    | 4.979   | 4.495   | 4.498   | 5.467   | track     |
 | same, in mode changes (V)            | at most 5.5    | 5.000   |         |         | 5.500   | modes     |
+| gate oxide, VDD domain (V)           | at most 5.5    | 5.093   | 4.583   | 4.594   | 5.600   | track     |
+| same, in mode changes (V)            | at most 5.5    | 36.07   |         |         | 20.61   | modes     |
 
 The same run printed the figures below, which carry no row. The switching
 frequency counts a PMOS-array turn-on only after the array has been off for
@@ -123,17 +127,19 @@ the switch node's transition rather than the gap between the gate drives.
 | shortest dead time by current (ns)       | 0.13    | 0.12    | 0.18    | 0.18    | track   |
 | trim code                                | 9       | 9       | 9       | 8       | track   |
 | LS offset before trim, code 10 (mV)      | 46.7    | 46.9    | 46.9    | 47.2    | trim    |
-| HS offset (mV)                           | 0.00    | 0.06    | 0.05    | -0.01   | trim    |
-| LS hysteresis in test mode (mV)          | 18.2    | 22.2    | 14.9    | 13.7    | trim    |
-| HS comparator delay (ns)                 | 10.4    | 13.3    | 9.9     | 7.7     | sense   |
+| HS offset (mV)                           | 0.00    | 0.07    | 0.05    | -0.01   | trim    |
+| LS hysteresis in test mode (mV)          | 18.1    | 22.2    | 14.9    | 13.7    | trim    |
+| HS comparator delay (ns)                 | 10.4    | 13.2    | 9.9     | 7.7     | sense   |
 | LS comparator delay (ns)                 | 7.0     | 9.1     | 6.6     | 5.1     | sense   |
-| comparator and driver to the gates (ns)  | 13.5    | 17.0    | 13.0    | 10.3    | sense   |
+| comparator and driver to the gates (ns)  | 13.4    | 16.9    | 13.0    | 10.2    | sense   |
 | LX capacitance, both arrays off (pF)     | 5.58    | 5.67    | 5.64    | 5.50    | switches |
 | drive energy per cycle (nJ)              | 0.424   | 0.347   | 0.316   | 0.499   | switches |
 | on-chip PVDD - PGND peak while tracking (V) | 5.142   | 4.628   | 4.628   | 5.642   | track   |
-| driver delay, worst edge (ns)            | 2.31    | 2.48    | 2.69    | 2.12    | driver  |
+| driver delay, worst edge (ns)            | 2.30    | 2.47    | 2.69    | 2.11    | driver  |
 | linear-only bandwidth at 160 mA (MHz)    | 33.1    | 3.8     | 11.0    | 58.5    | linear  |
 | on-chip PVDD peak in mode changes (V)    | 5.12    |         |         | 5.64    | modes   |
+| on-chip VDD - VSS peak while tracking (V) | 5.004   | 4.504   | 4.503   | 5.506   | track   |
+| on-chip VDD - VSS peak in mode changes (V) | 5.094   |         |         | 5.708   | modes   |
 
 The LS offset before trim is read at the nominal code 10. In linear-only mode
 at 160 mA the output PMOS works in triode, so the closed-loop bandwidth there
@@ -143,6 +149,18 @@ PVDD - PGND peaks at 5.64 V at ff_cold, but no gate oxide spans it: the last two
 stages of each gate driver work between a filtered gate-drive rail and PVDD
 or PGND, the gates driven across the domains swing between crossing rails
 0.15 to 0.4 V inside VDD and VSS, and the PVDD decoupling is MIM capacitance.
+
+The VDD domain has no such rail. While tracking at ff_cold (5.5 V supply,
+-40 C) the on-chip VDD - VSS peaks at 5.506 V, and the worst oxide reads
+5.600 V on the sense cell's TOUT-select gate, whose series node floats
+0.10 V below VSS with TEST low. Over the mode changes the inner nodes of the
+bias cell's long pull-up stacks, which have no DC path while EN is low, swing
+to -19.5 V in the simulation at the EN rise, and the linear stage's restart
+after EN rings VDD - VSS to 5.708 V at ff_cold. Three recorded attempts did
+not meet the rows (doc/failures.rst, section 1.3). The likely fix is a
+filtered core rail held below VDD, as on PVDD, with a change to the drawn
+sense cell.
+
 The crossed corners, the mismatch figures and the runs with a forced HS
 offset are in doc/failures.rst, section 3, and the budgets that are missed in
 section 2.
@@ -191,8 +209,8 @@ Five faults are planted as patches in tests/faults/, each applied by the
 sign-off to a copy of the project. In the whole run named above all five were
 caught: the layout fault by LVS, the three faults on the switches bench at
 every corner (pmos_ron 6.9 to 12.9 ohm, gate_edge 8.8 to 14.1 and 10.5 to 17.6
-ns), and the release-detector fault at ff_cold (6.14 mA, with 0.71 to 2.60 mA
-at the other corners). The layout fault (a drain of the HS input pair routed
+ns), and the release-detector fault on the release bench at ff_cold
+(6.14 mA, with 0.71 to 2.59 mA at the other corners). The layout fault (a drain of the HS input pair routed
 to the wrong side) is caught by LVS in signoff/sense.toml. In the driver, the
 release detector's reference sink drawn at L 2 in place of L 20 fails
 interlock_release, and the last stages of the gate chains drawn with one
@@ -200,23 +218,18 @@ finger's width in place of the whole (the GP pull-down, and the GN pull-up)
 fail gate_edge. The PMOS array drawn with 7 units in place of 70 fails
 pmos_ron and moves the on-resistance that the model reads.
 
-In that run (`.ci/run`, exit 2 after 3155 s beside the release run) `signoff
-run signoff/sense.toml` ended in SIGNOFF PASS, and `signoff run
-signoff/akeso.toml` met 32 of its 33 spec items and passed its faults check,
-and ended in SIGNOFF FAIL for the one item. The model bench stopped at tt: one
-of its comparator step runs hit ngspice's time-step stop at its last time
-point, and the bench's repeat with Gear integration looked for the stop in the
-error text, where ngspice's exit status of 1 had put another message. The
-repeat now reads the run's log (commit 67eea30), and the model bench run alone
-on that commit met both of its rows (model agreement 1.28 points, OFDM 73.1 %),
-the figures marked with an asterisk above. No whole run was made after
-that fix. `signoff run signoff/akeso.toml --release` was started beside that
-run at the end of the work and stopped unfinished for lack of time, so no
-release verdict is recorded; the specification is not released. The run also
-noted, for the first time, that the linear bench's operating point converged
-only by ngspice's transient fallback; its figures equal those of the earlier
-runs, but the cause is not yet found and the item is listed in
-`signoff/pending`.
+In that run `.ci/run` exited 0 after 1095 s, of which the spec check of
+signoff/akeso.toml took 954 s and its faults check 64 s. `signoff run
+signoff/sense.toml` ended in SIGNOFF PASS, and `signoff run
+signoff/akeso.toml` met 33 of its 35 spec items and passed its faults check,
+and ended in SIGNOFF OPEN: the two missed items are the VDD-domain oxide
+rows, both listed in `signoff/pending`. The run noted again that one
+operating point of the linear bench (the linear-only point at 160 mA, at
+ss_cold) converged only by ngspice's transient fallback. Its cause, stack
+nodes that only leakage defines at -40 C, and the check that the bench's
+figures do not depend on them are in doc/failures.rst, section 1.1.
+
+RELEASE_PARAGRAPH
 
 The macro has no clocked logic. The gating of EN, SWEN, BGOOD and TEST is
 static CMOS, so no logic bench, reset test or digital flow applies.
