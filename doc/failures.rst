@@ -399,6 +399,15 @@ Model bench stopped in the whole run
    instead, so model_agreement gave no value. The repeat now reads the run's
    log, and the model bench alone at tt on commit 67eea30 met both rows.
 
+Model record at 5.5 V stops
+   ``make model-record`` at 5.5 V (tt process, 27 C) first stopped on a
+   negative fit of the linear stage's output resistance, since clamped at
+   zero. Its rerun stops earlier, in the PMOS comparator step of the block
+   simulations, with a time step too small at 565 ns on node VDD, in the
+   trapezoidal run and in its Gear repeat alike. The record keeps it as
+   failed, and the model bench at tt in CI is not affected. The cause is not
+   found.
+
 Planted gate-edge fault aborts at ss_cold
    The first fault planted on the switches bench drew the last GP pull-down
    with W 8 (one finger) in place of 96. Its patched run failed gate_edge at
