@@ -97,6 +97,16 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
+def pwl_stop(points):
+    """The last time of pwl(points), written exactly as the source writes it.
+
+    A stop time a few femtoseconds past the source's last breakpoint leaves
+    ngspice a step of about 1e-22 s there, and it aborts with a time step
+    too small.
+    """
+    return f"{points[-1][0]:.6g}"
+
+
 def checked_figure(value, name, low=None, high=None):
     value = measure.finite(float(value), name)
     if low is not None and value < low:
@@ -258,7 +268,7 @@ def linear_deck(code, supply):
     control = LINEAR_CONTROL.format(
         sense_nodes=SENSE_NODES, sweeps="\n".join(sweeps), load=LOAD_OHM,
         impedance_sweep="\n".join(impedance_sweep),
-        start_coil=idle - LAG_SWING, stop=ramp[-1][0], sense=SENSE)
+        start_coil=idle - LAG_SWING, stop=pwl_stop(ramp), sense=SENSE)
     title = ("akeso-tracker linear stage at mid-envelope: sense curve, bandwidth, "
              "output impedance, sense lag")
     return linear_circuit(title, code, supply) + "\n" + control
@@ -646,7 +656,7 @@ def sweep_deck(code, gates):
     points = sweep_points()
     title = "akeso-tracker comparator trips on S after the trim, switcher held off"
     return (comparator_circuit(title, code, gates, pwl(points), 0) + "\n"
-            + SWEEP_CONTROL.format(stop=points[-1][0]))
+            + SWEEP_CONTROL.format(stop=pwl_stop(points)))
 
 
 def trip_levels(table):
@@ -706,7 +716,7 @@ def step_deck(code, gates, points, array):
     title = (f"akeso-tracker comparator and driver delays to the {array.upper()} array "
              "at the loop's slope of S")
     return (comparator_circuit(title, code, gates, pwl(points), EDGE_COIL_CURRENT[array]) + "\n"
-            + STEP_CONTROL.format(stop=points[-1][0], pmos=PMOS_ARRAY, nmos=NMOS_ARRAY))
+            + STEP_CONTROL.format(stop=pwl_stop(points), pmos=PMOS_ARRAY, nmos=NMOS_ARRAY))
 
 
 def switch_delays(table, trips, current_points, array):

@@ -313,3 +313,26 @@ def test_run_fails_on_a_second_stop_or_another_error(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice, "run", singular)
     with pytest.raises(ngspice.SimulationError):
         blocks.run("title\n.control\n.endc\n", tmp_path, "step")
+
+
+def stop_and_last_breakpoint(deck):
+    """The stop of a deck's last tran line, and the last time of its pwl source."""
+    source = next(line for line in deck.splitlines() if "pwl(" in line and "vsense" in line)
+    times = source[source.index("pwl(") + 4:source.rindex(")")].split()[0::2]
+    tran = [line for line in deck.splitlines() if line.startswith("tran ")][-1]
+    return tran.split()[2], times[-1]
+
+
+@pytest.mark.parametrize("kind", ["sweep", "step"])
+def test_deck_stops_exactly_on_its_last_breakpoint(kind, monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    gates = (4.07, 0.76)
+    if kind == "sweep":
+        deck = blocks.sweep_deck(9, gates)
+    else:
+        points, _ = blocks.step_points(curve(), (-0.006, 0.005, 0.042, 0.028), 5.5)
+        deck = blocks.step_deck(9, gates, points, "pmos")
+    stop, last = stop_and_last_breakpoint(deck)
+    assert stop == last
