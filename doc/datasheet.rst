@@ -746,10 +746,8 @@ tracking error grows from 38.9 to 45.9 mV. At 5.5 V the arrays' gates see
 
    Efficiency and tracking error against supply at the tt process and 27 C
    (``make sweep-supply``, table doc/data/sweep_supply.txt). The model's line
-   joins the model bench at 4.5 and 5.0 V (table doc/data/model_supply.txt).
-   Its run at 5.5 V stopped: one comparator step of its block simulations
-   aborted with a time step too small at 565 ns, with Gear integration too,
-   and it is kept in the table as failed.
+   joins the model bench at 4.5, 5.0 and 5.5 V (table
+   doc/data/model_supply.txt, whose header names the runs).
 
 5.3 Envelope frequency
 ----------------------

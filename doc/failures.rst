@@ -399,14 +399,19 @@ Model bench stopped in the whole run
    instead, so model_agreement gave no value. The repeat now reads the run's
    log, and the model bench alone at tt on commit 67eea30 met both rows.
 
-Model record at 5.5 V stops
+Model record at 5.5 V stopped
    ``make model-record`` at 5.5 V (tt process, 27 C) first stopped on a
    negative fit of the linear stage's output resistance, since clamped at
-   zero. Its rerun stops earlier, in the PMOS comparator step of the block
-   simulations, with a time step too small at 565 ns on node VDD, in the
-   trapezoidal run and in its Gear repeat alike. The record keeps it as
-   failed, and the model bench at tt in CI is not affected. The cause is not
-   found.
+   zero. Its rerun stopped in the PMOS comparator step of the block
+   simulations, with a time step too small on the last time point, in the
+   trapezoidal run and in its Gear repeat alike. The deck's stop time was
+   written in full precision while its S source wrote its last breakpoint to
+   six digits, 3 fs earlier, and ngspice cannot take a step that short. The
+   model bench now writes each stop exactly as its source writes the last
+   breakpoint, and the 5.5 V record runs (0.54 points of efficiency between
+   model and transistors). The stop of the model bench in the whole run at
+   commit 276ad96 also came at a comparator step's last time point, which
+   fits the same cause. The tt figures are unchanged (1.28 points).
 
 Planted gate-edge fault aborts at ss_cold
    The first fault planted on the switches bench drew the last GP pull-down
