@@ -302,8 +302,10 @@ The figures below come from one whole run of ``make check`` by ``.ci/run`` on
 a clean clone of commit 976eefc, which ran ``signoff run`` on
 signoff/sense.toml and signoff/akeso.toml. Every row was met in that run
 except the two VDD-domain gate-oxide rows, which are listed in
-signoff/pending, and the verdict was SIGNOFF OPEN. The model's figures come
-from the model bench of the same run, marked M. Typical is the tt corner, and
+signoff/pending, and the verdict was SIGNOFF OPEN. The release run on the same
+clone (``signoff run signoff/akeso.toml --release``) ended in SIGNOFF FAIL on
+those two rows, so the macro is not released. The model's figures come from
+the model bench of the same run, marked M. Typical is the tt corner, and
 minimum and maximum are taken over tt, ss_hot, ss_cold and ff_cold. Every
 bench that holds the comparator pair (track, trim, sense, tout, linear,
 quiescent, modes and model) simulates the sense cell as extracted from its

@@ -229,7 +229,17 @@ ss_cold) converged only by ngspice's transient fallback. Its cause, stack
 nodes that only leakage defines at -40 C, and the check that the bench's
 figures do not depend on them are in doc/failures.rst, section 1.1.
 
-RELEASE_PARAGRAPH
+`signoff run signoff/akeso.toml --release` ran once afterwards on the same
+clean clone of 976eefc (1612 s, sharing the machine with the model record)
+and ended in SIGNOFF FAIL: under the release bars the two open VDD-domain
+oxide rows fail the spec check (33 of 35 items passed), while the faults
+check passed (4 of 4). The specification is therefore not released.
+
+One change to the model bench came after those runs: each of its transients
+now stops exactly on its source's last breakpoint (commit cc0c505,
+doc/failures.rst, section 1.6). The model bench alone at tt on that commit gave
+the same figures (1.28 points, 73.1 %), and the model record at 5.5 V now
+runs. No whole run was made after it.
 
 The macro has no clocked logic. The gating of EN, SWEN, BGOOD and TEST is
 static CMOS, so no logic bench, reset test or digital flow applies.
