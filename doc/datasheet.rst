@@ -843,6 +843,12 @@ TSEL high on a ramp from VREF - 100 mV to VREF + 100 mV, and needs no trim. A
 record that is truncated, not monotonic, starts on the wrong side or never
 crosses is rejected, and the search stops with an error.
 
+The trim bench runs this routine through the same pins in ngspice. It starts
+the part from an operating point, keeps it powered between ramps, and settles
+0.3 us after each change of code or TSEL, where a production tester waits the
+1.5 us of power-up once. A ramp fails if the bias current at its start
+differs from its end by more than 0.1 %.
+
 
 7. Application notes
 ====================
