@@ -237,9 +237,11 @@ check passed (4 of 4). The specification is therefore not released.
 
 One change to the model bench came after those runs: each of its transients
 now stops exactly on its source's last breakpoint (commit cc0c505,
-doc/failures.rst, section 1.6). The model bench alone at tt on that commit gave
-the same figures (1.28 points, 73.1 %), and the model record at 5.5 V now
-runs. No whole run was made after it.
+doc/failures.rst, section 1.6), and the model record at 5.5 V now runs. A
+second whole `.ci/run` on a clean clone of commit e35f8db, which holds it,
+exited 0 after 1070 s with the same verdicts (sense.toml SIGNOFF PASS,
+akeso.toml SIGNOFF OPEN on the same two rows, faults 4 of 4) and the same
+model figures (1.28 points, 73.1 %).
 
 The macro has no clocked logic. The gating of EN, SWEN, BGOOD and TEST is
 static CMOS, so no logic bench, reset test or digital flow applies.
