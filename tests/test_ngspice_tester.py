@@ -3,8 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import importlib.util
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -24,17 +22,6 @@ def new_tester(tmp_path, **options):
 
 def analysis_lines(deck):
     return [line for line in deck.splitlines() if line.startswith(("tran ", "optran "))]
-
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    shutil.copy(CASES / "fake_ngspice.py", program)
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    return monkeypatch
 
 
 # -----------------------------------------------------------------------------

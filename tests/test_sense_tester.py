@@ -3,8 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import importlib.util
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -24,17 +22,6 @@ def new_tester(tmp_path, sense=PORTS, load=PORTS):
 def element_lines(deck):
     return [line.split() for line in deck.splitlines()
             if line and line[0].lower() in "vircx" and not line.startswith(".")]
-
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    shutil.copy(CASES / "fake_ngspice.py", program)
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    return monkeypatch
 
 
 # -----------------------------------------------------------------------------
