@@ -134,6 +134,7 @@ def points_and_model(x, efficiency, error, model, columns):
         error = np.concatenate([error, model_error])
     widen(axes, efficiency, EFFICIENCY_SPAN)
     widen(right, error, ERROR_SPAN)
+    axes.set_ylabel("efficiency (%)", color="tab:blue")
     return figure, axes, right
 
 
@@ -145,7 +146,6 @@ def plot_supply(table, model, path):
         ("vdd_v", "model_efficiency_pct", "model_tracking_error_mv"))
     axes.set_xticks(supply)
     axes.set_xlabel("supply VDD = PVDD (V)")
-    axes.set_ylabel("efficiency (%)", color="tab:blue")
     axes.set_title("Efficiency and tracking error against supply, tt process, 27 C",
                    fontsize=10)
     save(figure, path, (axes, right))
@@ -163,7 +163,6 @@ def plot_frequency(table, model, path):
     axes.set_xticklabels([f"{tick:g}" for tick in ticks])
     axes.minorticks_off()
     axes.set_xlabel("envelope frequency (MHz)")
-    axes.set_ylabel("efficiency (%)", color="tab:blue")
     axes.set_title("Efficiency and tracking error against envelope frequency, tt",
                    fontsize=10)
     save(figure, path, (axes, right))
