@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# oxide.py  Gate-oxide voltage of the switching domain
+# oxide.py  Gate-oxide voltage of the switching and core domains
 # -----------------------------------------------------------------------------
 
 import pathlib
@@ -9,8 +9,9 @@ import numpy as np
 from . import measure, ngspice
 
 MOSFETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
-RESISTORS = ("sky130_fd_pr__res_high_po",)
+RESISTOR_PREFIX = "sky130_fd_pr__res_high_po"
 RAILS = ("pvdd", "pgnd")
+CORE_RAILS = ("vdd", "vss")
 CELLS = ("driver", "power")
 CORE = "akeso_core"
 MACRO = "akeso"
@@ -55,6 +56,16 @@ def subcircuits(text):
     return cells
 
 
+def read_cells(netlist_paths):
+    """The subcircuits of the netlists, which must hold the core and the macro."""
+    text = "\n".join(pathlib.Path(path).read_text() for path in netlist_paths)
+    cells = subcircuits(text)
+    for cell in (CORE, MACRO):
+        if cell not in cells:
+            raise NetlistError(f"the netlists hold no subcircuit {cell}")
+    return cells
+
+
 def instance(cells, parent, name):
     for instance_name, nodes, model in cells[parent]["instances"]:
         if instance_name == name:
@@ -66,9 +77,9 @@ def instance(cells, parent, name):
 # Switching domain
 # ---------------------------------------------------------------------------
 
-def domain_nets(devices, resistors):
-    """Nets joined to PVDD or PGND through channels and resistors."""
-    joined = set(RAILS)
+def joined_nets(rails, devices, resistors):
+    """Nets joined to the rails through channels and resistors."""
+    joined = set(rails)
     links = [(drain, source) for _, (drain, _, source, _) in devices] + resistors
     grown = True
     while grown:
@@ -102,11 +113,11 @@ def stressed_devices(cells):
         for name, terminals, model in cells[cell]["instances"]:
             if model in MOSFETS and len(terminals) == 4:
                 devices.append((f"{cell}.{name}", [core_net(net) for net in terminals]))
-            elif model in RESISTORS:
+            elif model.startswith(RESISTOR_PREFIX) and len(terminals) >= 2:
                 resistors.append((core_net(terminals[0]), core_net(terminals[1])))
     if not devices:
         raise NetlistError("the driver and power cells hold no g5v0d10v5 device")
-    joined = domain_nets(devices, resistors)
+    joined = joined_nets(RAILS, devices, resistors)
     return [(path, gate, source) for path, (_, gate, source, body) in devices
             if gate in joined or source in joined or body in joined]
 
@@ -127,11 +138,7 @@ class GateStress:
     """The stressed devices of the built netlists and the vectors that they need."""
 
     def __init__(self, netlist_paths):
-        text = "\n".join(pathlib.Path(path).read_text() for path in netlist_paths)
-        self.cells = subcircuits(text)
-        for cell in (CORE, MACRO):
-            if cell not in self.cells:
-                raise NetlistError(f"the netlists hold no subcircuit {cell}")
+        self.cells = read_cells(netlist_paths)
         self.devices = stressed_devices(self.cells)
         nets = sorted({net for _, gate, source in self.devices for net in (gate, source)})
         self.vectors = {net: deck_net(self.cells, net) for net in nets}
@@ -151,16 +158,90 @@ class GateStress:
         return peaks
 
     def write(self, path, peaks):
-        """The devices and their peaks, largest first, for the run folder."""
-        nets = {name: (gate, source) for name, gate, source in self.devices}
-        lines = ["device,gate,source,peak_v"]
-        for name, value in sorted(peaks.items(), key=lambda item: -item[1]):
-            gate, source = nets[name]
-            lines.append(f"{name},{gate},{source},{value:.4f}")
-        pathlib.Path(path).write_text("\n".join(lines) + "\n")
+        write_peaks(path, ("gate", "source"), self.devices, peaks)
+
+
+def write_peaks(path, terminals, devices, peaks):
+    """The devices and their peaks, largest first, for the run folder."""
+    nets = {name: nodes for name, *nodes in devices}
+    lines = [",".join(["device", *terminals, "peak_v"])]
+    for name, value in sorted(peaks.items(), key=lambda item: -item[1]):
+        lines.append(",".join([name, *nets[name], f"{value:.4f}"]))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def netlists_of_this_run():
+    return [ngspice.signoff_file("SIGNOFF_NETLIST"),
+            ngspice.project_root() / "spice" / "akeso.spice"]
 
 
 def of_this_run():
     """The stressed devices of the cells and top level that signoff simulates."""
-    return GateStress([ngspice.signoff_file("SIGNOFF_NETLIST"),
-                       ngspice.project_root() / "spice" / "akeso.spice"])
+    return GateStress(netlists_of_this_run())
+
+
+# ---------------------------------------------------------------------------
+# Core domain
+# ---------------------------------------------------------------------------
+
+def core_devices(cells):
+    """Every MOSFET and resistor of the cells placed in the core, named as in the core."""
+    devices = []
+    resistors = []
+    for instance_name, nodes, cell in cells[CORE]["instances"]:
+        if cell not in cells:
+            continue
+        ports = dict(zip(cells[cell]["ports"], nodes))
+        if len(ports) != len(nodes):
+            raise NetlistError(f"{instance_name} does not match the ports of {cell}")
+
+        def core_net(net):
+            return ports.get(net, f"{instance_name}.{net}")
+
+        for name, terminals, model in cells[cell]["instances"]:
+            if model in MOSFETS and len(terminals) == 4:
+                devices.append((f"{cell}.{name}", [core_net(net) for net in terminals]))
+            elif model.startswith(RESISTOR_PREFIX) and len(terminals) >= 2:
+                resistors.append((core_net(terminals[0]), core_net(terminals[1])))
+    return devices, resistors
+
+
+class CoreStress:
+    """Devices of the VDD and VSS domain that the rail rows do not read."""
+
+    def __init__(self, netlist_paths):
+        self.cells = read_cells(netlist_paths)
+        rail_devices = {path for path, _, _ in stressed_devices(self.cells)}
+        devices, resistors = core_devices(self.cells)
+        joined = joined_nets(CORE_RAILS, devices, resistors)
+        self.devices = [(path, gate, source, body)
+                        for path, (_, gate, source, body) in devices
+                        if path not in rail_devices
+                        and (gate in joined or source in joined or body in joined)]
+        if not self.devices:
+            raise NetlistError("no g5v0d10v5 device sits on the VDD and VSS domain")
+        nets = sorted({net for _, gate, source, body in self.devices
+                       for net in (gate, source, body)})
+        self.vectors = {net: deck_net(self.cells, net) for net in nets}
+
+    def columns(self):
+        return sorted(set(self.vectors.values()))
+
+    def peaks_v(self, time, record):
+        """Largest gate-source or gate-body voltage of each device, either sign, by path."""
+        peaks = {}
+        for path, gate, source, body in self.devices:
+            others = [source] if body == source else [source, body]
+            _, differences = measure.checked(
+                time, *[record[self.vectors[gate]] - record[self.vectors[net]]
+                        for net in others])
+            peaks[path] = float(max(np.abs(difference).max() for difference in differences))
+        return peaks
+
+    def write(self, path, peaks):
+        write_peaks(path, ("gate", "source", "body"), self.devices, peaks)
+
+
+def core_of_this_run():
+    """The core domain's devices in the cells and top level that signoff simulates."""
+    return CoreStress(netlists_of_this_run())

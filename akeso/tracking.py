@@ -2,11 +2,7 @@
 # tracking.py  Whole-macro tracking transient and its figures
 # -----------------------------------------------------------------------------
 
-import pathlib
-
-import numpy as np
-
-from . import measure, ngspice, oxide
+from . import measure, ngspice
 from .ngspice_tester import NgspiceTester
 from .trim import Trimmer
 
@@ -115,101 +111,6 @@ def oxide_peaks(record, stress):
     time, signals = measure.window(record["time"], [record[name] for name in names],
                                    SETTLE, SETTLE + MEASURED)
     return stress.peaks_v(time, dict(zip(names, signals)))
-
-
-# ---------------------------------------------------------------------------
-# Gate oxide of the core domain
-# ---------------------------------------------------------------------------
-
-CORE_RAILS = ("vdd", "vss")
-RESISTOR_PREFIX = "sky130_fd_pr__res_high_po"
-
-
-def core_devices(cells):
-    """Every MOSFET and resistor of the cells placed in the core, named as in the core."""
-    devices = []
-    resistors = []
-    for instance_name, nodes, cell in cells[oxide.CORE]["instances"]:
-        if cell not in cells:
-            continue
-        ports = dict(zip(cells[cell]["ports"], nodes))
-        if len(ports) != len(nodes):
-            raise oxide.NetlistError(f"{instance_name} does not match the ports of {cell}")
-
-        def core_net(net):
-            return ports.get(net, f"{instance_name}.{net}")
-
-        for name, terminals, model in cells[cell]["instances"]:
-            if model in oxide.MOSFETS and len(terminals) == 4:
-                devices.append((f"{cell}.{name}", [core_net(net) for net in terminals]))
-            elif model.startswith(RESISTOR_PREFIX) and len(terminals) >= 2:
-                resistors.append((core_net(terminals[0]), core_net(terminals[1])))
-    return devices, resistors
-
-
-def joined_nets(rails, devices, resistors):
-    """Nets joined to the rails through channels and resistors."""
-    joined = set(rails)
-    links = [(drain, source) for _, (drain, _, source, _) in devices] + resistors
-    grown = True
-    while grown:
-        grown = False
-        for first, second in links:
-            if (first in joined) != (second in joined):
-                joined.update((first, second))
-                grown = True
-    return joined
-
-
-class CoreStress:
-    """Devices of the VDD and VSS domain that the rail rows do not read."""
-
-    def __init__(self, netlist_paths):
-        text = "\n".join(pathlib.Path(path).read_text() for path in netlist_paths)
-        self.cells = oxide.subcircuits(text)
-        for cell in (oxide.CORE, oxide.MACRO):
-            if cell not in self.cells:
-                raise oxide.NetlistError(f"the netlists hold no subcircuit {cell}")
-        rail_devices = {path for path, _, _ in oxide.stressed_devices(self.cells)}
-        devices, resistors = core_devices(self.cells)
-        joined = joined_nets(CORE_RAILS, devices, resistors)
-        self.devices = [(path, gate, source, body)
-                        for path, (_, gate, source, body) in devices
-                        if path not in rail_devices
-                        and (gate in joined or source in joined or body in joined)]
-        if not self.devices:
-            raise oxide.NetlistError("no g5v0d10v5 device sits on the VDD and VSS domain")
-        nets = sorted({net for _, gate, source, body in self.devices
-                       for net in (gate, source, body)})
-        self.vectors = {net: oxide.deck_net(self.cells, net) for net in nets}
-
-    def columns(self):
-        return sorted(set(self.vectors.values()))
-
-    def peaks_v(self, time, record):
-        """Largest gate-source or gate-body voltage of each device, either sign, by path."""
-        peaks = {}
-        for path, gate, source, body in self.devices:
-            others = [source] if body == source else [source, body]
-            _, differences = measure.checked(
-                time, *[record[self.vectors[gate]] - record[self.vectors[net]]
-                        for net in others])
-            peaks[path] = float(max(np.abs(difference).max() for difference in differences))
-        return peaks
-
-    def write(self, path, peaks):
-        """The devices and their peaks, largest first, for the run folder."""
-        nets = {name: (gate, source, body) for name, gate, source, body in self.devices}
-        lines = ["device,gate,source,body,peak_v"]
-        for name, value in sorted(peaks.items(), key=lambda item: -item[1]):
-            lines.append(",".join([name, *nets[name], f"{value:.4f}"]))
-        pathlib.Path(path).write_text("\n".join(lines) + "\n")
-
-
-def core_of_this_run():
-    """The core domain's devices in the cells and top level that signoff simulates."""
-    return CoreStress([ngspice.signoff_file("SIGNOFF_NETLIST"),
-                       ngspice.project_root() / "spice" / "akeso.spice"])
 
 
 def figures(record, supply):

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from akeso import measure, ngspice, oxide, tracking
+from akeso import measure, ngspice, oxide
 
 LOAD_OHM = 25.0
 CODE = 9          # trim result at tt, held fixed so that no trim search runs here
@@ -26,7 +26,7 @@ CHANGES = [
 PMOS_CURRENT = "@m.xdut.xcore.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]"
 NMOS_CURRENT = "@m.xdut.xcore.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
 COLUMNS = ["time", "v(vref)", "v(vout)", "v(lx)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)",
-           "v(vdd)", "v(vss)", "v(pvdd)", "v(pgnd)", "i(vsup_core)", PMOS_CURRENT, NMOS_CURRENT]
+           "v(vdd)", "v(vss)", "v(pvdd)", "v(pgnd)", PMOS_CURRENT, NMOS_CURRENT]
 
 DECK = """\
 akeso-tracker mode changes while tracking a 2.5 V +/- 1.5 V, 1 MHz envelope
@@ -136,7 +136,7 @@ def main():
     folder = ngspice.run_folder()
     supply = ngspice.supply_volts()
     stress = oxide.of_this_run()
-    core = tracking.core_of_this_run()
+    core = oxide.core_of_this_run()
     record = simulate(folder, stress, core)
     results = figures(record, supply)
 

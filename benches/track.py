@@ -29,7 +29,7 @@ def main():
     if code is None:
         code = tracking.trim_at_27c(folder, supply)
     stress = oxide.of_this_run()
-    core = tracking.core_of_this_run()
+    core = oxide.core_of_this_run()
     record = tracking.simulate(code, folder, arguments.hs_shift, arguments.frequency, stress,
                                core)
     results = tracking.figures(record, supply)

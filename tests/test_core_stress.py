@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from akeso import oxide, tracking
+from akeso import oxide
 from akeso.measure import MeasurementError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -21,7 +21,7 @@ LEVELS = {"v(vdd)": 5.5, "v(vss)": 0.0, "v(pvdd)": 5.5, "v(pgnd)": 0.0, "v(en)":
 
 @pytest.fixture
 def core():
-    return tracking.CoreStress([CASES / "core_cells.spice"])
+    return oxide.CoreStress([CASES / "core_cells.spice"])
 
 
 def record(core, bounce):
@@ -63,7 +63,7 @@ def test_missing_core_is_an_error(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(text)
     with pytest.raises(oxide.NetlistError):
-        tracking.CoreStress([path])
+        oxide.CoreStress([path])
 
 
 # ---------------------------------------------------------------------------
