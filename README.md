@@ -241,7 +241,9 @@ doc/failures.rst, section 1.6), and the model record at 5.5 V now runs. A
 second whole `.ci/run` on a clean clone of commit e35f8db, which holds it,
 exited 0 after 1070 s with the same verdicts (sense.toml SIGNOFF PASS,
 akeso.toml SIGNOFF OPEN on the same two rows, faults 4 of 4) and the same
-model figures (1.28 points, 73.1 %).
+model figures (1.28 points, 73.1 %). A third, on commit 0cf28a9 after the
+gate-oxide readers were merged into one module, exited 0 after 970 s with the
+same verdicts and every figure of the table equal to the first run's.
 
 The macro has no clocked logic. The gating of EN, SWEN, BGOOD and TEST is
 static CMOS, so no logic bench, reset test or digital flow applies.
