@@ -164,6 +164,9 @@ save v(vout) v(vref) i(lcoil) {sense_nodes}
 * sense curve
 {sweeps}
 
+* the same near idle at the envelope's ends
+{side_sweeps}
+
 * closed loop from VREF
 alter @vref_s[acmag] = 1
 ac dec 20 1k 1g
@@ -205,7 +208,7 @@ SWEEP = """\
 dc icoil {start:.6g} {stop:.6g} {step:.6g}
 let current = v(vout) / {load} + i(lcoil)
 let sense = {sense}
-wrdata sense_{index}.dat current sense {sense_nodes}"""
+wrdata {name}_{index}.dat current sense {sense_nodes}"""
 
 # KLU gives wrong noise, so this deck runs on Sparse 1.3. With the switcher
 # enabled the damper's NMOS is off; fully on, the kit would give it negative
@@ -223,6 +226,12 @@ print all
 """
 
 SWEEP_SPAN = 0.15            # linear-stage current either way, A
+SIDE_REFERENCES = (0.5, 2.0)  # VOUT at 1 and 4 V
+# One sweep each, since every fresh operating point of the macro at VOUT 4 V
+# risks ngspice's transient fallback, and the points after the first start
+# from their neighbour. The ripple moves the stage about 15 mA either way.
+SIDE_SPAN = 0.02
+SIDE_PIECES = [(0.02, -0.02, 0.001)]
 SWEEP_PIECES = [(0.15, 0.025, 0.025), (0.02, 0.005, 0.005), (0.004, -0.003, 0.0005),
                 (-0.005, -0.02, 0.005), (-0.025, -0.15, 0.025)]
 LAG_SWING = 0.015            # ramps from +15 to -15 mA and back
@@ -261,12 +270,22 @@ def linear_deck(code, supply):
     ramp = lag_ramp(supply)
     # the coil sources what the stage does not
     sweeps = [SWEEP.format(start=idle + start, stop=idle + stop, step=-step, load=LOAD_OHM,
-                           sense=SENSE, sense_nodes=SENSE_NODES, index=index)
+                           sense=SENSE, sense_nodes=SENSE_NODES, name="sense", index=index)
               for index, (start, stop, step) in enumerate(SWEEP_PIECES)]
+    side_sweeps = []
+    for side, reference in enumerate(SIDE_REFERENCES):
+        side_idle = 2 * reference / LOAD_OHM
+        side_sweeps.append(f"alter vref_s dc = {reference:g}")
+        side_sweeps += [SWEEP.format(start=side_idle + start, stop=side_idle + stop, step=-step,
+                                     load=LOAD_OHM, sense=SENSE, sense_nodes=SENSE_NODES,
+                                     name=f"side{side}", index=index)
+                        for index, (start, stop, step) in enumerate(SIDE_PIECES)]
+    side_sweeps.append(f"alter vref_s dc = {REFERENCE:g}")
     impedance_sweep = [IMPEDANCE_POINT.format(coil=idle - current, load=LOAD_OHM, index=index)
                        for index, current in enumerate(IMPEDANCE_CURRENTS)]
     control = LINEAR_CONTROL.format(
-        sense_nodes=SENSE_NODES, sweeps="\n".join(sweeps), load=LOAD_OHM,
+        sense_nodes=SENSE_NODES, sweeps="\n".join(sweeps), side_sweeps="\n".join(side_sweeps),
+        load=LOAD_OHM,
         impedance_sweep="\n".join(impedance_sweep),
         start_coil=idle - LAG_SWING, stop=pwl_stop(ramp), sense=SENSE)
     title = ("akeso-tracker linear stage at mid-envelope: sense curve, bandwidth, "
@@ -314,19 +333,41 @@ def quiescent_gates(tables):
                  for name in ("v(xdut.xcore.vgpq)", "v(xdut.xcore.vgnq)"))
 
 
-def sense_curve(tables):
+def sense_curve(tables, span=SWEEP_SPAN):
     """Output current and S, in rising current, with S falling throughout."""
     current = np.concatenate([table["current"] for table in tables])
     sense = np.concatenate([table["sense"] for table in tables])
     order = np.argsort(current)
     current, sense = current[order], sense[order]
-    if current.size < 20 or current[0] > -0.9 * SWEEP_SPAN or current[-1] < 0.9 * SWEEP_SPAN:
+    if current.size < 20 or current[0] > -0.9 * span or current[-1] < 0.9 * span:
         raise MeasurementError(f"the sense sweep covers {current[0]:g} to {current[-1]:g} A")
     if np.any(np.diff(current) <= 0):
         raise MeasurementError("the sense sweep repeats a current")
     if np.any(np.diff(sense) >= 0):
         raise MeasurementError("S does not fall throughout as the stage sources more")
     return current, sense
+
+
+def sense_shifts(curve, sides, references=SIDE_REFERENCES):
+    """S at the other VOUT less S at mid-envelope, on the mid curve's currents near idle.
+
+    Returns the VOUT rows in rising order with a zero row at mid-envelope, the
+    currents, and the shifts row by row.
+    """
+    current, sense = curve
+    grid = current[np.abs(current) <= SIDE_SPAN * 0.9]
+    if grid.size < 5:
+        raise MeasurementError(f"the mid-envelope curve has {grid.size} points within "
+                               f"{0.9 * SIDE_SPAN:g} A of idle")
+    rows = {2 * REFERENCE: np.zeros(grid.size)}
+    for reference, (side_current, side_sense) in zip(references, sides):
+        if side_current[0] > grid[0] or side_current[-1] < grid[-1]:
+            raise MeasurementError(f"the curve at VOUT {2 * reference:g} V covers "
+                                   f"{side_current[0]:g} to {side_current[-1]:g} A only")
+        rows[2 * reference] = np.interp(grid, side_current, side_sense) - np.interp(grid, current, sense)
+    vout = sorted(rows)
+    return tuple(vout), tuple(float(value) for value in grid), tuple(
+        float(value) for volts in vout for value in rows[volts])
 
 
 def bandwidth_hz(table):
@@ -579,10 +620,10 @@ cw_vgn  vgn   vss  60f
 cw_hs   hs_p  hs_n 10f
 cw_ls   ls_p  ls_n 10f
 
-* coil current at mid-envelope, while switching, into the PA held at 2.5 V
+* coil current at mid-envelope, while switching, into the PA held at its level
 icoil   lx     vout   {coil_current}
 rload   vout   0      {load}
-vpa     pa     0      2.5
+vpa     pa     0      {pa}
 rpa     pa     vout   0.5
 """
 
@@ -643,19 +684,19 @@ def sweep_points():
     return list(zip(times, values))
 
 
-def comparator_circuit(title, code, gates, sense_source, coil_current):
+def comparator_circuit(title, code, gates, sense_source, coil_current, pa=2 * REFERENCE):
     """The comparator circuit, with the switcher on wherever the coil carries current."""
     return COMPARATOR_CIRCUIT.format(
         title=title, preamble=ngspice.preamble(), supplies=SUPPLIES,
         pins=pins(code, coil_current != 0), sense_source=sense_source,
         vgpq=f"{gates[0]:.6g}", vgnq=f"{gates[1]:.6g}", coil_current=f"{coil_current:g}",
-        load=LOAD_OHM)
+        load=LOAD_OHM, pa=f"{pa:g}")
 
 
-def sweep_deck(code, gates):
+def sweep_deck(code, gates, pa=2 * REFERENCE):
     points = sweep_points()
     title = "akeso-tracker comparator trips on S after the trim, switcher held off"
-    return (comparator_circuit(title, code, gates, pwl(points), 0) + "\n"
+    return (comparator_circuit(title, code, gates, pwl(points), 0, pa) + "\n"
             + SWEEP_CONTROL.format(stop=pwl_stop(points)))
 
 

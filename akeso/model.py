@@ -85,9 +85,21 @@ class Parameters:
     impedance_inductance_h: tuple = ()
     impedance_pole_s: tuple = ()
 
+    # S and the four trips at other VOUT, as shifts from the figures above
+    # (rows in rising VOUT, one of them zero); empty to keep those figures
+    sense_vout_v: tuple = ()
+    sense_shift_current_a: tuple = ()
+    sense_shift_v: tuple = ()      # row by row, one row a VOUT
+    trip_shift_v: tuple = ()       # hs_on, hs_off, ls_on, ls_off shifts, one row a VOUT
+
+    # supply power of the driver and arrays with SWEN high at rest, beyond
+    # what the quiescent current already holds
+    switcher_rest_w: float = 0.0
+
 
 TABLES = ("sense_current_a", "sense_voltage_v", "impedance_current_a", "impedance_inductance_h",
-          "impedance_pole_s")
+          "impedance_pole_s", "sense_vout_v", "sense_shift_current_a", "sense_shift_v",
+          "trip_shift_v")
 SCALARS = [field.name for field in dataclasses.fields(Parameters) if field.name not in TABLES]
 POSITIVE = ("supply_v", "bandwidth_hz", "load_ohm", "coil_h", "gain")
 
@@ -155,7 +167,38 @@ def check(parameters):
         if np.any(inductance <= 0) or np.any(pole < 0):
             raise ParameterError("output impedance table needs positive inductances "
                                  "and poles of zero or more")
+    check_vout_tables(parameters)
     return parameters
+
+
+def check_vout_tables(parameters):
+    """The shifts of S and of the trips against VOUT, when given."""
+    try:
+        vout, current, sense, trips = [np.asarray(getattr(parameters, name), dtype=float)
+                                       for name in ("sense_vout_v", "sense_shift_current_a",
+                                                    "sense_shift_v", "trip_shift_v")]
+    except (TypeError, ValueError) as error:
+        raise ParameterError(f"VOUT table is not a list of numbers: {error}") from None
+    if not (vout.size or current.size or sense.size or trips.size):
+        return
+    if vout.ndim != 1 or vout.size < 2 or np.any(np.diff(vout) <= 0):
+        raise ParameterError("sense_vout_v needs two rising VOUT values or more")
+    if current.ndim != 1 or current.size < 2 or np.any(np.diff(current) <= 0):
+        raise ParameterError("sense_shift_current_a needs two rising currents or more")
+    if sense.size != vout.size * current.size:
+        raise ParameterError(f"sense_shift_v holds {sense.size} values, not "
+                             f"{vout.size} VOUT by {current.size} currents")
+    if trips.size != 4 * vout.size:
+        raise ParameterError(f"trip_shift_v holds {trips.size} values, not four for each of "
+                             f"{vout.size} VOUT")
+    if not (np.all(np.isfinite(vout)) and np.all(np.isfinite(current))
+            and np.all(np.isfinite(sense)) and np.all(np.isfinite(trips))):
+        raise ParameterError("VOUT table holds NaN or infinite values")
+    levels = np.array([parameters.hs_on_v, parameters.hs_off_v, parameters.ls_on_v,
+                       parameters.ls_off_v]) + trips.reshape(vout.size, 4)
+    for volts, (hs_on, hs_off, ls_on, ls_off) in zip(vout, levels):
+        if hs_on >= hs_off or ls_off >= ls_on:
+            raise ParameterError(f"the trips at VOUT {volts:g} V lose their hysteresis")
 
 
 def read_parameters(path):
@@ -221,6 +264,54 @@ class SenseCurve:
         low, high = self.current[index], self.current[index + 1]
         fraction = (current - low) / (high - low)
         return self.voltage[index] + fraction * (self.voltage[index + 1] - self.voltage[index])
+
+
+class VoutShift:
+    """Shifts of S and of the four trips at the present VOUT, linear between rows.
+
+    Held at the end rows outside their VOUT, and at the end currents
+    outside the shift table's currents.
+    """
+
+    def __init__(self, parameters):
+        self.vout = [float(value) for value in parameters.sense_vout_v]
+        self.current = [float(value) for value in parameters.sense_shift_current_a]
+        count = len(self.current)
+        flat = [float(value) for value in parameters.sense_shift_v]
+        self.sense = [flat[row * count:(row + 1) * count] for row in range(len(self.vout))]
+        flat = [float(value) for value in parameters.trip_shift_v]
+        self.trips = [flat[row * 4:(row + 1) * 4] for row in range(len(self.vout))]
+
+    def __bool__(self):
+        return bool(self.vout)
+
+    def row(self, vout):
+        """Row below VOUT and the fraction of the way to the next."""
+        if vout <= self.vout[0]:
+            return 0, 0.0
+        if vout >= self.vout[-1]:
+            return len(self.vout) - 2, 1.0
+        index = bisect.bisect_right(self.vout, vout) - 1
+        return index, (vout - self.vout[index]) / (self.vout[index + 1] - self.vout[index])
+
+    def sense_shift(self, vout, current):
+        index, fraction = self.row(vout)
+        if current <= self.current[0]:
+            point, part = 0, 0.0
+        elif current >= self.current[-1]:
+            point, part = len(self.current) - 2, 1.0
+        else:
+            point = bisect.bisect_right(self.current, current) - 1
+            part = (current - self.current[point]) / (self.current[point + 1] - self.current[point])
+        low, high = self.sense[index], self.sense[index + 1]
+        below = low[point] + part * (low[point + 1] - low[point])
+        above = high[point] + part * (high[point + 1] - high[point])
+        return below + fraction * (above - below)
+
+    def trip_shifts(self, vout):
+        index, fraction = self.row(vout)
+        low, high = self.trips[index], self.trips[index + 1]
+        return [a + fraction * (b - a) for a, b in zip(low, high)]
 
 
 class OutputImpedance:
@@ -344,8 +435,10 @@ def simulate(parameters, time, vref, step=STEP):
 
     supply, ron_p, ron_n, diode = p.supply_v, p.pmos_ron_ohm, p.nmos_ron_ohm, p.diode_drop_v
     slope, coil_ohm, load, gain = step / p.coil_h, p.coil_ohm, p.load_ohm, p.gain
-    hs_on, hs_off, ls_on, ls_off = p.hs_on_v, p.hs_off_v, p.ls_on_v, p.ls_off_v
+    trips = [p.hs_on_v, p.hs_off_v, p.ls_on_v, p.ls_off_v]
+    hs_on, hs_off, ls_on, ls_off = trips
     curve = SenseCurve(p)
+    shift = VoutShift(p)
     high_side = TransportDelay(round(p.pmos_on_delay_s / step), round(p.pmos_off_delay_s / step))
     low_side = TransportDelay(round(p.nmos_on_delay_s / step), round(p.nmos_off_delay_s / step))
 
@@ -408,6 +501,10 @@ def simulate(parameters, time, vref, step=STEP):
         # comparators on the lagged sense voltage
         sensed += lag * (linear - sensed)
         s = curve(sensed)
+        if shift:
+            s += shift.sense_shift(vout, sensed)
+            hs_on, hs_off, ls_on, ls_off = [level + moved for level, moved
+                                            in zip(trips, shift.trip_shifts(vout))]
         sense_out[index] = s
         if s < hs_on and not hs_state:
             hs_state = True
@@ -608,12 +705,16 @@ def quiescent_loss(p):
     return p.quiescent_a * p.supply_v
 
 
+def switcher_rest_loss(p):
+    return p.switcher_rest_w
+
+
 # ---------------------------------------------------------------------------
 # Predictions
 # ---------------------------------------------------------------------------
 
 LOSSES = ["conduction", "crossover", "switch_node", "gate_drive", "body_diode", "coil",
-          "linear_stage", "quiescent", "damping"]
+          "linear_stage", "quiescent", "switcher_rest", "damping"]
 
 
 @dataclass
@@ -682,6 +783,7 @@ def predict(parameters, time, vref, settle, measured, step=STEP, longest_delay=L
         "coil":         coil_loss(p, waveform, first, last),
         "linear_stage": linear_loss(p, waveform, first, last),
         "quiescent":    quiescent_loss(p),
+        "switcher_rest": switcher_rest_loss(p),
         "damping":      damping_energy(p, supply_current, found) / duration,
     }
     load = float(np.mean(waveform.vout[first:last] ** 2) / p.load_ohm)
@@ -691,7 +793,8 @@ def predict(parameters, time, vref, settle, measured, step=STEP, longest_delay=L
     linear_draw = np.maximum(waveform.linear[first:last], 0.0)
     core = p.supply_v * (p.quiescent_a + float(np.mean(linear_draw)))
     edge_watts = sum(watts[name] for name in ("crossover", "switch_node", "gate_drive", "damping"))
-    from_currents = p.supply_v * float(np.mean(supply_current[first:last])) + edge_watts + core
+    from_currents = (p.supply_v * float(np.mean(supply_current[first:last])) + edge_watts + core
+                     + p.switcher_rest_w)
     # energy into the coil's inductance on the step, L i di, so that the
     # check holds to rounding instead of to the step's truncation
     coil = waveform.coil

@@ -13,6 +13,9 @@ from akeso import blocks, measure, model, ngspice, tracking
 from akeso.trim import TrimError
 
 RECORD_FREQUENCIES = (1e6, 2e6, 5e6, 10e6, 20e6)
+# The transistor run counts PMOS turn-ons over 2 us, so its switching
+# frequency moves in 0.5 MHz steps. The model counts over 10 us.
+MODEL_MEASURED = 10e-6
 WIDEST_FREQUENCY = 20e6
 TRACKING_LIMIT_MV = 60.0
 ARRAYS = ("pmos", "nmos")
@@ -56,6 +59,8 @@ def switches(folder):
         "lx_capacitance_f": 1e-12 * blocks.printed(output, "lx_cap_pf"),
         "drive_energy_j": 1e-9 * blocks.printed(output, "drive_energy_nj"),
         "diode_drop_v": blocks.printed(output, "diode_v"),
+        "switch_edge_s": blocks.checked_figure(1e-9 * blocks.printed(output, "gate_edge_ns"),
+                                               "switch edge", 0, 10e-9),
     }
 
 
@@ -96,7 +101,17 @@ def linear_stage(folder, code, supply):
         megahertz = f"{frequency / 1e6:.0f}mhz"
         extra[f"output_resistance_{megahertz}_ohm"] = real
         extra[f"output_inductance_{megahertz}_nh"] = 1e9 * imaginary / (2 * math.pi * frequency)
-    return values, extra, curve, blocks.quiescent_gates(tables)
+    sides = [[ngspice.read_table(where / f"side{side}_{index}.dat", SENSE_COLUMNS)
+              for index in range(len(blocks.SIDE_PIECES))]
+             for side in range(len(blocks.SIDE_REFERENCES))]
+    vout, grid, shifts = blocks.sense_shifts(
+        curve, [blocks.sense_curve(tables, blocks.SIDE_SPAN) for tables in sides])
+    values.update({"sense_vout_v": vout, "sense_shift_current_a": grid, "sense_shift_v": shifts})
+    for row, volts in enumerate(vout):
+        near = shifts[row * len(grid):(row + 1) * len(grid)]
+        extra[f"sense_shift_{volts:g}v_max_mv"] = 1e3 * max(abs(value) for value in near)
+    side_gates = [blocks.quiescent_gates(tables) for tables in sides]
+    return values, extra, curve, blocks.quiescent_gates(tables), side_gates
 
 
 def noise(folder, code, supply):
@@ -111,12 +126,28 @@ def quiescent(folder, code):
                                                  "quiescent current", 0)}
 
 
-def comparators(folder, code, gates, curve, supply):
+def trip_shifts(folder, code, trips, side_gates):
+    """The four trips at VOUT 1 and 4 V less those at mid-envelope, rows in rising VOUT."""
+    rows = {2 * blocks.REFERENCE: (0.0, 0.0, 0.0, 0.0)}
+    for reference, gates in zip(blocks.SIDE_REFERENCES, side_gates):
+        where = folder / f"trips_{2 * reference:g}v"
+        blocks.run(blocks.sweep_deck(code, gates, 2 * reference), where, "sweep")
+        side = blocks.trip_levels(ngspice.read_table(where / "trips.dat", TRIP_COLUMNS))
+        rows[2 * reference] = tuple(level - middle for level, middle in zip(side, trips))
+    return tuple(value for volts in sorted(rows) for value in rows[volts])
+
+
+def comparators(folder, code, gates, curve, supply, side_gates):
     where = folder / "comparators"
     blocks.run(blocks.sweep_deck(code, gates), where, "sweep")
     trips = blocks.trip_levels(ngspice.read_table(where / "trips.dat", TRIP_COLUMNS))
     values = dict(zip(["hs_on_v", "hs_off_v", "ls_on_v", "ls_off_v"], trips))
+    values["trip_shift_v"] = trip_shifts(where, code, trips, side_gates)
     extra = {}
+    levels = sorted([2 * blocks.REFERENCE] + [2 * value for value in blocks.SIDE_REFERENCES])
+    for row, volts in enumerate(levels):
+        for index, name in enumerate(("hs_on", "hs_off", "ls_on", "ls_off")):
+            extra[f"trip_shift_{name}_{volts:g}v_mv"] = 1e3 * values["trip_shift_v"][4 * row + index]
     points, current_points = blocks.step_points(curve, trips, supply)
     for array in ARRAYS:
         blocks.run(blocks.step_deck(code, gates, points, array), where / array, "step")
@@ -134,8 +165,8 @@ def comparators(folder, code, gates, curve, supply):
 
 def predictions(parameters):
     """The model on the tracking bench's envelope, the OFDM envelope and the frequency record."""
-    time_points, vref = model.sine(tracking.FREQUENCY, tracking.SETTLE, tracking.MEASURED)
-    sine = model.predict(parameters, time_points, vref, tracking.SETTLE, tracking.MEASURED)
+    time_points, vref = model.sine(tracking.FREQUENCY, tracking.SETTLE, MODEL_MEASURED)
+    sine = model.predict(parameters, time_points, vref, tracking.SETTLE, MODEL_MEASURED)
     ofdm = model.ofdm(parameters)
     record = model.frequency_record(parameters, RECORD_FREQUENCIES)
     need = model.bandwidth_needed(parameters, WIDEST_FREQUENCY, TRACKING_LIMIT_MV)
@@ -170,7 +201,7 @@ def main():
         log(f"trim code {code}")
         track = pool.submit(clock.timed, "track", tracking.simulate, code, folder)
 
-        linear_values, extra, curve, gates = clock.timed(
+        linear_values, extra, curve, gates, side_gates = clock.timed(
             "linear", linear_stage, blocks_folder, code, supply)
         values.update(linear_values)
         noise_values, noise_extra = clock.timed("noise", noise, blocks_folder, code, supply)
@@ -178,7 +209,7 @@ def main():
         extra.update(noise_extra)
         values.update(clock.timed("quiescent", quiescent, blocks_folder, code))
         comparator_values, comparator_extra = clock.timed(
-            "comparators", comparators, blocks_folder, code, gates, curve, supply)
+            "comparators", comparators, blocks_folder, code, gates, curve, supply, side_gates)
         values.update(comparator_values)
         extra.update(comparator_extra)
 
@@ -197,6 +228,7 @@ def main():
         "efficiency_error_pt": abs(sine.efficiency_pct - transistors["efficiency_pct"]),
         "model_fsw_mhz": sine.fsw_mhz,
         "transistor_fsw_mhz": transistors["fsw_mhz"],
+        "transistor_fsw_step_mhz": 1e-6 / tracking.MEASURED,
         "model_tracking_error_mv": sine.tracking_error_mv,
         "transistor_tracking_error_mv": transistors["tracking_error_mv"],
         "model_ripple_mv": sine.ripple_mv,

@@ -76,6 +76,53 @@ def test_sense_curve_short_of_the_span_is_refused():
         blocks.sense_curve([{"current": current, "sense": sense_of(current)}])
 
 
+def test_sense_shifts_against_vout():
+    current = np.linspace(-0.15, 0.15, 61)
+    middle = (current, sense_of(current))
+    near = np.linspace(-0.02, 0.02, 41)
+    low = (near, sense_of(near) + 0.010)
+    high = (near, sense_of(near) - 0.005)
+    vout, grid, shifts = blocks.sense_shifts(middle, [low, high], (0.5, 2.0))
+    assert vout == (1.0, 2.5, 4.0)
+    assert min(grid) >= -0.018 and max(grid) <= 0.018 and len(grid) >= 5
+    rows = np.array(shifts).reshape(3, len(grid))
+    assert rows[0] == pytest.approx(np.full(len(grid), 0.010))
+    assert rows[1] == pytest.approx(np.zeros(len(grid)))
+    assert rows[2] == pytest.approx(np.full(len(grid), -0.005))
+
+
+def test_sense_shifts_in_either_order_of_the_sides():
+    current = np.linspace(-0.15, 0.15, 61)
+    near = np.linspace(-0.02, 0.02, 41)
+    low = (near, sense_of(near) + 0.010)
+    high = (near, sense_of(near) - 0.005)
+    forward = blocks.sense_shifts((current, sense_of(current)), [low, high], (0.5, 2.0))
+    backward = blocks.sense_shifts((current, sense_of(current)), [high, low], (2.0, 0.5))
+    assert forward == backward
+
+
+def test_sense_shifts_of_a_short_side_curve_are_refused():
+    current = np.linspace(-0.15, 0.15, 61)
+    short = np.linspace(-0.01, 0.02, 31)
+    with pytest.raises(MeasurementError, match="covers"):
+        blocks.sense_shifts((current, sense_of(current)), [(short, sense_of(short))], (0.5,))
+
+
+def test_linear_deck_sweeps_both_envelope_ends(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    deck = blocks.linear_deck(9, 5.0)
+    lines = deck.splitlines()
+    assert "alter vref_s dc = 0.5" in lines and "alter vref_s dc = 2" in lines
+    assert lines.index("alter vref_s dc = 1.25") > lines.index("alter vref_s dc = 2")
+    assert lines.index("alter vref_s dc = 1.25") < next(
+        index for index, line in enumerate(lines) if line.startswith("ac "))
+    for side in range(2):
+        for index in range(len(blocks.SIDE_PIECES)):
+            assert any(f"side{side}_{index}.dat" in line for line in lines)
+
+
 def test_bandwidth_of_a_single_pole():
     frequency = np.logspace(3, 9, 121)
     gain = 1.8 / np.sqrt(1 + (frequency / 15e6) ** 2)

@@ -395,10 +395,74 @@ def test_bandwidth_never_met_returns_bound():
     {"sense_voltage_v": (-1.0, 1.0), "sense_current_a": (-0.1, 0.1)},
     {"sense_voltage_v": (1.0,), "sense_current_a": (0.0,)},
     {"sense_voltage_v": (1.0, float("nan")), "sense_current_a": (-0.1, 0.1)},
+    {"sense_vout_v": (1.0, 4.0), "sense_shift_current_a": (-0.01, 0.01),
+     "sense_shift_v": (0.0, 0.0, 0.0), "trip_shift_v": (0.0,) * 8},
+    {"sense_vout_v": (4.0, 1.0), "sense_shift_current_a": (-0.01, 0.01),
+     "sense_shift_v": (0.0,) * 4, "trip_shift_v": (0.0,) * 8},
+    {"sense_vout_v": (1.0, 4.0), "sense_shift_current_a": (-0.01, 0.01),
+     "sense_shift_v": (0.0, float("nan"), 0.0, 0.0), "trip_shift_v": (0.0,) * 8},
+    {"sense_vout_v": (1.0, 4.0), "sense_shift_current_a": (-0.01, 0.01),
+     "sense_shift_v": (0.0,) * 4, "trip_shift_v": (0.0,) * 7},
+    {"sense_vout_v": (1.0, 4.0), "sense_shift_current_a": (-0.01, 0.01),
+     "sense_shift_v": (0.0,) * 4, "trip_shift_v": (0.0, 0.0, 0.0, 0.0, 0.05, 0.0, 0.0, 0.0)},
 ])
 def test_garbled_parameters_raise(changes):
     with pytest.raises(ParameterError):
         sine_run(typical(**changes))
+
+
+# ---------------------------------------------------------------------------
+# S and the trips against VOUT
+# ---------------------------------------------------------------------------
+
+def shifted(**changes):
+    values = dict(sense_vout_v=(1.0, 4.0), sense_shift_current_a=(-0.01, 0.01),
+                  sense_shift_v=(0.0, 0.02, 0.03, 0.05),
+                  trip_shift_v=(0.0, 0.0, 0.0, 0.0, 0.004, 0.006, -0.002, -0.008))
+    values.update(changes)
+    return ideal(hs_on_v=-0.01, hs_off_v=0.01, ls_on_v=0.05, ls_off_v=0.03, **values)
+
+
+def test_vout_shift_interpolates_between_rows_and_currents():
+    shift = model.VoutShift(model.check(shifted()))
+    assert shift.sense_shift(2.5, 0.0) == pytest.approx(0.025)
+    assert shift.sense_shift(1.0, -0.01) == pytest.approx(0.0)
+    assert shift.sense_shift(4.0, 0.01) == pytest.approx(0.05)
+    assert shift.trip_shifts(2.5) == pytest.approx([0.002, 0.003, -0.001, -0.004])
+
+
+def test_vout_shift_holds_its_end_rows_and_currents():
+    shift = model.VoutShift(model.check(shifted()))
+    assert shift.sense_shift(0.2, -1.0) == pytest.approx(0.0)
+    assert shift.sense_shift(5.0, 1.0) == pytest.approx(0.05)
+    assert shift.sense_shift(5.0, -1.0) == pytest.approx(0.03)
+    assert shift.trip_shifts(6.0) == pytest.approx([0.004, 0.006, -0.002, -0.008])
+
+
+def test_no_vout_table_leaves_the_loop_unchanged():
+    assert not model.VoutShift(ideal())
+    flat = shifted(sense_shift_v=(0.0,) * 4, trip_shift_v=(0.0,) * 8)
+    plain = ideal(hs_on_v=-0.01, hs_off_v=0.01, ls_on_v=0.05, ls_off_v=0.03)
+    assert steady(flat, 2.5).fsw_mhz == pytest.approx(steady(plain, 2.5).fsw_mhz)
+
+
+def test_a_shift_of_s_moves_the_switching():
+    # S raised by 20 mV everywhere acts as every trip lowered by 20 mV
+    plain = ideal(hs_on_v=-0.01, hs_off_v=0.01, ls_on_v=0.05, ls_off_v=0.03)
+    raised = shifted(sense_shift_v=(0.02,) * 4, trip_shift_v=(0.0,) * 8)
+    lowered = shifted(sense_shift_v=(0.0,) * 4, trip_shift_v=(-0.02,) * 8)
+    assert steady(raised, 2.5).fsw_mhz == pytest.approx(steady(lowered, 2.5).fsw_mhz)
+    assert steady(raised, 2.5).fsw_mhz != pytest.approx(steady(plain, 2.5).fsw_mhz)
+
+
+def test_switcher_rest_power_is_its_own_loss():
+    base = steady(ideal(), 2.5)
+    rested = steady(ideal(switcher_rest_w=0.002), 2.5)
+    assert rested.losses["switcher_rest"] == pytest.approx(2.0)
+    assert base.losses["switcher_rest"] == 0.0
+    assert rested.supply_mw - base.supply_mw == pytest.approx(2.0, rel=1e-6)
+    assert rested.supply_from_currents_mw - base.supply_from_currents_mw == pytest.approx(2.0,
+                                                                                        rel=1e-6)
 
 
 def test_parameter_file_names_every_field_and_source(tmp_path):
