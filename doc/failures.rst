@@ -466,6 +466,16 @@ Release figure hangs on the operating point at ss_cold
    the PMOS array's current swings by about 20 %. The figure stays far under
    its 5 mA limit, and the cause is not changed.
 
+Sense curve at the envelope's ends
+   The model bench first swept the linear stage's current at VOUT 1 and 4 V
+   in the same five pieces as at 2.5 V. The fresh operating point of the
+   piece near idle at VOUT 4 V fell back to ngspice's transient one at tt,
+   which the bench counts as a failure. Each end is now one sweep of 41
+   points over plus or minus 20 mA, whose points after the first start from
+   their neighbour. S at idle then reads 36 to 69 mV lower at VOUT 1 and 4 V
+   than at 2.5 V, while the four trips on S move by microvolts, so the model
+   takes S against VOUT from a table and the trips as they are.
+
 2. Budgets not met
 ==================
 
