@@ -14,7 +14,7 @@ draw_sense_dac
 select top cell
 set dac_box [box values]
 set dac_pins {}
-foreach net {vdd vss ib_dac ls_ref ls_far trim0 trim1 trim2 trim3} {
+foreach net {vdd vss vddc ib_dac ls_ref ls_far trim0b trim1b trim2b trim3b} {
     findlabel $net
     set pin [box values]
     select area labels
@@ -68,10 +68,12 @@ proc half_height {type w} {
     return [expr {$w / 2.0 + ($type eq "p" ? 1.01 : 0.965)}]
 }
 
-proc place {name type w l cx cy} {
+proc place {name type w l cx cy flip} {
     select clear
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}fet_g5v0d10v5 $name w $w l $l nf 1 guard 1 viagt 100
+    select cell $name
+    if {$flip} { sideways }
     select cell $name
     set b [box values]
     set dx [expr {[u $cx] - ([lindex $b 0] + [lindex $b 2]) / 2}]
@@ -81,13 +83,14 @@ proc place {name type w l cx cy} {
 }
 
 # contact points {net x dy side} of a device centred on x, dy from its centre
-proc device_pins {type w l drain gate source body cx} {
-    set a [expr {$l / 2.0}]
+proc device_pins {type w l drain gate source body cx flip} {
+    set a [expr {($flip ? -1 : 1) * $l / 2.0}]
+    set s [expr {$flip ? -1 : 1}]
     set h [expr {$w / 2.0}]
     return [list \
-        [list $source [expr {$cx - $a - 0.145}] [expr {$h - 0.2}] up] \
-        [list $drain  [expr {$cx + $a + 0.145}] [expr {$h - 0.2}] up] \
-        [list $body   [expr {$cx - $a - 0.62}]  [half_height $type $w] up] \
+        [list $source [expr {$cx - $a - $s * 0.145}] [expr {$h - 0.2}] up] \
+        [list $drain  [expr {$cx + $a + $s * 0.145}] [expr {$h - 0.2}] up] \
+        [list $body   [expr {$cx - $a - $s * 0.62}]  [half_height $type $w] up] \
         [list $gate   $cx [expr {-$h - ($type eq "p" ? 0.32 : 0.275)}] down]]
 }
 
@@ -117,91 +120,123 @@ proc guard_ring {x1 y1 x2 y2} {
 # ---------------------------------------------------------------------------
 
 # Devices are {name w l drain gate source body}. Neighbours sit 0.6 um apart,
-# so the n-wells of a PMOS row merge: every PMOS in one half of a row must
-# share its body net.
+# so the n-wells of a PMOS row merge: every PMOS between two spaces must
+# share its body net. The comparator rows list each half from its outer
+# edge inwards, and the LS half is drawn as the mirror image of the HS half.
 set rows {
     {n {
-        {mb0 4 2 ib ib vss vss} {mb1 4 2 pb ib vss vss}
-        {msw1 4 0.5 vgp_in testb vgp vss} {msw3 4 0.5 vgp_in test vgpq vss}
-        {msw5 4 0.5 vgn_in testb vgn vss} {msw7 4 0.5 vgn_in test atest vss}
-        {msw9 4 0.5 hs_ref testb vgnq vss} {msw11 4 0.5 hs_ref test vref vss}
-        {msw13_0 10 0.5 ls_far testb vgnq vss} {msw13_1 10 0.5 ls_far testb vgnq vss}
-        {msw15_0 10 0.5 ls_far test vref vss} {msw15_1 10 0.5 ls_far test vref vss}
-        {i1n 2 0.5 testb test vss vss} {i2n 1 0.5 tselb tsel vss vss}
+        {mbl0 0.42 2 vddc vddc bleed1 vss} {mbl1 0.42 2 bleed1 bleed1 nbias vss}
+        {mbl2 0.42 2 nbias nbias vss vss}
+        {mpd1 0.42 2 test_rx nbias vss vss} {mpd2 0.42 2 tselb nbias vss vss}
+        {mpd3 0.42 2 trim0b nbias vss vss} {mpd4 0.42 2 trim1b nbias vss vss}
+        {mpd5 0.42 2 trim2b nbias vss vss} {mpd6 0.42 2 trim3b nbias vss vss}
         {space}
-        {g1n0 2 0.5 sel_hs test g1_0 vss} {g1n1 2 0.5 g1_0 tsel g1_1 vss}
-        {g1n2 2 0.5 g1_1 hrel vss vss}
-        {g2n0 2 0.5 sel_ls test g2_0 vss} {g2n1 2 0.5 g2_0 tselb g2_1 vss}
-        {g2n2 2 0.5 g2_1 las vss vss}
+        {mt7 2 1 ha1 ha1 vss vss} {mt9 0.42 2 ha1 ib vss vss} {mt8 8 1 hamp ha1 vss vss}
+        {mt12 8 1 hampb hb1 vss vss} {mt18 0.42 2 hb1 ib vss vss} {mt10 2 1 hb1 hb1 vss vss}
+        {mt17 2 0.5 hrel hamp vss vss}
+        {mt1 8 0.5 lampb ls_n vss vss} {mt2 8 0.5 lamp ls_p vss vss}
+        {mt13 2 0.5 las lamp vss vss}
+    }}
+    {n {
+        {mb0 4 2 ib ib vss vss} {mb1 4 2 pb ib vss vss}
+        {msw1 4 0.5 vgp_in testb vgp vss} {msw3 4 0.5 vgp_in test_on vgpq vss}
+        {msw5 4 0.5 vgn_in testb vgn vss} {msw7 4 0.5 vgn_in test_on atest vss}
+        {msw9 4 0.5 hs_ref testb vgnq vss} {msw11 4 0.5 hs_ref test_on vref vss}
+        {msw13_0 10 0.5 ls_far testb vgnq vss} {msw13_1 10 0.5 ls_far testb vgnq vss}
+        {msw15_0 10 0.5 ls_far test_on vref vss} {msw15_1 10 0.5 ls_far test_on vref vss}
+        {i1n 2 0.5 test_on test_rx vss vss} {i9n 2 0.5 testb test_on vss vss}
+        {i2n 1 0.5 tsel_on tselb vss vss}
+        {space}
+        {g1n0 2 0.5 sel_hs hrel g1_0 vss} {g1n1 2 0.5 g1_0 tsel_on g1_1 vss}
+        {g1n2 2 0.5 g1_1 test_on vss vss}
+        {g2n0 2 0.5 sel_ls las g2_0 vss} {g2n1 2 0.5 g2_0 tselb g2_1 vss}
+        {g2n2 2 0.5 g2_1 test_on vss vss}
         {g3n0 2 0.5 tout_a sel_hs g3_0 vss} {g3n1 2 0.5 g3_0 sel_ls vss vss}
         {i7n 3 0.5 tout_b tout_a vss vss} {i8n 9 0.5 tout tout_b vss vss}
-        {mt16 4 2 hbias hbias vss vss} {mt17 4 2 lbias ib vss vss}
+        {i8u 9 0.5 vdd tout_a tout vss}
     }}
     {p {
         {mb2_0 8 2 pb pb vdd vdd} {mb2_1 8 2 pb pb vdd vdd}
-        {msw2 4 0.5 vgp_in test vgp vdd} {msw4 4 0.5 vgp_in testb vgpq vdd}
-        {msw6 4 0.5 vgn_in test vgn vdd} {msw8 4 0.5 vgn_in testb atest vdd}
-        {msw10 4 0.5 hs_ref test vgnq vdd} {msw12 4 0.5 hs_ref testb vref vdd}
-        {msw14_0 10 0.5 ls_far test vgnq vdd} {msw14_1 10 0.5 ls_far test vgnq vdd}
-        {msw16_0 10 0.5 ls_far testb vref vdd} {msw16_1 10 0.5 ls_far testb vref vdd}
-        {i1p 4 0.5 testb test vdd vdd} {i2p 2 0.5 tselb tsel vdd vdd}
+        {mt5 4 0.5 ha1 hs_p vdd vdd} {mt6 4 0.5 hb1 hs_n vdd vdd}
         {space}
-        {g1p0 2 0.5 sel_hs test vdd vdd} {g1p1 2 0.5 sel_hs tsel vdd vdd}
-        {g1p2 2 0.5 sel_hs hrel vdd vdd}
-        {g2p0 2 0.5 sel_ls test vdd vdd} {g2p1 2 0.5 sel_ls tselb vdd vdd}
-        {g2p2 2 0.5 sel_ls las vdd vdd}
-        {g3p0 2 0.5 tout_a sel_hs vdd vdd} {g3p1 2 0.5 tout_a sel_ls vdd vdd}
-        {i7p 6 0.5 tout_b tout_a vdd vdd}
-        {i8p_0 9 0.5 tout tout_b vdd vdd} {i8p_1 9 0.5 tout tout_b vdd vdd}
-        {mt15_0 8 2 hbias pb vdd vdd} {mt15_1 8 2 hbias pb vdd vdd}
-        {mt18_0 8 2 lbias lbias vdd vdd} {mt18_1 8 2 lbias lbias vdd vdd}
+        {msw2 4 0.5 vgp_in test_on vgp vddc} {msw4 4 0.5 vgp_in testb vgpq vddc}
+        {msw6 4 0.5 vgn_in test_on vgn vddc} {msw8 4 0.5 vgn_in testb atest vddc}
+        {msw10 4 0.5 hs_ref test_on vgnq vddc} {msw12 4 0.5 hs_ref testb vref vddc}
+        {msw14_0 10 0.5 ls_far test_on vgnq vddc} {msw14_1 10 0.5 ls_far test_on vgnq vddc}
+        {msw16_0 10 0.5 ls_far testb vref vddc} {msw16_1 10 0.5 ls_far testb vref vddc}
+        {i1p 4 0.5 test_on test_rx vddc vddc} {i9p 4 0.5 testb test_on vddc vddc}
+        {i2p 2 0.5 tsel_on tselb vddc vddc}
+        {mr1 1 0.5 test_rx test vddc vddc} {mr2 1 0.5 tselb tsel vddc vddc}
+        {mr3 1 0.5 trim0b trim0 vddc vddc} {mr4 1 0.5 trim1b trim1 vddc vddc}
+        {mr5 1 0.5 trim2b trim2 vddc vddc} {mr6 1 0.5 trim3b trim3 vddc vddc}
+        {g1p0 2 0.5 sel_hs test_on vddc vddc} {g1p1 2 0.5 sel_hs tsel_on vddc vddc}
+        {g1p2 2 0.5 sel_hs hrel vddc vddc}
+        {g2p0 2 0.5 sel_ls test_on vddc vddc} {g2p1 2 0.5 sel_ls tselb vddc vddc}
+        {g2p2 2 0.5 sel_ls las vddc vddc}
+        {g3p0 2 0.5 tout_a sel_hs vddc vddc} {g3p1 2 0.5 tout_a sel_ls vddc vddc}
+        {i7p 6 0.5 tout_b tout_a vddc vddc}
+        {i8p 0.42 8 tout tout_b vddc vddc}
+        {mt15 0.42 4 hamp hampb vddc vddc} {mt16 0.42 4 hampb hamp vddc vddc}
+        {mt11 2 0.5 hrel hamp vddc vddc}
+        {mt3 0.42 4 lamp lampb vddc vddc} {mt4 0.42 4 lampb lamp vddc vddc}
+        {mt14 2 0.5 las lamp vddc vddc}
     }}
     {n {
+        {hm3 4 2 htn ib vss vss} {hm17 4 2 ht2 ib vss vss} {hm24 8 2 ht3 ib vss vss}
         {hdum0 15 1.2 vss vss vss vss}
         {hm1_0 15 1.2 ha vgp_in htn vss} {hm2_0 15 1.2 hb vgpq htn vss}
         {hm2_1 15 1.2 hb vgpq htn vss} {hm1_1 15 1.2 ha vgp_in htn vss}
         {hdum1 15 1.2 vss vss vss vss}
         {split}
+        {lm3 4 2 ltn ib vss vss} {lm17 4 2 lt2 ib vss vss} {lm24 8 2 lt3 ib vss vss}
         {ldum0 15 1.2 vss vss vss vss}
         {lm1_0 15 1.2 la vgp_in ltn vss} {lm2_0 15 1.2 lb vgpq ltn vss}
         {lm2_1 15 1.2 lb vgpq ltn vss} {lm1_1 15 1.2 la vgp_in ltn vss}
         {ldum1 15 1.2 vss vss vss vss}
     } first}
     {n {
-        {mt12_0 4 2 hrel hbias vss vss} {mt12_1 4 2 hrel hbias vss vss} {mt12_2 4 2 hrel hbias vss vss} {mt5 4 1 ha1 hs_p htail vss}
+        {hdum4 7 0.5 vss vss vss vss} {hdum5 4 0.5 vss vss vss vss}
+        {hdum6 4 0.5 vss vss vss vss} {hdum7 7 0.5 vss vss vss vss}
         {hm22 8 0.5 hs_p hc ht3 vss} {hm15 8 0.5 hc ha ht2 vss}
-        {hm9 3 2 hb hfa vss vss} {hm7 3 2 hfa hfa vss vss}
-        {hm3 4 2 htn ib vss vss} {hm17 4 2 ht2 ib vss vss} {hm24 8 2 ht3 ib vss vss}
-        {hm8 3 2 hfb hfb vss vss} {hm10 3 2 ha hfb vss vss}
+        {hdum8 1.5 2 vss vss vss vss}
+        {hm7_0 1.5 2 hfa hfa vss vss} {hm9_0 1.5 2 hb hfa vss vss}
+        {hm10_0 1.5 2 ha hfb vss vss} {hm8_0 1.5 2 hfb hfb vss vss}
+        {hm8_1 1.5 2 hfb hfb vss vss} {hm10_1 1.5 2 ha hfb vss vss}
+        {hm9_1 1.5 2 hb hfa vss vss} {hm7_1 1.5 2 hfa hfa vss vss}
+        {hdum9 1.5 2 vss vss vss vss}
         {hm16 8 0.5 hd hb ht2 vss} {hm23 8 0.5 hs_n hd ht3 vss}
-        {mt6 4 1 hamp hs_n htail vss} {mt10 4 2 htail ib vss vss}
         {split}
         {lm31 7 0.5 ls_p ls_n vss vss} {lm29 4 0.5 ls_p ls_p vss vss}
-        {lm22 8 0.5 le lc lt3 vss} {lm15 8 0.5 lc la lt2 vss}
-        {lm9 3 2 lb lfa vss vss} {lm7 3 2 lfa lfa vss vss}
-        {lm3 4 2 ltn ib vss vss} {lm17 4 2 lt2 ib vss vss} {lm24 8 2 lt3 ib vss vss}
-        {lm8 3 2 lfb lfb vss vss} {lm10 3 2 la lfb vss vss}
-        {lm16 8 0.5 ld lb lt2 vss} {lm23 8 0.5 lf ld lt3 vss}
         {lm30 4 0.5 ls_n ls_n vss vss} {lm32 7 0.5 ls_n ls_p vss vss}
-        {mt3 2 1 la1 la1 vss vss} {mt4 2 1 lamp la1 vss vss} {mt13 2 0.5 las lamp vss vss}
+        {lm22 8 0.5 le lc lt3 vss} {lm15 8 0.5 lc la lt2 vss}
+        {ldum8 1.5 2 vss vss vss vss}
+        {lm7_0 1.5 2 lfa lfa vss vss} {lm9_0 1.5 2 lb lfa vss vss}
+        {lm10_0 1.5 2 la lfb vss vss} {lm8_0 1.5 2 lfb lfb vss vss}
+        {lm8_1 1.5 2 lfb lfb vss vss} {lm10_1 1.5 2 la lfb vss vss}
+        {lm9_1 1.5 2 lb lfa vss vss} {lm7_1 1.5 2 lfa lfa vss vss}
+        {ldum9 1.5 2 vss vss vss vss}
+        {lm16 8 0.5 ld lb lt2 vss} {lm23 8 0.5 lf ld lt3 vss}
     }}
     {p {
-        {mt11 4 0.5 hrel hamp vdd vdd} {mt7 2 1 ha1 ha1 vdd vdd} {mt8 2 1 hamp ha1 vdd vdd}
-        {hm25 8 0.5 hs_p hs_p vdd vdd} {hm27 17 0.5 hs_p hs_n vdd vdd}
-        {hm11 8 1.5 ha ha vdd vdd} {hm18 1 0.5 hc hc vdd vdd}
         {hm6_0 8 2 htp pb vdd vdd} {hm6_1 8 2 htp pb vdd vdd}
-        {hm19 1 0.5 hd hd vdd vdd} {hm12 8 1.5 hb hb vdd vdd}
+        {hm25 8 0.5 hs_p hs_p vdd vdd} {hm27 17 0.5 hs_p hs_n vdd vdd}
+        {hm18 1 0.5 hc hc vdd vdd}
+        {hdum10 4 1.5 vdd vdd vdd vdd}
+        {hm11_0 4 1.5 ha ha vdd vdd} {hm12_0 4 1.5 hb hb vdd vdd}
+        {hm12_1 4 1.5 hb hb vdd vdd} {hm11_1 4 1.5 ha ha vdd vdd}
+        {hdum11 4 1.5 vdd vdd vdd vdd}
+        {hm19 1 0.5 hd hd vdd vdd}
         {hm28 17 0.5 hs_n hs_p vdd vdd} {hm26 8 0.5 hs_n hs_n vdd vdd}
         {split}
-        {lm25 8 0.5 le le vdd vdd} {lm27 8 0.5 ls_p le vdd vdd}
-        {lm11 8 1.5 la la vdd vdd} {lm18 1 0.5 lc lc vdd vdd}
         {lm6_0 8 2 ltp pb vdd vdd} {lm6_1 8 2 ltp pb vdd vdd}
-        {lm19 1 0.5 ld ld vdd vdd} {lm12 8 1.5 lb lb vdd vdd}
+        {lm25 8 0.5 le le vdd vdd} {lm27 8 0.5 ls_p le vdd vdd}
+        {lm18 1 0.5 lc lc vdd vdd}
+        {ldum10 4 1.5 vdd vdd vdd vdd}
+        {lm11_0 4 1.5 la la vdd vdd} {lm12_0 4 1.5 lb lb vdd vdd}
+        {lm12_1 4 1.5 lb lb vdd vdd} {lm11_1 4 1.5 la la vdd vdd}
+        {ldum11 4 1.5 vdd vdd vdd vdd}
+        {lm19 1 0.5 ld ld vdd vdd}
         {lm28 8 0.5 ls_n lf vdd vdd} {lm26 8 0.5 lf lf vdd vdd}
-        {mt1 4 1 la1 ls_n ltail vdd} {mt2 4 1 lamp ls_p ltail vdd} {mt9_0 8 2 ltail pb vdd vdd} {mt9_1 8 2 ltail pb vdd vdd}
-        {mt14_0 8 2 las lbias vdd vdd} {mt14_1 8 2 las lbias vdd vdd}
-        {mt14_2 8 2 las lbias vdd vdd} {mt14_3 8 2 las lbias vdd vdd}
-        {mt14_4 8 2 las lbias vdd vdd} {mt14_5 8 2 las lbias vdd vdd}
     }}
     {p {
         {hdum2 12 1.5 htp htp htp htp}
@@ -234,9 +269,9 @@ set pitch      0.9
 set grid       1.6
 set gap        0.6
 
-# split column and right edge of the comparator halves
+# Widest half of the comparator rows. The LS half is placed from the right
+# edge inwards, so that it mirrors the HS half about the split.
 set left_end  0.0
-set right_end 0.0
 foreach row $rows {
     if {[lsearch -index 0 [lindex $row 1] split] < 0} continue
     set x 0.0
@@ -244,10 +279,10 @@ foreach row $rows {
         if {[lindex $dev 0] eq "split"} { set left_end [expr {max($left_end, $x - $gap)}]; set x 0.0; continue }
         set x [expr {$x + 2 * [half_width [lindex $dev 2]] + $gap}]
     }
-    set right_end [expr {max($right_end, $x - $gap)}]
+    set left_end [expr {max($left_end, $x - $gap)}]
 }
-set split_x [expr {$left_end + 7.0}]
-set right_end [expr {$right_end + $split_x}]
+set split_x   [expr {$left_end + 7.0}]
+set right_end [expr {$left_end + $split_x}]
 
 # DAC at the bottom left, its pins lifted to a channel of their own
 box values 0 0 0 0
@@ -269,6 +304,74 @@ foreach {net pin layer} $dac_pins {
     }
     lappend pins [list $net $x $stub up]
 }
+
+# ---------------------------------------------------------------------------
+# Core rail filter beside the DAC
+# ---------------------------------------------------------------------------
+
+proc centre_cell {name cx cy} {
+    select cell $name
+    set b [box values]
+    set dx [expr {[u $cx] - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {[u $cy] - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    move to [expr {[lindex $b 0] + $dx}] [expr {[lindex $b 1] + $dy}]
+    select clear
+}
+
+# metal4 or metal3 up to a metal2 column that ends at the DAC's channel
+proc lift {layer x y top} {
+    if {$layer eq "m4"} {
+        via 3 $x $y
+        rect m3 [expr {$x-0.17}] $y [expr {$x+0.17}] [expr {$y+1.0}]
+        set y [expr {$y+1.0}]
+    }
+    via 2 $x $y
+    rect m2 [expr {$x-0.15}] $y [expr {$x+0.15}] $top
+}
+
+# MIM array of 2 by 2 plates. The generator ties the top plates of each
+# column and the bottom plates of each column on metal4; the bars below
+# join the columns, vddc above the array and vss below it.
+set filter_x [expr {([lindex $dac_box 2] - [lindex $dac_box 0]) * 0.005 + 2.2}]
+set cap_x    [expr {$filter_x + 29.5}]
+set cap_y    34.0
+select clear
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Xccore w 26 l 30 nx 2 ny 2
+centre_cell Xccore $cap_x $cap_y
+
+set top    [expr {$cap_y + 31.6}]
+set bottom [expr {$cap_y - 31.6}]
+foreach x {-15.26 13.8} {
+    rect m4 [expr {$cap_x+$x-0.26}] [expr {$top-0.2}] [expr {$cap_x+$x+0.26}] [expr {$top+1.1}]
+}
+rect m4 [expr {$cap_x-15.52}] [expr {$top+0.6}] [expr {$cap_x+14.06}] [expr {$top+1.1}]
+foreach x {-0.86 28.2} {
+    rect m4 [expr {$cap_x+$x-0.26}] [expr {$bottom-1.1}] [expr {$cap_x+$x+0.26}] [expr {$bottom+0.2}]
+}
+rect m4 [expr {$cap_x-1.12}] [expr {$bottom-1.1}] [expr {$cap_x+29.8}] [expr {$bottom-0.6}]
+rect m4 [expr {$cap_x+29.3}] [expr {$bottom-1.1}] [expr {$cap_x+29.8}] [expr {$bottom+0.2}]
+via 3 [expr {$cap_x+29.55}] [expr {$bottom-0.2}]
+rect m3 [expr {$cap_x+29.38}] [expr {$bottom-0.2}] [expr {$cap_x+29.72}] [expr {$top+2.0}]
+lift m3 [expr {$cap_x+29.55}] [expr {$top+2.0}] $stub
+lift m4 [expr {$cap_x+13.8}] [expr {$top+0.85}] $stub
+
+# filter resistor along x above the array
+set ros_y [expr {$top + 5.0}]
+select clear
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 Xrcore w 1.41 l 18 guard 0
+select cell Xrcore
+rotate 90
+centre_cell Xrcore $cap_x $ros_y
+foreach {dx net} {-10.0 vdd 10.0 vddc} {
+    set x [expr {$cap_x + $dx}]
+    via 1 $x $ros_y
+    rect m2 [expr {$x-0.15}] $ros_y [expr {$x+0.15}] $stub
+    lappend pins [list $net $x $stub up]
+}
+lappend pins [list vss [expr {$cap_x+29.55}] $stub up] [list vddc [expr {$cap_x+13.8}] $stub up]
+
 set channels [list [list up $pins]]
 
 # x placement of every row and its contact points
@@ -279,20 +382,22 @@ foreach row $rows {
     set devices {}
     set pins {}
     set x 0.0
+    set flip 0
     foreach dev $list {
-        if {[lindex $dev 0] eq "split"} { set x $split_x; continue }
+        if {[lindex $dev 0] eq "split"} { set x 0.0; set flip 1; continue }
         if {[lindex $dev 0] eq "space"} { set x [expr {$x + 3.0}]; continue }
         lassign $dev name w l drain gate source body
         set cx [expr {$x + [half_width $l]}]
-        lappend devices [list $name $w $l $cx]
-        lappend pins {*}[device_pins $type $w $l $drain $gate $source $body $cx]
-        set half [expr {max($half, [half_height $type $w])}]
         set x [expr {$cx + [half_width $l] + $gap}]
+        if {$flip} { set cx [expr {$right_end - $cx}] }
+        lappend devices [list $name $w $l $cx $flip]
+        lappend pins {*}[device_pins $type $w $l $drain $gate $source $body $cx $flip]
+        set half [expr {max($half, [half_height $type $w])}]
     }
     if {$type eq "p"} { set half [expr {$half + 0.5}] }
     if {$ring eq "last"} {
         lappend pins [list vss -2.5 [expr {$half + 1.0}] up] \
-                     [list vss [expr {$split_x - 2.5}] [expr {$half + 1.0}] up]
+                     [list vss [expr {$right_end + 2.5}] [expr {$half + 1.0}] up]
     }
     set down {}
     set up {}
@@ -322,8 +427,8 @@ foreach ch $channels {
 # the comparators' inputs or their folded nodes.
 set apart {
     {hs_p hs_n ls_p ls_n} {vgp vgn vgpq vgnq vgp_in vgn_in hs_ref ls_ref ls_far vref atest}
-    {hrel las}            {hamp lamp}
-    {hrel las hamp lamp sel_hs sel_ls tout_a tout_b tout test testb}
+    {hrel las}            {hamp hampb lamp lampb}
+    {hrel las hamp hampb lamp lampb sel_hs sel_ls tout_a tout_b tout test_on testb}
     {vgp vgn vgpq vgnq vgp_in vgn_in hs_ref ls_ref ls_far vref atest hfa hfb lfa lfb}
 }
 proc room {net other} {
@@ -416,14 +521,14 @@ foreach placed_row $placed_rows {
     set below [expr {$y + 0.6}]
     set cy [expr {$below + $pitch * [lindex $packed $index 0] + 0.6 + $half}]
     foreach dev $devices {
-        lassign $dev name w l cx
-        place $name $type $w $l $cx $cy
+        lassign $dev name w l cx flip
+        place $name $type $w $l $cx $cy $flip
     }
     set above [expr {$cy + $half + 0.6}]
     if {$ring eq "last"} {
         set ring_top [expr {$cy + $half + 1.0}]
         guard_ring -2.5 $ring_bottom [expr {$left_end + 1.5}] $ring_top
-        guard_ring [expr {$split_x - 2.5}] $ring_bottom [expr {$right_end + 1.5}] $ring_top
+        guard_ring [expr {$split_x - 1.5}] $ring_bottom [expr {$right_end + 2.5}] $ring_top
         set above [expr {$ring_top + 1.0}]
     }
     lappend bases $below $above

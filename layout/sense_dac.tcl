@@ -384,10 +384,12 @@ proc draw_sense_dac {} {
     set nring_low   0.3
     set nring_high  40.8
     set pring_low   43.5
-    set pring_high  84.3
-    set top_edge    85.8
+    set core_high   58.6
+    set array_low   62.0
+    set pring_high  90.3
+    set top_edge    91.8
     set narray_base 2.8
-    set parray_base 60.0
+    set parray_base 66.0
     set nrow_bottom 29.1
     set prow_bottom 47.0
     set logic_x     3.5
@@ -395,13 +397,14 @@ proc draw_sense_dac {} {
     set ros_y       33.1
     set vdd_x       55.5
     set vss_x       59.5
+    set vddc_x      64.0
 
     # trunk columns
     set trunks {}
     for {set bit 0} {$bit < 4} {incr bit} {
         set x [expr {$logic_x + 6.0 * $bit}]
-        dict set trunks trim$bit    [expr {$x + 1.2}]
-        dict set trunks trim${bit}b [expr {$x + 2.0}]
+        dict set trunks trim${bit}b [expr {$x + 1.2}]
+        dict set trunks code$bit    [expr {$x + 2.0}]
         dict set trunks dsrc$bit    [expr {$x + 4.5}]
         dict set trunks dsnk$bit    [expr {$x + 4.5}]
     }
@@ -414,7 +417,8 @@ proc draw_sense_dac {} {
     sense_dac::unit_array nfet $narray_base $left $right
     sense_dac::unit_array pfet $parray_base $left $right
 
-    # switches and trim inverters
+    # Switches and code inverters. The PMOS row sits in a well of its own on
+    # vddc, since its gates swing to vss.
     set xs {}
     set pdevices {}
     set ndevices {}
@@ -423,12 +427,12 @@ proc draw_sense_dac {} {
         lappend xs $x [expr {$x + 3.0}]
         set inverter [expr {$bit + 3}]
         set width [expr {1 << $bit}]
-        lappend pdevices [list Xi${inverter}p 2 vdd trim${bit}b trim$bit] \
+        lappend pdevices [list Xi${inverter}p 2 vddc code$bit trim${bit}b] \
                          [list Xmdsw$bit $width dsrc$bit ls_ref trim${bit}b]
-        lappend ndevices [list Xi${inverter}n 1 vss trim${bit}b trim$bit] \
-                         [list Xmdkw$bit $width dsnk$bit ls_far trim$bit]
+        lappend ndevices [list Xi${inverter}n 1 vss code$bit trim${bit}b] \
+                         [list Xmdkw$bit $width dsnk$bit ls_far code$bit]
     }
-    sense_dac::logic_row pfet $prow_bottom $xs $pdevices vdd $left $right
+    sense_dac::logic_row pfet $prow_bottom $xs $pdevices vddc $left $right
     sense_dac::logic_row nfet $nrow_bottom $xs $ndevices vss $left $right
 
     # R_os
@@ -457,16 +461,19 @@ proc draw_sense_dac {} {
     # Guard rings alone leave the middle columns more than 15 um from a tap
     # (LU.2, LU.3), so each array also gets two tap bars between columns.
     sense_dac::ring mvpsd mvpsc $left $nring_low $right $nring_high
-    sense_dac::ring mvnsd mvnsc $left $pring_low $right $pring_high
+    sense_dac::ring mvnsd mvnsc $left $pring_low $right $core_high
+    sense_dac::ring mvnsd mvnsc $left $array_low $right $pring_high
     foreach x $strips {
         sense_dac::bar mvpsd mvpsc $x $nring_low $x [expr {$narray_base + 6 * $pitch_y + 1.0}]
         sense_dac::bar mvnsd mvnsc $x [expr {$parray_base - 1.7}] $x $pring_high
     }
     sense_dac::rect nwell [expr {$left - 0.7}] [expr {$pring_low - 0.7}] \
+        [expr {$right + 0.7}] [expr {$core_high + 0.7}]
+    sense_dac::rect nwell [expr {$left - 0.7}] [expr {$array_low - 0.7}] \
         [expr {$right + 0.7}] [expr {$pring_high + 0.7}]
 
     # trunks
-    set ports {ib_dac ls_ref ls_far trim0 trim1 trim2 trim3}
+    set ports {ib_dac ls_ref ls_far trim0b trim1b trim2b trim3b}
     dict for {net x} $trunks {
         if {![info exists spans($net)]} continue
         lassign $spans($net) low high
@@ -476,7 +483,7 @@ proc draw_sense_dac {} {
     }
 
     # supply straps from the rings to the top edge
-    foreach {x ring_y} [list $vdd_x $pring_high $vss_x $nring_high] {
+    foreach {x ring_y} [list $vdd_x $pring_high $vss_x $nring_high $vddc_x $core_high] {
         foreach dx {-0.9 -0.3 0.3 0.9} {
             sense_dac::via1 [expr {$x + $dx}] [expr {$ring_y - 0.15}]
             sense_dac::via2 [expr {$x + $dx}] [expr {$ring_y + 0.5}]
@@ -488,7 +495,8 @@ proc draw_sense_dac {} {
     # pins
     sense_dac::pin 1 vdd $vdd_x 2.2 $top_edge
     sense_dac::pin 2 vss $vss_x 2.2 $top_edge
-    set index 3
+    sense_dac::pin 3 vddc $vddc_x 2.2 $top_edge
+    set index 4
     foreach net $ports {
         sense_dac::pin $index $net [dict get $trunks $net] 0.5 $top_edge
         incr index
