@@ -131,11 +131,12 @@ set rows {
         {mpd3 0.42 2 trim0b nbias vss vss} {mpd4 0.42 2 trim1b nbias vss vss}
         {mpd5 0.42 2 trim2b nbias vss vss} {mpd6 0.42 2 trim3b nbias vss vss}
         {space}
-        {mt7 2 1 ha1 ha1 vss vss} {mt9 0.42 2 ha1 ib vss vss} {mt8 8 1 hamp ha1 vss vss}
-        {mt12 8 1 hampb hb1 vss vss} {mt18 0.42 2 hb1 ib vss vss} {mt10 2 1 hb1 hb1 vss vss}
-        {mt17 2 0.5 hrel hamp vss vss}
-        {mt1 8 0.5 lampb ls_n vss vss} {mt2 8 0.5 lamp ls_p vss vss}
-        {mt13 2 0.5 las lamp vss vss}
+        {mt7 2 1 ha1 ha1 vss vss} {mt8 6 1 hamp ha1 vss vss}
+        {mt12 2 1 hc1 hb1 vss vss} {mt10 2 1 hb1 hb1 vss vss}
+        {mt17 1 0.5 hrel hamp vss vss}
+        {mt19 0.42 2 la1 ib vss vss} {mt1 2 0.5 la1 ls_n vss vss}
+        {mt2 6 0.5 lamp ls_p vss vss} {mt20 1.26 2 lamp ib vss vss}
+        {mt13 1 0.5 las lamp vss vss}
     }}
     {n {
         {mb0 4 2 ib ib vss vss} {mb1 4 2 pb ib vss vss}
@@ -153,11 +154,13 @@ set rows {
         {g2n2 2 0.5 g2_1 test_on vss vss}
         {g3n0 2 0.5 tout_a sel_hs g3_0 vss} {g3n1 2 0.5 g3_0 sel_ls vss vss}
         {i7n 3 0.5 tout_b tout_a vss vss} {i8n 9 0.5 tout tout_b vss vss}
-        {i8u 9 0.5 vdd tout_a tout vss}
+        {i10n 3 0.5 tout_pull tout_a pull_low vss} {mld 2 1 pull_low pull_low vss vss}
     }}
     {p {
         {mb2_0 8 2 pb pb vdd vdd} {mb2_1 8 2 pb pb vdd vdd}
-        {mt5 4 0.5 ha1 hs_p vdd vdd} {mt6 4 0.5 hb1 hs_n vdd vdd}
+        {mt9 1 2 ha1 pb vdd vdd} {mt5 4 0.5 ha1 hs_p vdd vdd}
+        {mt6 4 0.5 hb1 hs_n vdd vdd} {mt18 1 2 hb1 pb vdd vdd}
+        {i8p_0 9 0.5 tout tout_pull vdd vdd} {i8p_1 9 0.5 tout tout_pull vdd vdd}
         {space}
         {msw2 4 0.5 vgp_in test_on vgp vddc} {msw4 4 0.5 vgp_in testb vgpq vddc}
         {msw6 4 0.5 vgn_in test_on vgn vddc} {msw8 4 0.5 vgn_in testb atest vddc}
@@ -175,11 +178,11 @@ set rows {
         {g2p2 2 0.5 sel_ls las vddc vddc}
         {g3p0 2 0.5 tout_a sel_hs vddc vddc} {g3p1 2 0.5 tout_a sel_ls vddc vddc}
         {i7p 6 0.5 tout_b tout_a vddc vddc}
-        {i8p 0.42 8 tout tout_b vddc vddc}
-        {mt15 0.42 4 hamp hampb vddc vddc} {mt16 0.42 4 hampb hamp vddc vddc}
-        {mt11 2 0.5 hrel hamp vddc vddc}
-        {mt3 0.42 4 lamp lampb vddc vddc} {mt4 0.42 4 lampb lamp vddc vddc}
-        {mt14 2 0.5 las lamp vddc vddc}
+        {i10p 3 0.5 tout_pull tout_a vddc vddc} {mlb 0.42 8 pull_low pull_low vddc vddc}
+        {mt15 2 1 hc1 hc1 vddc vddc} {mt16 6 1 hamp hc1 vddc vddc}
+        {mt11 1 0.5 hrel hamp vddc vddc}
+        {mt3 2 1 la1 la1 vddc vddc} {mt4 6 1 lamp la1 vddc vddc}
+        {mt14 1 0.5 las lamp vddc vddc}
     }}
     {n {
         {hm3 4 2 htn ib vss vss} {hm17 4 2 ht2 ib vss vss} {hm24 8 2 ht3 ib vss vss}
@@ -269,8 +272,7 @@ set pitch      0.9
 set grid       1.6
 set gap        0.6
 
-# Widest half of the comparator rows. The LS half is placed from the right
-# edge inwards, so that it mirrors the HS half about the split.
+# widest half of the comparator rows
 set left_end  0.0
 foreach row $rows {
     if {[lsearch -index 0 [lindex $row 1] split] < 0} continue
@@ -318,7 +320,7 @@ proc centre_cell {name cx cy} {
     select clear
 }
 
-# metal4 or metal3 up to a metal2 column that ends at the DAC's channel
+# lift to the DAC's channel on metal2
 proc lift {layer x y top} {
     if {$layer eq "m4"} {
         via 3 $x $y
@@ -329,9 +331,9 @@ proc lift {layer x y top} {
     rect m2 [expr {$x-0.15}] $y [expr {$x+0.15}] $top
 }
 
-# MIM array of 2 by 2 plates. The generator ties the top plates of each
-# column and the bottom plates of each column on metal4; the bars below
-# join the columns, vddc above the array and vss below it.
+# MIM array of 2 by 2 plates. The generator joins the plates of each column
+# on metal4, and the bars drawn here join the columns, vddc above the array
+# and vss below it.
 set filter_x [expr {([lindex $dac_box 2] - [lindex $dac_box 0]) * 0.005 + 2.2}]
 set cap_x    [expr {$filter_x + 29.5}]
 set cap_y    34.0
@@ -427,8 +429,8 @@ foreach ch $channels {
 # the comparators' inputs or their folded nodes.
 set apart {
     {hs_p hs_n ls_p ls_n} {vgp vgn vgpq vgnq vgp_in vgn_in hs_ref ls_ref ls_far vref atest}
-    {hrel las}            {hamp hampb lamp lampb}
-    {hrel las hamp hampb lamp lampb sel_hs sel_ls tout_a tout_b tout test_on testb}
+    {hrel las}            {hamp lamp}
+    {hrel las hamp lamp sel_hs sel_ls tout_a tout_b tout_pull tout test_on testb}
     {vgp vgn vgpq vgnq vgp_in vgn_in hs_ref ls_ref ls_far vref atest hfa hfb lfa lfb}
 }
 proc room {net other} {
