@@ -148,19 +148,18 @@ set rows {
         {i1n 2 0.5 test_on test_rx vss vss} {i9n 2 0.5 testb test_on vss vss}
         {i2n 1 0.5 tsel_on tselb vss vss}
         {space}
-        {g1n0 2 0.5 sel_hs hrel g1_0 vss} {g1n1 2 0.5 g1_0 tsel_on g1_1 vss}
-        {g1n2 2 0.5 g1_1 test_on vss vss}
-        {g2n0 2 0.5 sel_ls las g2_0 vss} {g2n1 2 0.5 g2_0 tselb g2_1 vss}
-        {g2n2 2 0.5 g2_1 test_on vss vss}
+        {g1n0 4 0.5 sel_hs hrel g1_0 vss} {g1n1 4 0.5 g1_0 tsel_on g1_1 vss}
+        {g1n2 4 0.5 g1_1 test_on vss vss}
+        {g2n0 4 0.5 sel_ls las g2_0 vss} {g2n1 4 0.5 g2_0 tselb g2_1 vss}
+        {g2n2 4 0.5 g2_1 test_on vss vss}
         {g3n0 2 0.5 tout_a sel_hs g3_0 vss} {g3n1 2 0.5 g3_0 sel_ls vss vss}
         {i7n 3 0.5 tout_b tout_a vss vss} {i8n 9 0.5 tout tout_b vss vss}
-        {i10n 3 0.5 tout_pull tout_a pull_low vss} {mld 2 1 pull_low pull_low vss vss}
+        {i10n 6 0.5 tout_pull tout_a pull_low vss} {mld 2 1 pull_low pull_low vss vss}
     }}
     {p {
         {mb2_0 8 2 pb pb vdd vdd} {mb2_1 8 2 pb pb vdd vdd}
         {mt9 1 2 ha1 pb vdd vdd} {mt5 4 0.5 ha1 hs_p vdd vdd}
         {mt6 4 0.5 hb1 hs_n vdd vdd} {mt18 1 2 hb1 pb vdd vdd}
-        {i8p_0 9 0.5 tout tout_pull vdd vdd} {i8p_1 9 0.5 tout tout_pull vdd vdd}
         {space}
         {msw2 4 0.5 vgp_in test_on vgp vddc} {msw4 4 0.5 vgp_in testb vgpq vddc}
         {msw6 4 0.5 vgn_in test_on vgn vddc} {msw8 4 0.5 vgn_in testb atest vddc}
@@ -176,13 +175,15 @@ set rows {
         {g1p2 2 0.5 sel_hs hrel vddc vddc}
         {g2p0 2 0.5 sel_ls test_on vddc vddc} {g2p1 2 0.5 sel_ls tselb vddc vddc}
         {g2p2 2 0.5 sel_ls las vddc vddc}
-        {g3p0 2 0.5 tout_a sel_hs vddc vddc} {g3p1 2 0.5 tout_a sel_ls vddc vddc}
+        {g3p0 4 0.5 tout_a sel_hs vddc vddc} {g3p1 4 0.5 tout_a sel_ls vddc vddc}
         {i7p 6 0.5 tout_b tout_a vddc vddc}
         {i10p 3 0.5 tout_pull tout_a vddc vddc} {mlb 0.42 8 pull_low pull_low vddc vddc}
         {mt15 2 1 hc1 hc1 vddc vddc} {mt16 6 1 hamp hc1 vddc vddc}
-        {mt11 1 0.5 hrel hamp vddc vddc}
+        {mt11 2 0.5 hrel hamp vddc vddc}
         {mt3 2 1 la1 la1 vddc vddc} {mt4 6 1 lamp la1 vddc vddc}
         {mt14 1 0.5 las lamp vddc vddc}
+        {space}
+        {i8p_0 9 0.5 tout tout_pull vdd vdd} {i8p_1 9 0.5 tout tout_pull vdd vdd}
     }}
     {n {
         {hm3 4 2 htn ib vss vss} {hm17 4 2 ht2 ib vss vss} {hm24 8 2 ht3 ib vss vss}
