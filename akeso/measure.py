@@ -215,6 +215,30 @@ def overlap_between_rails_ns(time, pmos_current, nmos_current, switch_node, high
     return 1e9 * step * float(np.count_nonzero(pmos_on & nmos_on & inside))
 
 
+def through_current_ma(time, pmos_current, nmos_current, windows):
+    """Largest current through both output devices at once, in mA.
+
+    The currents are the devices' own drain currents as ngspice gives them,
+    positive for both while the PMOS sources and the NMOS sinks, so the
+    current from one rail to the other is the smaller of the two. Each window
+    is a (start, stop) pair inside the record.
+    """
+    time, (pmos_current, nmos_current) = checked(time, pmos_current, nmos_current)
+    if len(windows) == 0:
+        raise MeasurementError("no window given for the through current")
+    through = np.minimum(pmos_current, nmos_current)
+    peaks = []
+    for start, stop in windows:
+        if start < time[0] or stop > time[-1] or stop <= start:
+            raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record "
+                                   f"({time[0]:g} to {time[-1]:g} s)")
+        keep = (time >= start) & (time <= stop)
+        if np.count_nonzero(keep) < 2:
+            raise MeasurementError(f"window {start:g} to {stop:g} s holds too few samples")
+        peaks.append(through[keep].max())
+    return 1e3 * float(max(peaks))
+
+
 def dead_times_ns(time, pmos_current, nmos_current, threshold=5e-3):
     """Gaps from one array turning off to the other turning on, in ns.
 

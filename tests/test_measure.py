@@ -176,6 +176,67 @@ def test_overlap_ignores_leakage_under_threshold():
     assert measure.overlap_ns(time, pmos + leak, nmos - leak) == 0.0
 
 
+# ---------------------------------------------------------------------------
+# Current through both output devices
+# ---------------------------------------------------------------------------
+
+def output_pair(time, pulses):
+    """MP and MN drain currents, each pulse (start, MP current, MN current, width)."""
+    pmos = np.zeros_like(time)
+    nmos = np.zeros_like(time)
+    for start, source, sink, width in pulses:
+        inside = (time >= start) & (time < start + width)
+        pmos[inside] += source
+        nmos[inside] += sink
+    return pmos, nmos
+
+
+def test_through_current_known_answer():
+    time = np.linspace(0, 4e-6, 40001)
+    # 12 mA from VDD meets 7 mA into VSS: 7 mA flows through both
+    pmos, nmos = output_pair(time, [(1.2e-6, 12e-3, 7e-3, 50e-9)])
+    windows = [(0.0, 2e-6), (3e-6, 4e-6)]
+    assert measure.through_current_ma(time, pmos, nmos, windows) == pytest.approx(7.0, rel=1e-9)
+
+
+def test_through_current_needs_both_directions():
+    time = np.linspace(0, 4e-6, 40001)
+    pmos, nmos = output_pair(time, [(1.2e-6, 12e-3, 7e-3, 50e-9)])
+    windows = [(0.0, 2e-6)]
+    # a reversed current in either device is no shoot-through
+    assert measure.through_current_ma(time, -pmos, nmos, windows) <= 0.0
+    assert measure.through_current_ma(time, pmos, -nmos, windows) <= 0.0
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, 9e-3), (9e-3, 3e-3)])
+def test_through_current_picks_worst_window(first, second):
+    time = np.linspace(0, 4e-6, 40001)
+    pmos, nmos = output_pair(time, [(1.0e-6, 20e-3, first, 30e-9),
+                                    (3.2e-6, second, 20e-3, 30e-9)])
+    windows = [(0.0, 2e-6), (3e-6, 4e-6)]
+    assert measure.through_current_ma(time, pmos, nmos, windows) == pytest.approx(9.0, rel=1e-9)
+    # a pulse outside every window is not counted
+    assert measure.through_current_ma(time, pmos, nmos, [(2e-6, 3e-6)]) == pytest.approx(0.0)
+
+
+def test_through_current_rejects_bad_records():
+    time = np.linspace(0, 4e-6, 4001)
+    pmos, nmos = output_pair(time, [(1.0e-6, 20e-3, 9e-3, 30e-9)])
+    windows = [(0.0, 2e-6)]
+    broken = nmos.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.through_current_ma(time, pmos, broken, windows)
+    with pytest.raises(MeasurementError):
+        measure.through_current_ma(time, pmos, nmos[:-1], windows)
+    with pytest.raises(MeasurementError):
+        measure.through_current_ma(time, pmos, nmos, [])
+    with pytest.raises(MeasurementError):
+        measure.through_current_ma(time, pmos, nmos, [(3e-6, 5e-6)])
+    with pytest.raises(MeasurementError):
+        measure.through_current_ma(time[::-1], pmos, nmos, windows)
+
+
 def test_deadtime_needs_a_hand_over():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasurementError, match="no hand-over"):
