@@ -23,10 +23,16 @@ CHANGES = [
     (4.2e-6, STOP,   "test_high"),
 ]
 
+# supply ramp with EN following it, and the restart after EN low
+EN_RISES = [(0.0, 2.1e-6), (3.1e-6, 4.2e-6)]
+
 PMOS_CURRENT = "@m.xdut.xcore.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]"
 NMOS_CURRENT = "@m.xdut.xcore.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
+MP_CURRENT   = "@m.xdut.xcore.xlinear.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]"
+MN_CURRENT   = "@m.xdut.xcore.xlinear.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
 COLUMNS = ["time", "v(vref)", "v(vout)", "v(lx)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)",
-           "v(vdd)", "v(vss)", "v(pvdd)", "v(pgnd)", PMOS_CURRENT, NMOS_CURRENT]
+           "v(vdd)", "v(vss)", "v(pvdd)", "v(pgnd)", PMOS_CURRENT, NMOS_CURRENT,
+           MP_CURRENT, MN_CURRENT]
 
 DECK = """\
 akeso-tracker mode changes while tracking a 2.5 V +/- 1.5 V, 1 MHz envelope
@@ -113,6 +119,8 @@ def figures(record, supply):
         "lx_excursion_v": measure.excursion_v(time, lx, supply, 0.0),
         "pmos_vgs_max_v": measure.largest_difference_v(time, pvdd, record["v(xdut.xcore.gp)"]),
         "nmos_vgs_max_v": measure.largest_difference_v(time, record["v(xdut.xcore.gn)"], pgnd),
+        "en_shoot_ma": measure.through_current_ma(time, record[MP_CURRENT], record[MN_CURRENT],
+                                                  EN_RISES),
     }
 
     # Delay and gain from a quiet stretch after the ramp, then the error over
