@@ -252,3 +252,111 @@ was drawn.
      - moderate
      - Detectors referred to each array's own supply.
      - release bench
+
+6. Review of the corners, the drawn pair and the model
+======================================================
+
+The landing with the corners, the drawn and extracted comparator pair, the
+model and the datasheet was read as at a design review: every cell netlist,
+the layout scripts, the faults, one run of the bias cell alone, eleven
+mode-change and envelope runs the benches do not make, and the model on two
+envelopes it was never tuned on. The table below lists the findings, the fix
+in the design and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 31 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - The bias cell's W 0.42 L 20 pull-up stacks, every device gated by
+       ENB, leave inner nodes with no DC path, and the kit's models in
+       ngspice (no junction breakdown, quasi-static charge) swing them to
+       about -35 V at the EN rise.
+     - serious
+     - Every long device of such a stack is ten series segments of L 2, in
+       the bias cell and the driver's release sinks, and the driver's xcrs is
+       gone.
+     - modes bench, mode_core_stress at tt and ff_cold
+   * - The linear stage's cascode bias has a stable off state, so at each EN
+       rise MP and MN carry about 127 mA together and the on-chip VDD - VSS
+       reaches 5.708 V at ff_cold.
+     - serious
+     - MP and MN are held off until the cascode bias is up and released on a
+       150 ns ramp, and the input diode conducts without ncasc.
+     - modes bench, mode_shoot (at most 5 mA) at tt and ff_cold
+   * - The sense cell's TOUT-select series node dips to -0.10 V with TEST
+       low, so X110 reads 5.600 V at ff_cold.
+     - moderate
+     - The static inputs sit at the rail end of every select stack, with the
+       switching input next to the output.
+     - track bench, core_stress
+   * - MOS decoupling (xmcv, xmchi, xmclo) holds 5.43 to 5.5 V DC across its
+       oxide for the life of the part.
+     - moderate
+     - MIM, stacked cap_mim_m3_1 and cap_mim_m3_2 as elsewhere in the driver.
+     - track bench, core_stress and rail_stress
+   * - The DAC drift was read on a stand-in resistor of another width and
+       temperature model than R_os.
+     - moderate
+     - The bias bench reads the voltage across the sense cell's own R_os at
+       code 13, fed by its own DAC units, in the extracted cell.
+     - bias bench, dac_drift
+   * - The release bench forced GP and GN through 0.1 ohm against the
+       driver's last stages.
+     - moderate
+     - The arrays' gates are driven by the driver's own stages from the
+       comparators' limited-swing outputs (1.2 V through 2 kohm). The gate
+       that turns off carries 22 nF beside its array, so the driver's last
+       stage slews it at a few V/us and the detector's threshold, not its
+       delay, sets the figure.
+     - release bench, interlock_release
+   * - The sense layout's halves were not mirror images and the first-stage
+       loads were neither interleaved nor dummied, so the untrimmed HS
+       comparator's load mismatch entered the threshold gap.
+     - moderate
+     - Mirrored halves, with each first-stage load group interleaved and
+       dummied.
+     - sense bench over 30 samples, threshold_order_mismatch
+   * - The model took a fixed 1.5 ns switch edge, counted the switching
+       frequency in 0.5 MHz steps, read the sense curve at VOUT 2.5 V only
+       and counted the switcher's rest power nowhere.
+     - moderate
+     - The edge is the switches bench's gate edge, the model counts over
+       10 us, and S and the trips are taken at VOUT 1, 2.5 and 4 V. The rest
+       power has its own loss term, which the model bench does not feed yet.
+     - model bench, model_agreement
+   * - The release-detector fault is caught only at ff_cold, and both
+       gate-width faults aim at one row.
+     - low
+     - Not changed in this landing.
+     - faults check
+
+7. Review of the core rail
+==========================
+
+The plan's section on the supplies gained the rule that every VDD-domain gate
+that can span the full rail works from a filtered core rail. One reviewer who
+had no part in it read it by hand calculation. The table below gives the
+finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 31 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - On-chip VDD - VSS peaks at 5.506 V while tracking at ff_cold, and a
+       falling current through the VDD bond adds about 1.6 V/A, so any gate
+       driven full rail from the unfiltered VDD reads above 5.5 V.
+     - serious
+     - Each cell filters its own core rail (res_high_po from VDD, MIM to
+       VSS, a bleed for a DC drop of a few tens of mV) and runs its logic,
+       sources and bodies both, from it. Pins are received by a PMOS on that
+       rail with a weak always-on pull-down, since an NMOS gate on a pin
+       reads the board's 5.5 V against the ringing on-chip VSS.
+     - track bench core_stress at every corner, modes bench mode_core_stress

@@ -466,6 +466,50 @@ Release figure hangs on the operating point at ss_cold
    the PMOS array's current swings by about 20 %. The figure stays far under
    its 5 mA limit, and the cause is not changed.
 
+Sense curve at the envelope's ends
+   The model bench first swept the linear stage's current at VOUT 1 and 4 V
+   in the same five pieces as at 2.5 V. The fresh operating point of the
+   piece near idle at VOUT 4 V fell back to ngspice's transient one at tt,
+   which the bench counts as a failure. Each end is now one sweep of 41
+   points over plus or minus 20 mA, whose points after the first start from
+   their neighbour. S at idle then reads 36 to 69 mV lower at VOUT 1 and 4 V
+   than at 2.5 V, while the four trips on S move by microvolts, so the model
+   takes S against VOUT from a table and the trips as they are.
+
+1.7 Core domain of every cell
+-----------------------------
+
+Filtered core rails
+   Each cell that holds full-rail logic filters its own core rail from VDD
+   (res_high_po, MIM to VSS) and runs that logic, sources and bodies both,
+   from it, with a bleed that holds it a few tens of mV below VDD. Filtering
+   alone was not enough: a 20 to 300 ns low-pass of the on-chip VDD - VSS of
+   the track bench at ff_cold still peaks at 5.4998 V, since the supply
+   equals the oxide limit there, so the drop must be DC.
+
+Pins read against the ringing ground
+   Every NMOS whose gate is a pin read the board's 5.5 V high level against
+   an on-chip VSS that rings plus or minus 23 mV above 1 GHz at ff_cold
+   (5.519 V for EN), and an NMOS body is the substrate. Each cell now
+   receives each pin with a PMOS on its core rail, whose pin at 5.5 V holds
+   it off at +0.05 V, and a weak always-on pull-down. The pull-down is a
+   chain of long NMOS devices with their gates on the core rail.
+
+Always-on pull-downs in few long devices
+   The pull-downs were first drawn as 24 to 40 segments of L 2, which raised
+   the macro from 519 to 888 devices, and the track bench at ff_cold no
+   longer finished in 20 minutes on a loaded machine. Four L 20 devices in
+   place of the bias and linear cells' 40 segments let the top inner node
+   swing to about -0.8 V at the EN rise in the modes bench at ff_cold
+   (6.30 V across xmenw1), the artefact of the kit's models in ngspice, so
+   those stay segmented. The driver's four pull-downs as three L 16 devices
+   each read at most 5.49 V in the same run and stay so.
+
+Bench run time of the larger netlists
+   With the segmented stacks, the receivers and the rails the macro holds
+   about 740 devices. The track, modes, model and trim benches got longer
+   time-outs so that a loaded machine does not void them.
+
 2. Budgets not met
 ==================
 
