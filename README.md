@@ -30,10 +30,10 @@ that uses it simulates the netlist extracted from that layout.
 
 | Cell   | Contents                                                                      |
 |--------|-------------------------------------------------------------------------------|
-| bias   | weak-inversion beta multiplier with start-up, Vgs/R leg for a flat DAC reference, BGOOD |
-| linear | folded-cascode first stage, class-AB control, MP and MN output devices, gain-2 divider, VGPQ and VGNQ replicas |
-| sense  | two comparators on S = (VGP - VGPQ) + (VGN - VGNQ), 4-bit offset DAC, test path and TOUT |
-| driver | level restorers, EN, SWEN, BGOOD and TEST gating, interlock with release detectors on PVDD and PGND, tapered gate drivers, filtered gate-drive rails, crossing rails, VDD decoupling |
+| bias   | weak-inversion beta multiplier with start-up, Vgs/R leg for a flat DAC reference, BGOOD, EN receiver and enable logic on its own core rail |
+| linear | folded-cascode first stage, class-AB control, MP and MN output devices with their hold until the cascode bias is up, gain-2 divider, VGPQ and VGNQ replicas, EN receiver and enable logic on its own core rail |
+| sense  | two comparators on S = (VGP - VGPQ) + (VGN - VGNQ), 4-bit offset DAC, test path and TOUT, pin receivers and logic on its own core rail |
+| driver | level restorers, EN, SWEN, BGOOD and TEST gating on its own core rail, interlock with release detectors on PVDD and PGND, tapered gate drivers, filtered gate-drive rails, crossing rails, MIM decoupling of VDD |
 | power  | PMOS and NMOS switch arrays, switched damper from LX to VOUT, PVDD decoupling |
 
 ## 2. Results
@@ -300,8 +300,8 @@ The macro has the pins below. Logic inputs are CMOS levels referred to VDD.
 PVDD and PGND carry the switched current: the arrays, the last two stages of
 each gate driver and the damped decoupling between them (1.25 nF, with 1.0
 ohm in series with 1 nF of it). VDD and VSS feed the bias, the linear stage,
-the comparators and the driver logic, with 120 pF of their own (3 ohm in
-series with 100 pF of it), so the comparators' references and the gain-2
+the comparators and the driver logic, with 120 pF of MIM capacitance of
+their own (3 ohm in series with 100 pF of it), so the comparators' references and the gain-2
 divider do not ride on the arrays' edges. PVDD is tied to VDD and PGND to VSS
 on the board. Each bench that switches the arrays models every bond as 20
 milliohm and 1 nH a wire, with two wires on PVDD and on PGND and one on VDD
@@ -325,6 +325,27 @@ bleed between them holds them 0.15 V inside VDD and VSS while EN is high and
 PGND bounce against VDD and VSS. The enable gate, the detectors' output
 inverters, the damper buffer and the first stage of each gate chain work
 between these rails.
+
+Every VDD-domain gate that can be driven to the far rail works from a
+filtered core rail, because at the top of the supply range the oxide limit
+equals the supply and the on-chip VDD - VSS rings above it. Each cell filters
+its own, so that the driver logic's switching charge does not move the
+other cells' rails. The table below gives the filters.
+
+| Cell   | Resistor from VDD  | MIM to VSS     | Time constant |
+|--------|--------------------|----------------|---------------|
+| bias   | about 19 kohm      | about 5 pF     | about 100 ns  |
+| linear | about 19 kohm      | about 5 pF     | about 100 ns  |
+| sense  | about 4.5 kohm     | about 6 pF     | about 30 ns   |
+| driver | about 1 kohm       | about 100 pF   | about 100 ns  |
+
+A small bleed holds each rail a few tens of mV below VDD at DC, since a
+filter alone still follows the mean of VDD - VSS. The logic on a rail has its
+sources and its n-well bodies there. Each cell receives its pins with a PMOS
+whose source and body are on its rail, so a pin at the board's high level
+holds it off by a few tens of mV, and with a weak always-on NMOS pull-down.
+No NMOS gate sits on a pin, because its body is the substrate and the pin's
+high level would then stand against the ringing on-chip VSS.
 
 The interlock compares GP with a replica of the PMOS
 array on PVDD and GN with a replica of the NMOS array on PGND, and releases a
