@@ -150,16 +150,10 @@ stages of each gate driver work between a filtered gate-drive rail and PVDD
 or PGND, the gates driven across the domains swing between crossing rails
 0.15 to 0.4 V inside VDD and VSS, and the PVDD decoupling is MIM capacitance.
 
-The VDD domain has no such rail. While tracking at ff_cold (5.5 V supply,
--40 C) the on-chip VDD - VSS peaks at 5.506 V, and the worst oxide reads
-5.600 V on the sense cell's TOUT-select gate, whose series node floats
-0.10 V below VSS with TEST low. Over the mode changes the inner nodes of the
-bias cell's long pull-up stacks, which have no DC path while EN is low, swing
-to -19.5 V in the simulation at the EN rise, and the linear stage's restart
-after EN rings VDD - VSS to 5.708 V at ff_cold. Three recorded attempts did
-not meet the rows (doc/failures.rst, section 1.3). The likely fix is a
-filtered core rail held below VDD, as on PVDD, with a change to the drawn
-sense cell.
+The VDD domain now has filtered core rails too (section 4). The tables above
+come from the whole run at 976eefc, before that change, and hold for the
+circuits of that commit. The repaired circuits were run bench by bench, and
+those figures are in section 2.3.
 
 The crossed corners, the mismatch figures and the runs with a forced HS
 offset are in doc/failures.rst, section 3, and the budgets that are missed in
@@ -191,13 +185,35 @@ the run above:
 | switcher share (%)                    | 91.6    | 92.2        |
 | body-diode share of time (%)          | 7.48    | 7.47        |
 
+The model then gained the gate edge that the switches deck measures (1.13 ns
+at tt) in place of a fixed 1.5 ns, S against the stage's current at VOUT 1,
+2.5 and 4 V with the four trips at each (S at idle lies 36 to 69 mV lower at
+the envelope's ends than at mid-envelope, while the trips move by
+microvolts), and a count of the switching frequency over 10 us. The
+transistor run counts over its 2 us window, so its switching frequency moves
+in 0.5 MHz steps. A loss term for the switcher's rest power with SWEN high
+is in the model, but the model bench does not measure that power apart from
+the quiescent current yet, so it reads zero. The model bench alone at tt
+(`signoff sim signoff/akeso.toml model --corner tt` on commit 0c51e63, whose
+circuits are those of the run above) gave the figures below.
+
+| Figure at tt                          | Model   | Transistors |
+|---------------------------------------|---------|-------------|
+| efficiency (%)                        | 84.38   | 85.31       |
+| average switching frequency (MHz)     | 7.3     | 7.5         |
+| tracking error (mV rms)               | 41.3    | 43.2        |
+| output ripple, peak to peak (mV)      | 271     | 268         |
+| switcher share (%)                    | 92.0    | 92.2        |
+| body-diode share of time (%)          | 6.94    | 7.47        |
+
 The model's tracking error holds 123 uV rms of the linear stage's output noise
 from `.noise` (10 kHz to 20 MHz), added in quadrature as an estimate, since
 ngspice has no periodic noise analysis and its devices are silent in
 transient. On the synthesised OFDM envelope of 7.7 dB peak-to-average power
 ratio (akeso/envelope.py: 52 of 64 subcarriers at 312.5 kHz, 16-QAM, five 4 us
 symbols, seed 1, mapped to VOUT of 1 to 4 V) the model gives 73.1 % efficiency
-and 85 mV of tracking error. Against envelope frequency it gives 84.0 % and 42
+and 85 mV of tracking error (73.4 % after the changes above). Against
+envelope frequency it gives 84.0 % and 42
 mV at 1 MHz, 80.1 % and 26 mV at 2 MHz, 76.0 % and 62 mV at 5 MHz, 74.6 % and
 180 mV at 10 MHz, 72.8 % and 443 mV at 20 MHz. The linear stage would need
 about 67 MHz of closed-loop bandwidth to hold 60 mV at 20 MHz in the model,
