@@ -323,13 +323,15 @@ on the board. Each bench that switches the arrays models every bond as 20
 milliohm and 1 nH a wire, with two wires on PVDD and on PGND and one on VDD
 and on VSS.
 
-The high level of GN comes from a rail filtered from PVDD (500 ohm, 200 pF to
-PGND) and the low level of GP from a rail filtered from PGND (330 ohm, 300 pF
-to PVDD). Each follows the mean of PVDD - PGND, not its ring, less the drop of
-the gate charge and of a bleed in its resistor. The bleed is one string of 150
-uA at 5.5 V from the GN rail to the GP rail, on while EN is high outside test
-mode, so the rails sit 75 and 50 mV inside PVDD - PGND before the first edge
-after a pause. The last two stages of each gate driver work between one of
+The high level of GN comes from a rail filtered from PVDD (500 ohm, about
+290 pF of MIM to PGND) and the low level of GP from a rail filtered from PGND
+(330 ohm, about 435 pF of MIM to PVDD). Each follows the mean of PVDD - PGND,
+not its ring, less the drop of the gate charge and of a bleed in its
+resistor. The bleed is one string of 150 uA at 5.5 V from the GN rail to the
+GP rail, on while EN and SWEN are high outside test mode, and a string of
+about 30 uA that stays on with EN outside test mode. SWEN reaches the
+switcher 70 to 100 ns after the larger string starts, so the rails sit inside
+PVDD - PGND before the first edge. The last two stages of each gate driver work between one of
 these rails and PVDD or PGND, so no gate-source voltage there reaches the 5.5
 V allowed across the gate oxide at the top of the supply range. The PVDD
 decoupling is MIM capacitance, which has no gate oxide.
