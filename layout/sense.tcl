@@ -202,43 +202,43 @@ set rows {
         {hdum4 7 0.5 vss vss vss vss} {hdum5 4 0.5 vss vss vss vss}
         {hdum6 4 0.5 vss vss vss vss} {hdum7 7 0.5 vss vss vss vss}
         {hm22 8 0.5 hs_p hc ht3 vss} {hm15 8 0.5 hc ha ht2 vss}
-        {hdum8 3 4 vss vss vss vss}
-        {hm7_0 3 4 hfa hfa vss vss} {hm9_0 3 4 hb hfa vss vss}
-        {hm10_0 3 4 ha hfb vss vss} {hm8_0 3 4 hfb hfb vss vss}
-        {hm8_1 3 4 hfb hfb vss vss} {hm10_1 3 4 ha hfb vss vss}
-        {hm9_1 3 4 hb hfa vss vss} {hm7_1 3 4 hfa hfa vss vss}
-        {hdum9 3 4 vss vss vss vss}
+        {hdum8 1.5 2 vss vss vss vss}
+        {hm7_0 1.5 2 hfa hfa vss vss} {hm9_0 1.5 2 hb hfa vss vss}
+        {hm10_0 1.5 2 ha hfb vss vss} {hm8_0 1.5 2 hfb hfb vss vss}
+        {hm8_1 1.5 2 hfb hfb vss vss} {hm10_1 1.5 2 ha hfb vss vss}
+        {hm9_1 1.5 2 hb hfa vss vss} {hm7_1 1.5 2 hfa hfa vss vss}
+        {hdum9 1.5 2 vss vss vss vss}
         {hm16 8 0.5 hd hb ht2 vss} {hm23 8 0.5 hs_n hd ht3 vss}
         {split}
         {lm31 7 0.5 ls_p ls_n vss vss} {lm29 4 0.5 ls_p ls_p vss vss}
         {lm30 4 0.5 ls_n ls_n vss vss} {lm32 7 0.5 ls_n ls_p vss vss}
         {lm22 8 0.5 le lc lt3 vss} {lm15 8 0.5 lc la lt2 vss}
-        {ldum8 3 4 vss vss vss vss}
-        {lm7_0 3 4 lfa lfa vss vss} {lm9_0 3 4 lb lfa vss vss}
-        {lm10_0 3 4 la lfb vss vss} {lm8_0 3 4 lfb lfb vss vss}
-        {lm8_1 3 4 lfb lfb vss vss} {lm10_1 3 4 la lfb vss vss}
-        {lm9_1 3 4 lb lfa vss vss} {lm7_1 3 4 lfa lfa vss vss}
-        {ldum9 3 4 vss vss vss vss}
+        {ldum8 1.5 2 vss vss vss vss}
+        {lm7_0 1.5 2 lfa lfa vss vss} {lm9_0 1.5 2 lb lfa vss vss}
+        {lm10_0 1.5 2 la lfb vss vss} {lm8_0 1.5 2 lfb lfb vss vss}
+        {lm8_1 1.5 2 lfb lfb vss vss} {lm10_1 1.5 2 la lfb vss vss}
+        {lm9_1 1.5 2 lb lfa vss vss} {lm7_1 1.5 2 lfa lfa vss vss}
+        {ldum9 1.5 2 vss vss vss vss}
         {lm16 8 0.5 ld lb lt2 vss} {lm23 8 0.5 lf ld lt3 vss}
     }}
     {p {
         {hm6_0 8 2 htp pb vdd vdd} {hm6_1 8 2 htp pb vdd vdd}
         {hm25 8 0.5 hs_p hs_p vdd vdd} {hm27 17 0.5 hs_p hs_n vdd vdd}
         {hm18 1 0.5 hc hc vdd vdd}
-        {hdum10 8 3 vdd vdd vdd vdd}
-        {hm11_0 8 3 ha ha vdd vdd} {hm12_0 8 3 hb hb vdd vdd}
-        {hm12_1 8 3 hb hb vdd vdd} {hm11_1 8 3 ha ha vdd vdd}
-        {hdum11 8 3 vdd vdd vdd vdd}
+        {hdum10 4 1.5 vdd vdd vdd vdd}
+        {hm11_0 4 1.5 ha ha vdd vdd} {hm12_0 4 1.5 hb hb vdd vdd}
+        {hm12_1 4 1.5 hb hb vdd vdd} {hm11_1 4 1.5 ha ha vdd vdd}
+        {hdum11 4 1.5 vdd vdd vdd vdd}
         {hm19 1 0.5 hd hd vdd vdd}
         {hm28 17 0.5 hs_n hs_p vdd vdd} {hm26 8 0.5 hs_n hs_n vdd vdd}
         {split}
         {lm6_0 8 2 ltp pb vdd vdd} {lm6_1 8 2 ltp pb vdd vdd}
         {lm25 8 0.5 le le vdd vdd} {lm27 8 0.5 ls_p le vdd vdd}
         {lm18 1 0.5 lc lc vdd vdd}
-        {ldum10 8 3 vdd vdd vdd vdd}
-        {lm11_0 8 3 la la vdd vdd} {lm12_0 8 3 lb lb vdd vdd}
-        {lm12_1 8 3 lb lb vdd vdd} {lm11_1 8 3 la la vdd vdd}
-        {ldum11 8 3 vdd vdd vdd vdd}
+        {ldum10 4 1.5 vdd vdd vdd vdd}
+        {lm11_0 4 1.5 la la vdd vdd} {lm12_0 4 1.5 lb lb vdd vdd}
+        {lm12_1 4 1.5 lb lb vdd vdd} {lm11_1 4 1.5 la la vdd vdd}
+        {ldum11 4 1.5 vdd vdd vdd vdd}
         {lm19 1 0.5 ld ld vdd vdd}
         {lm28 8 0.5 ls_n lf vdd vdd} {lm26 8 0.5 lf lf vdd vdd}
     }}
