@@ -393,12 +393,12 @@ C {devices/lab_pin.sym} 5680 80 0 1 {name=l241 sig_type=std_logic lab=enc}
 C {devices/lab_pin.sym} 5720 50 0 0 {name=l242 sig_type=std_logic lab=vddc}
 C {devices/lab_pin.sym} 5720 80 0 0 {name=l243 sig_type=std_logic lab=vddc}
 T {sets the hold at once when en falls} 5820 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5700 210 0 0 {name=hnup L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5700 210 0 0 {name=hnup L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 5720 240 0 0 {name=l244 sig_type=std_logic lab=holdn}
-C {devices/lab_pin.sym} 5680 210 0 1 {name=l245 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 5680 210 0 1 {name=l245 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5720 180 0 0 {name=l246 sig_type=std_logic lab=vddc}
 C {devices/lab_pin.sym} 5720 210 0 0 {name=l247 sig_type=std_logic lab=vddc}
-T {about 1 uA from pbias, keeps holdn high until ncasc is up} 5820 200 0 0 0.25 0.25 {}
+T {a few uA, always on, so holdn stays high through the supply ramp until ncasc is up} 5820 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5700 340 0 0 {name=hndet L=1 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 5720 370 0 0 {name=l248 sig_type=std_logic lab=holdn_src}
 C {devices/lab_pin.sym} 5680 340 0 1 {name=l249 sig_type=std_logic lab=ncasc}
@@ -437,247 +437,6 @@ C {devices/lab_pin.sym} 5680 1380 0 1 {name=l277 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 5720 1350 0 0 {name=l278 sig_type=std_logic lab=startc_src}
 C {devices/lab_pin.sym} 5720 1380 0 0 {name=l279 sig_type=std_logic lab=vss}
 T {start current, equal to the input diode} 5820 1370 0 0 0.25 0.25 {}
-T {enable receiver pull-down, forty L 2 segments} 6540 -60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6600 80 0 0 {name=rcvn1 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 6620 110 0 0 {name=l280 sig_type=std_logic lab=rcv1}
-C {devices/lab_pin.sym} 6580 80 0 1 {name=l281 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 6620 50 0 0 {name=l282 sig_type=std_logic lab=enr}
-C {devices/lab_pin.sym} 6620 80 0 0 {name=l283 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 6720 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6600 210 0 0 {name=rcvn2 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 6620 240 0 0 {name=l284 sig_type=std_logic lab=rcv2}
-C {devices/lab_pin.sym} 6580 210 0 1 {name=l285 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 6620 180 0 0 {name=l286 sig_type=std_logic lab=rcv1}
-C {devices/lab_pin.sym} 6620 210 0 0 {name=l287 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 6720 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6600 340 0 0 {name=rcvn3 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 6620 370 0 0 {name=l288 sig_type=std_logic lab=rcv3}
-C {devices/lab_pin.sym} 6580 340 0 1 {name=l289 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 6620 310 0 0 {name=l290 sig_type=std_logic lab=rcv2}
-C {devices/lab_pin.sym} 6620 340 0 0 {name=l291 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 6720 330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6600 470 0 0 {name=rcvn4 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 6620 500 0 0 {name=l292 sig_type=std_logic lab=rcv4}
-C {devices/lab_pin.sym} 6580 470 0 1 {name=l293 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 6620 440 0 0 {name=l294 sig_type=std_logic lab=rcv3}
-C {devices/lab_pin.sym} 6620 470 0 0 {name=l295 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 6720 460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6600 600 0 0 {name=rcvn5 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 6620 630 0 0 {name=l296 sig_type=std_logic lab=rcv5}
-C {devices/lab_pin.sym} 6580 600 0 1 {name=l297 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 6620 570 0 0 {name=l298 sig_type=std_logic lab=rcv4}
-C {devices/lab_pin.sym} 6620 600 0 0 {name=l299 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 6720 590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6600 730 0 0 {name=rcvn6 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 6620 760 0 0 {name=l300 sig_type=std_logic lab=rcv6}
-C {devices/lab_pin.sym} 6580 730 0 1 {name=l301 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 6620 700 0 0 {name=l302 sig_type=std_logic lab=rcv5}
-C {devices/lab_pin.sym} 6620 730 0 0 {name=l303 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 6720 720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6600 860 0 0 {name=rcvn7 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 6620 890 0 0 {name=l304 sig_type=std_logic lab=rcv7}
-C {devices/lab_pin.sym} 6580 860 0 1 {name=l305 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 6620 830 0 0 {name=l306 sig_type=std_logic lab=rcv6}
-C {devices/lab_pin.sym} 6620 860 0 0 {name=l307 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 6720 850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6600 990 0 0 {name=rcvn8 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 6620 1020 0 0 {name=l308 sig_type=std_logic lab=rcv8}
-C {devices/lab_pin.sym} 6580 990 0 1 {name=l309 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 6620 960 0 0 {name=l310 sig_type=std_logic lab=rcv7}
-C {devices/lab_pin.sym} 6620 990 0 0 {name=l311 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 6720 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6600 1120 0 0 {name=rcvn9 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 6620 1150 0 0 {name=l312 sig_type=std_logic lab=rcv9}
-C {devices/lab_pin.sym} 6580 1120 0 1 {name=l313 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 6620 1090 0 0 {name=l314 sig_type=std_logic lab=rcv8}
-C {devices/lab_pin.sym} 6620 1120 0 0 {name=l315 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 6720 1110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6600 1250 0 0 {name=rcvn10 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 6620 1280 0 0 {name=l316 sig_type=std_logic lab=rcv10}
-C {devices/lab_pin.sym} 6580 1250 0 1 {name=l317 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 6620 1220 0 0 {name=l318 sig_type=std_logic lab=rcv9}
-C {devices/lab_pin.sym} 6620 1250 0 0 {name=l319 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 6720 1240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7500 80 0 0 {name=rcvn11 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 7520 110 0 0 {name=l320 sig_type=std_logic lab=rcv11}
-C {devices/lab_pin.sym} 7480 80 0 1 {name=l321 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 7520 50 0 0 {name=l322 sig_type=std_logic lab=rcv10}
-C {devices/lab_pin.sym} 7520 80 0 0 {name=l323 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 7620 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7500 210 0 0 {name=rcvn12 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 7520 240 0 0 {name=l324 sig_type=std_logic lab=rcv12}
-C {devices/lab_pin.sym} 7480 210 0 1 {name=l325 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 7520 180 0 0 {name=l326 sig_type=std_logic lab=rcv11}
-C {devices/lab_pin.sym} 7520 210 0 0 {name=l327 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 7620 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7500 340 0 0 {name=rcvn13 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 7520 370 0 0 {name=l328 sig_type=std_logic lab=rcv13}
-C {devices/lab_pin.sym} 7480 340 0 1 {name=l329 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 7520 310 0 0 {name=l330 sig_type=std_logic lab=rcv12}
-C {devices/lab_pin.sym} 7520 340 0 0 {name=l331 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 7620 330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7500 470 0 0 {name=rcvn14 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 7520 500 0 0 {name=l332 sig_type=std_logic lab=rcv14}
-C {devices/lab_pin.sym} 7480 470 0 1 {name=l333 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 7520 440 0 0 {name=l334 sig_type=std_logic lab=rcv13}
-C {devices/lab_pin.sym} 7520 470 0 0 {name=l335 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 7620 460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7500 600 0 0 {name=rcvn15 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 7520 630 0 0 {name=l336 sig_type=std_logic lab=rcv15}
-C {devices/lab_pin.sym} 7480 600 0 1 {name=l337 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 7520 570 0 0 {name=l338 sig_type=std_logic lab=rcv14}
-C {devices/lab_pin.sym} 7520 600 0 0 {name=l339 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 7620 590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7500 730 0 0 {name=rcvn16 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 7520 760 0 0 {name=l340 sig_type=std_logic lab=rcv16}
-C {devices/lab_pin.sym} 7480 730 0 1 {name=l341 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 7520 700 0 0 {name=l342 sig_type=std_logic lab=rcv15}
-C {devices/lab_pin.sym} 7520 730 0 0 {name=l343 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 7620 720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7500 860 0 0 {name=rcvn17 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 7520 890 0 0 {name=l344 sig_type=std_logic lab=rcv17}
-C {devices/lab_pin.sym} 7480 860 0 1 {name=l345 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 7520 830 0 0 {name=l346 sig_type=std_logic lab=rcv16}
-C {devices/lab_pin.sym} 7520 860 0 0 {name=l347 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 7620 850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7500 990 0 0 {name=rcvn18 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 7520 1020 0 0 {name=l348 sig_type=std_logic lab=rcv18}
-C {devices/lab_pin.sym} 7480 990 0 1 {name=l349 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 7520 960 0 0 {name=l350 sig_type=std_logic lab=rcv17}
-C {devices/lab_pin.sym} 7520 990 0 0 {name=l351 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 7620 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7500 1120 0 0 {name=rcvn19 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 7520 1150 0 0 {name=l352 sig_type=std_logic lab=rcv19}
-C {devices/lab_pin.sym} 7480 1120 0 1 {name=l353 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 7520 1090 0 0 {name=l354 sig_type=std_logic lab=rcv18}
-C {devices/lab_pin.sym} 7520 1120 0 0 {name=l355 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 7620 1110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7500 1250 0 0 {name=rcvn20 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 7520 1280 0 0 {name=l356 sig_type=std_logic lab=rcv20}
-C {devices/lab_pin.sym} 7480 1250 0 1 {name=l357 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 7520 1220 0 0 {name=l358 sig_type=std_logic lab=rcv19}
-C {devices/lab_pin.sym} 7520 1250 0 0 {name=l359 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 7620 1240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 80 0 0 {name=rcvn21 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 8420 110 0 0 {name=l360 sig_type=std_logic lab=rcv21}
-C {devices/lab_pin.sym} 8380 80 0 1 {name=l361 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 8420 50 0 0 {name=l362 sig_type=std_logic lab=rcv20}
-C {devices/lab_pin.sym} 8420 80 0 0 {name=l363 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 8520 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 210 0 0 {name=rcvn22 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 8420 240 0 0 {name=l364 sig_type=std_logic lab=rcv22}
-C {devices/lab_pin.sym} 8380 210 0 1 {name=l365 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 8420 180 0 0 {name=l366 sig_type=std_logic lab=rcv21}
-C {devices/lab_pin.sym} 8420 210 0 0 {name=l367 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 8520 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 340 0 0 {name=rcvn23 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 8420 370 0 0 {name=l368 sig_type=std_logic lab=rcv23}
-C {devices/lab_pin.sym} 8380 340 0 1 {name=l369 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 8420 310 0 0 {name=l370 sig_type=std_logic lab=rcv22}
-C {devices/lab_pin.sym} 8420 340 0 0 {name=l371 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 8520 330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 470 0 0 {name=rcvn24 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 8420 500 0 0 {name=l372 sig_type=std_logic lab=rcv24}
-C {devices/lab_pin.sym} 8380 470 0 1 {name=l373 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 8420 440 0 0 {name=l374 sig_type=std_logic lab=rcv23}
-C {devices/lab_pin.sym} 8420 470 0 0 {name=l375 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 8520 460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 600 0 0 {name=rcvn25 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 8420 630 0 0 {name=l376 sig_type=std_logic lab=rcv25}
-C {devices/lab_pin.sym} 8380 600 0 1 {name=l377 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 8420 570 0 0 {name=l378 sig_type=std_logic lab=rcv24}
-C {devices/lab_pin.sym} 8420 600 0 0 {name=l379 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 8520 590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 730 0 0 {name=rcvn26 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 8420 760 0 0 {name=l380 sig_type=std_logic lab=rcv26}
-C {devices/lab_pin.sym} 8380 730 0 1 {name=l381 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 8420 700 0 0 {name=l382 sig_type=std_logic lab=rcv25}
-C {devices/lab_pin.sym} 8420 730 0 0 {name=l383 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 8520 720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 860 0 0 {name=rcvn27 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 8420 890 0 0 {name=l384 sig_type=std_logic lab=rcv27}
-C {devices/lab_pin.sym} 8380 860 0 1 {name=l385 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 8420 830 0 0 {name=l386 sig_type=std_logic lab=rcv26}
-C {devices/lab_pin.sym} 8420 860 0 0 {name=l387 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 8520 850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 990 0 0 {name=rcvn28 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 8420 1020 0 0 {name=l388 sig_type=std_logic lab=rcv28}
-C {devices/lab_pin.sym} 8380 990 0 1 {name=l389 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 8420 960 0 0 {name=l390 sig_type=std_logic lab=rcv27}
-C {devices/lab_pin.sym} 8420 990 0 0 {name=l391 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 8520 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 1120 0 0 {name=rcvn29 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 8420 1150 0 0 {name=l392 sig_type=std_logic lab=rcv29}
-C {devices/lab_pin.sym} 8380 1120 0 1 {name=l393 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 8420 1090 0 0 {name=l394 sig_type=std_logic lab=rcv28}
-C {devices/lab_pin.sym} 8420 1120 0 0 {name=l395 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 8520 1110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 1250 0 0 {name=rcvn30 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 8420 1280 0 0 {name=l396 sig_type=std_logic lab=rcv30}
-C {devices/lab_pin.sym} 8380 1250 0 1 {name=l397 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 8420 1220 0 0 {name=l398 sig_type=std_logic lab=rcv29}
-C {devices/lab_pin.sym} 8420 1250 0 0 {name=l399 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 8520 1240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 80 0 0 {name=rcvn31 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 9320 110 0 0 {name=l400 sig_type=std_logic lab=rcv31}
-C {devices/lab_pin.sym} 9280 80 0 1 {name=l401 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 9320 50 0 0 {name=l402 sig_type=std_logic lab=rcv30}
-C {devices/lab_pin.sym} 9320 80 0 0 {name=l403 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 9420 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 210 0 0 {name=rcvn32 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 9320 240 0 0 {name=l404 sig_type=std_logic lab=rcv32}
-C {devices/lab_pin.sym} 9280 210 0 1 {name=l405 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 9320 180 0 0 {name=l406 sig_type=std_logic lab=rcv31}
-C {devices/lab_pin.sym} 9320 210 0 0 {name=l407 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 9420 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 340 0 0 {name=rcvn33 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 9320 370 0 0 {name=l408 sig_type=std_logic lab=rcv33}
-C {devices/lab_pin.sym} 9280 340 0 1 {name=l409 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 9320 310 0 0 {name=l410 sig_type=std_logic lab=rcv32}
-C {devices/lab_pin.sym} 9320 340 0 0 {name=l411 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 9420 330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 470 0 0 {name=rcvn34 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 9320 500 0 0 {name=l412 sig_type=std_logic lab=rcv34}
-C {devices/lab_pin.sym} 9280 470 0 1 {name=l413 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 9320 440 0 0 {name=l414 sig_type=std_logic lab=rcv33}
-C {devices/lab_pin.sym} 9320 470 0 0 {name=l415 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 9420 460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 600 0 0 {name=rcvn35 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 9320 630 0 0 {name=l416 sig_type=std_logic lab=rcv35}
-C {devices/lab_pin.sym} 9280 600 0 1 {name=l417 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 9320 570 0 0 {name=l418 sig_type=std_logic lab=rcv34}
-C {devices/lab_pin.sym} 9320 600 0 0 {name=l419 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 9420 590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 730 0 0 {name=rcvn36 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 9320 760 0 0 {name=l420 sig_type=std_logic lab=rcv36}
-C {devices/lab_pin.sym} 9280 730 0 1 {name=l421 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 9320 700 0 0 {name=l422 sig_type=std_logic lab=rcv35}
-C {devices/lab_pin.sym} 9320 730 0 0 {name=l423 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 9420 720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 860 0 0 {name=rcvn37 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 9320 890 0 0 {name=l424 sig_type=std_logic lab=rcv37}
-C {devices/lab_pin.sym} 9280 860 0 1 {name=l425 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 9320 830 0 0 {name=l426 sig_type=std_logic lab=rcv36}
-C {devices/lab_pin.sym} 9320 860 0 0 {name=l427 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 9420 850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 990 0 0 {name=rcvn38 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 9320 1020 0 0 {name=l428 sig_type=std_logic lab=rcv38}
-C {devices/lab_pin.sym} 9280 990 0 1 {name=l429 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 9320 960 0 0 {name=l430 sig_type=std_logic lab=rcv37}
-C {devices/lab_pin.sym} 9320 990 0 0 {name=l431 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 9420 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 1120 0 0 {name=rcvn39 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 9320 1150 0 0 {name=l432 sig_type=std_logic lab=rcv39}
-C {devices/lab_pin.sym} 9280 1120 0 1 {name=l433 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 9320 1090 0 0 {name=l434 sig_type=std_logic lab=rcv38}
-C {devices/lab_pin.sym} 9320 1120 0 0 {name=l435 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 9420 1110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 1250 0 0 {name=rcvn40 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 9320 1280 0 0 {name=l436 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 9280 1250 0 1 {name=l437 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 9320 1220 0 0 {name=l438 sig_type=std_logic lab=rcv39}
-C {devices/lab_pin.sym} 9320 1250 0 0 {name=l439 sig_type=std_logic lab=vss}
-T {a few uA in all, only while en is low} 9420 1240 0 0 0.25 0.25 {}
 T {raised low level of holdp} 10140 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 10200 80 0 0 {name=vlowb L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 10220 110 0 0 {name=l440 sig_type=std_logic lab=vlow}
@@ -691,12 +450,12 @@ C {devices/lab_pin.sym} 10180 210 0 1 {name=l445 sig_type=std_logic lab=vlow}
 C {devices/lab_pin.sym} 10220 180 0 0 {name=l446 sig_type=std_logic lab=vlow}
 C {devices/lab_pin.sym} 10220 210 0 0 {name=l447 sig_type=std_logic lab=vss}
 T {about 1 V, so offgp and offpf see less than the supply} 10320 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5700 1510 0 0 {name=hndm L=1 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5700 1510 0 0 {name=hndm L=1 W=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 5720 1540 0 0 {name=l448 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5680 1510 0 1 {name=l449 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 5720 1480 0 0 {name=l450 sig_type=std_logic lab=holdn_src}
 C {devices/lab_pin.sym} 5720 1510 0 0 {name=l451 sig_type=std_logic lab=vss}
-T {about 10 uA from ib sets the release ramp} 5820 1500 0 0 0.25 0.25 {}
+T {about 20 uA from ib sets the release ramp} 5820 1500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5700 1900 0 0 {name=hpup L=8 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 5720 1930 0 0 {name=l456 sig_type=std_logic lab=holdp}
 C {devices/lab_pin.sym} 5680 1900 0 1 {name=l457 sig_type=std_logic lab=holdn}
@@ -709,3 +468,18 @@ C {devices/lab_pin.sym} 5680 2030 0 1 {name=l461 sig_type=std_logic lab=holdn}
 C {devices/lab_pin.sym} 5720 2000 0 0 {name=l462 sig_type=std_logic lab=holdp}
 C {devices/lab_pin.sym} 5720 2030 0 0 {name=l463 sig_type=std_logic lab=vss}
 T {weak, so holdp follows the holdn ramp} 5820 2020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 1210 0 0 {name=rcvn L=20 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4820 1240 0 0 {name=l464 sig_type=std_logic lab=enr_low}
+C {devices/lab_pin.sym} 4780 1210 0 1 {name=l465 sig_type=std_logic lab=vddc}
+C {devices/lab_pin.sym} 4820 1180 0 0 {name=l466 sig_type=std_logic lab=enr}
+C {devices/lab_pin.sym} 4820 1210 0 0 {name=l467 sig_type=std_logic lab=vss}
+T {weak pull-down, only while en is low} 4920 1200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 4800 1600 0 0 {name=rrcv W=0.69 L=700 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4800 1630 0 0 {name=l468 sig_type=std_logic lab=enr_low}
+C {devices/lab_pin.sym} 4800 1570 0 0 {name=l469 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4780 1600 0 1 {name=l470 sig_type=std_logic lab=vss}
+T {330 kohm, holds the pull-down to about 4 uA} 4920 1590 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 1730 0 0 {name=crcv model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4800 1700 0 0 {name=l471 sig_type=std_logic lab=enr_low}
+C {devices/lab_pin.sym} 4800 1760 0 0 {name=l472 sig_type=std_logic lab=vss}
+T {0.5 pF, so the edge on enr does not push enr_low below vss} 4920 1720 0 0 0.25 0.25 {}
