@@ -26,6 +26,9 @@ HS_WINDOW   = (-0.1, 0.1)
 # later ramps, around the predicted trip-point centre
 NARROW_HALF = 0.025
 
+# codes of the DAC step, zero and each bit alone, then full scale
+STEP_CODES  = (0, 1, 2, 4, 8, 15)
+
 
 class TrimError(Exception):
     pass
@@ -167,6 +170,32 @@ def search(measure, target=TARGET_MV, step=STEP_MV, start=NOMINAL_CODE, codes=CO
 
 
 # -----------------------------------------------------------------------------
+# DAC step
+# -----------------------------------------------------------------------------
+
+def dac_steps(offsets):
+    """Offset step in mV a code from LS offsets at STEP_CODES.
+
+    Returns the full-scale step (code 15 less code 0, over 15), the step of
+    each TRIM bit alone from code 0, and the lowest and highest of the five.
+    """
+    missing = [code for code in STEP_CODES if code not in offsets]
+    if missing:
+        raise TrimError("no offset at code " + ", ".join(str(code) for code in missing))
+    values = {code: float(offsets[code]) for code in STEP_CODES}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise TrimError("an offset of the step codes is not a number")
+
+    zero = values[0]
+    steps = {"full": (values[15] - zero) / 15}
+    for bit in range(4):
+        steps[f"bit{bit}"] = (values[1 << bit] - zero) / (1 << bit)
+    five = list(steps.values())
+    steps["low"], steps["high"] = min(five), max(five)
+    return steps
+
+
+# -----------------------------------------------------------------------------
 # Trim routine
 # -----------------------------------------------------------------------------
 
@@ -217,3 +246,22 @@ class Trimmer:
 
         code, _ = search(measure)
         return TrimResult(code, offsets[NOMINAL_CODE], offsets[code], hysteresis[code], offsets)
+
+    def step_offsets(self, known):
+        """LS offsets at STEP_CODES, measuring those that known lacks.
+
+        Each window is predicted from code 0 and the nominal code once both
+        are known, and from the nominal step until then.
+        """
+        offsets = dict(known)
+        for code in STEP_CODES:
+            if code in offsets:
+                continue
+            expected = None
+            if 0 in offsets and NOMINAL_CODE in offsets:
+                slope = (offsets[NOMINAL_CODE] - offsets[0]) / NOMINAL_CODE
+                expected = offsets[0] + code * slope
+            elif NOMINAL_CODE in offsets:
+                expected = offsets[NOMINAL_CODE] + (code - NOMINAL_CODE) * STEP_MV
+            offsets[code], _ = self.measure(LS, code, expected)
+        return offsets

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from akeso.ngspice_tester import NgspiceTester  # noqa: E402
-from akeso.trim import HS, LS, Trimmer  # noqa: E402
+from akeso.trim import HS, LS, Trimmer, dac_steps  # noqa: E402
 
 
 def log(text):
@@ -39,6 +39,15 @@ def main():
     result = Trimmer(at_27).trim()
     log(f"trim: corner {corner} seed {seed or '-'} code {result.code}, offsets "
         + ", ".join(f"{code}: {value:.2f}" for code, value in sorted(result.offsets.items())))
+
+    # DAC step at 27 C on the same part. Its rows are judged at the nominal
+    # corners only, so the mismatch samples leave it out to save their ramps.
+    steps = None
+    if not seed:
+        offsets = Trimmer(at_27).step_offsets(result.offsets)
+        steps = dac_steps(offsets)
+        log("trim: step offsets "
+            + ", ".join(f"{code}: {value:.2f}" for code, value in sorted(offsets.items())))
 
     # Switcher enabled throughout, which test mode must hold off. This ramp
     # powers up with SWEN high rather than start from the search's state, so
@@ -77,6 +86,12 @@ def main():
                ("lx_test_swing_v",     record.extra["lx_swing_v"]),
                ("test_supply_ma",      record.extra["supply_ma"]),
                ("test_switcher_ma",    record.extra["switcher_ma"])]
+    if steps is not None:
+        figures += [("offset_code0_mv",  offsets[0]),
+                    ("dac_step_mv",      steps["full"]),
+                    *[(f"dac_step_bit{bit}_mv", steps[f"bit{bit}"]) for bit in range(4)],
+                    ("dac_step_low_mv",  steps["low"]),
+                    ("dac_step_high_mv", steps["high"])]
     for name, value in figures:
         print(f"{name} = {value:.4g}")
     return 0

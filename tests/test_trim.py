@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from akeso.trim import (HS, LS, NOMINAL_CODE, RampRecord, RecordError, Tester, Trimmer,
-                        hysteresis_mv, offset_mv, search, trip_points)
+from akeso.trim import (HS, LS, NOMINAL_CODE, STEP_CODES, RampRecord, RecordError, Tester,
+                        Trimmer, TrimError, dac_steps, hysteresis_mv, offset_mv, search,
+                        trip_points)
 
 VDD = 5.0
 
@@ -18,9 +19,11 @@ VDD = 5.0
 class ModelTester(Tester):
     """Comparator with a linear DAC, a random offset and hysteresis, all in mV."""
 
-    def __init__(self, random_mv, step_mv=4.0, hysteresis=9.0, hs_mv=-2.5, points=600):
+    def __init__(self, random_mv, step_mv=4.0, hysteresis=9.0, hs_mv=-2.5, points=600,
+                 bit_mv=None):
         self.random_mv = random_mv
         self.step_mv = step_mv
+        self.bit_mv = bit_mv
         self.hysteresis = hysteresis
         self.hs_mv = hs_mv
         self.points = points
@@ -42,6 +45,8 @@ class ModelTester(Tester):
     def offset(self, code):
         if self.comparator == HS:
             return self.hs_mv
+        if self.bit_mv is not None:
+            return self.random_mv + sum(w for bit, w in enumerate(self.bit_mv) if code >> bit & 1)
         return self.random_mv + self.step_mv * code
 
     def ramp(self, low, high):
@@ -184,3 +189,74 @@ def test_hs_offset_ignores_the_code():
         offset, hysteresis = trimmer.measure(HS, code)
         assert offset == pytest.approx(-2.5, abs=0.3)
         assert hysteresis == pytest.approx(9.0, abs=0.3)
+
+
+# -----------------------------------------------------------------------------
+# DAC step
+# -----------------------------------------------------------------------------
+
+def bit_offsets(zero_mv, bit_mv):
+    return {code: zero_mv + sum(w for bit, w in enumerate(bit_mv) if code >> bit & 1)
+            for code in range(16)}
+
+
+def test_dac_steps_of_a_linear_dac():
+    steps = dac_steps({code: 0.43 + 4.63 * code for code in range(16)})
+    for name in ("full", "bit0", "bit1", "bit2", "bit3", "low", "high"):
+        assert steps[name] == pytest.approx(4.63)
+
+
+def test_dac_steps_read_each_bit_alone():
+    steps = dac_steps(bit_offsets(1.0, (4.1, 8.6, 15.2, 33.6)))
+    assert steps["full"] == pytest.approx(61.5 / 15)
+    assert [steps[f"bit{bit}"] for bit in range(4)] == pytest.approx([4.1, 4.3, 3.8, 4.2])
+    assert steps["low"] == pytest.approx(3.8)
+    assert steps["high"] == pytest.approx(4.3)
+
+
+def test_dac_steps_low_and_high_in_either_order():
+    first = dac_steps(bit_offsets(0.0, (3.7, 8.0, 16.0, 36.0)))
+    second = dac_steps(bit_offsets(0.0, (4.5, 8.0, 16.0, 30.0)))
+    assert (first["low"], first["high"]) == pytest.approx((3.7, 4.5))
+    assert (second["low"], second["high"]) == pytest.approx((3.75, 4.5))
+
+
+def test_dac_steps_keep_the_sign():
+    steps = dac_steps({code: 60.0 - 4.0 * code for code in range(16)})
+    assert steps["high"] == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("drop", STEP_CODES)
+def test_dac_steps_missing_code_fails(drop):
+    offsets = {code: 4.0 * code for code in range(16)}
+    del offsets[drop]
+    with pytest.raises(TrimError):
+        dac_steps(offsets)
+
+
+def test_dac_steps_nan_fails():
+    offsets = {code: 4.0 * code for code in range(16)}
+    offsets[4] = float("nan")
+    with pytest.raises(TrimError):
+        dac_steps(offsets)
+
+
+@pytest.mark.parametrize("step_mv", [4.0, 4.63, 8.0])
+def test_step_offsets_on_the_model_tester(step_mv):
+    tester = ModelTester(0.43, step_mv=step_mv)
+    trimmer = Trimmer(tester)
+    result = trimmer.trim()
+    searched = tester.ramps
+    offsets = trimmer.step_offsets(result.offsets)
+    assert set(STEP_CODES) <= set(offsets)
+    assert dac_steps(offsets)["full"] == pytest.approx(step_mv, abs=0.05)
+    assert tester.ramps - searched == len(set(STEP_CODES) - set(result.offsets))
+
+
+def test_step_offsets_of_unequal_bits():
+    tester = ModelTester(-3.0, bit_mv=(4.6, 8.2, 16.4, 31.0))
+    trimmer = Trimmer(tester)
+    offsets = trimmer.step_offsets(trimmer.trim().offsets)
+    steps = dac_steps(offsets)
+    assert steps["bit0"] == pytest.approx(4.6, abs=0.05)
+    assert steps["bit3"] == pytest.approx(31.0 / 8, abs=0.05)
