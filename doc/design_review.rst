@@ -204,6 +204,11 @@ table below lists what that reading found and how each case is covered now.
      - Decoupling, detectors in each array's domain, and a mode-change bench
        judged by channel current.
      - modes bench at tt and ff_cold
+   * - Each DAC unit carried 1.0 uA into an R_os sized for 0.88 uA, so the
+       offset stepped 4.63 mV a code, and no row read the step.
+     - minor
+     - The DAC reference in the bias cell cut to 4.34 uA.
+     - trim bench, dac_step rows at tt
 
 5. Review of the supply change
 ==============================

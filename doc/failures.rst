@@ -247,6 +247,20 @@ Gate oxide of the core domain
    gate-drive rails are on PVDD, together with a change to the drawn sense
    cell.
 
+DAC step 16 % above 4 mV
+   R_os (res_high_po, W 1.41, L 18, about 4.6 kohm) was sized for a DAC unit
+   of 0.88 uA, but the bias cell fed 5.0 uA into the five input units of the
+   DAC, so each unit carried 1.0 uA. On the trim bench at tt, with the sense
+   cell extracted, the LS offset stepped 4.63 mV a code over the full scale
+   and 4.59 to 4.63 mV for each TRIM bit alone. No row read the step, because
+   the trim search walks until two codes bracket 40 mV whatever the step.
+   The trim bench now reads it at 27 C and holds it to 3.6 to 4.4 mV a code
+   at tt. Both shares of the DAC reference in the bias cell (modp and modc)
+   were narrowed by the same ratio to give 4.34 uA, so the drift of the DAC
+   current times R_os stays as it was (74.9 against 76.9 ppm/K at tt). The
+   step is now 3.98 to 4.02 mV a code at tt, and the nominal code 10 gives
+   40.5 mV.
+
 1.4 Trim routine and measurements
 ---------------------------------
 
