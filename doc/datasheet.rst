@@ -99,7 +99,7 @@ The macro has the pins below. Logic inputs are CMOS levels referred to VDD.
      - PA supply, linear-stage output, coil return
    * - LX
      - analog output
-     - -0.7 to VDD + 0.7 V
+     - -1.0 to VDD + 0.7 V
      - switch node, to the coil
    * - EN
      - logic input
@@ -424,7 +424,7 @@ the trim code found by the production search at 27 C.
      - MHz
      -
      - linear, E
-   * - quiescent current, switcher idle (tt only)
+   * - quiescent current, switcher idle, VREF 1.25 V, tt only
      -
      - 2.54
      -
@@ -677,6 +677,10 @@ the trim code found by the production search at 27 C.
      - at least 55
      - model, M
 
+The quiescent current is taken with VREF at 1.25 V and no load. It rises
+with VREF and exceeds 2.6 mA at VREF 2.0 V (2.66 mA at tt, from a copy of the
+quiescent bench with VREF at 2.0 V on commit 89fcb3c).
+
 In linear-only mode at 160 mA the output PMOS works in triode, which is why
 the bandwidth there falls to 3.8 MHz at ss_hot. The bandwidth and phase
 margin rows read the nine tracking points, where the linear stage carries at
@@ -694,17 +698,19 @@ is slower than its schematic, because its wiring adds about 2.3 pF.
 
 The curves below come from the sweeps that ``make sweep-code``,
 ``make sweep-supply``, ``make sweep-frequency``, ``make loop-gain`` and
-``make offset-samples`` run outside CI. They ran on the circuits of commit
-0cf8ec4, before the gate-drive rails were reworked against the PVDD rail's
-oxide stress, which moved the efficiency at tt by 0.16 points (section 4
-gives the present figures). Each writes a table under doc/data with the command
+``make offset-samples`` run outside CI. The trim code and mismatch sweeps
+ran on commit 89fcb3c, whose circuits are those of section 4. The supply,
+frequency and loop-gain sweeps ran on the circuits of commit 0cf8ec4, before
+the gate-drive rails were reworked against the PVDD rail's oxide stress and
+before the DAC reference was set for a step of 4 mV. Section 4 gives the
+present figures. Each writes a table under doc/data with the command
 that made it, failed runs included, and ``make datasheet-plots`` draws the
 curves from those tables with doc/plot_datasheet.py. The tracking figures in
 the tables were taken again from each run's saved waveforms after the
 switching-frequency count was corrected (a turn-on counts only after 2 ns
 off). Every point holds the sense cell extracted from its layout and the
 other cells as schematics. The model's lines come from ``make model-record``
-on the present circuits (section 9).
+on the circuits of commit 976eefc, whose tables name their runs.
 
 .. figure:: track_tt.png
    :width: 600px
@@ -718,14 +724,14 @@ on the present circuits (section 9).
 
 The trim code sets the gap between the two comparators' thresholds, and so
 the dead time at each hand-over. The figure below holds the tracking bench
-at tt at each code in place of the trim search. Efficiency peaks at 86.0 %
-near codes 4 to 6 and falls to 84.5 % at code 15, because a wider gap leaves
-the coil longer in the NMOS body diode (3.8 % of the time at code 0 and 9.3 %
+at tt at each code in place of the trim search. Efficiency peaks at 85.9 %
+near codes 4 to 8 and falls to 84.5 % at code 15, because a wider gap leaves
+the coil longer in the NMOS body diode (4.2 % of the time at code 0 and 8.9 %
 at code 15). Toward code 0 the switching frequency rises from 7.5 to 8 MHz
-and the efficiency falls again, to 85.0 %. The tracking error stays between 42.8 and
-43.5 mV, and no code left both arrays conducting with LX between the rails.
-These runs hold no mismatch, so code 0 still leaves an offset of about 7 mV
-(46.7 mV at code 10 less ten steps of 4 mV).
+and the efficiency falls again, to 85.0 %. The tracking error stays between
+42.9 and 43.8 mV, and no code left both arrays conducting with LX between the
+rails. These runs hold no mismatch. The LS offset at code 0 is given in
+section 4.
 
 .. figure:: curve_code.png
    :width: 600px
@@ -800,11 +806,12 @@ bench and its 1 ohm loads VOUT.
 
 The figure below gives the low-side offset of the trim bench at tt over the
 30 fixed-seed mismatch samples (seeds 1 to 30), before trim at code 10 and
-after the search. Before trim the offset spreads from 37.24 to 58.53 mV
-(sigma 5.80 mV). The search picks codes 6 to 11, and the trimmed offset lies
-between 37.83 and 42.33 mV (mean 40.46 mV, sigma 1.33 mV), inside the
-specification's 32 to 48 mV. The HS offset, which is not trimmed, spreads
-from -10.04 to 14.41 mV (sigma 6.79 mV) over the same samples.
+after the search, from ``make offset-samples`` on commit 89fcb3c. Before trim
+the offset spreads from 31.19 to 52.22 mV (sigma 5.79 mV). The search picks
+codes 7 to 12, and the trimmed offset lies between 37.94 and 41.89 mV (mean
+40.14 mV, sigma 1.17 mV), inside the specification's 32 to 48 mV. The HS
+offset, which is not trimmed, spreads from -10.04 to 14.42 mV (sigma 6.79 mV)
+over the same samples.
 
 .. figure:: curve_offset.png
    :width: 600px
@@ -839,15 +846,20 @@ are below.
 The ramp's delay cancels in the mean of the two trip points, and the offset
 before trim is the one at code 10. The tester drives VREF and ATEST through
 100 ohm and loads TOUT with 2 pF. The HS offset can be read the same way with
-TSEL high on a ramp from VREF - 100 mV to VREF + 100 mV, and needs no trim. A
-record that is truncated, not monotonic, starts on the wrong side or never
-crosses is rejected, and the search stops with an error.
+TSEL high on a ramp from VREF - 100 mV to VREF + 100 mV, and needs no trim.
+
+Each record holds ATEST as the tester applies it, not as measured at the
+pin. Behind the 100 ohm source the pin can step back through kick-back as
+the comparator switches, and such a record is not monotonic. A record that
+is truncated, not monotonic, starts on the wrong side or never crosses is
+rejected, and the search stops with an error.
 
 The trim bench runs this routine through the same pins in ngspice. It starts
 the part from an operating point, keeps it powered between ramps, and settles
 0.3 us after each change of code or TSEL, where a production tester waits the
-1.5 us of power-up once. A ramp fails if the bias current at its start
-differs from its end by more than 0.1 %.
+1.5 us of power-up once. It records the ATEST pin itself, behind the 100 ohm
+source, with the supplies applied without bond wires. A ramp fails if the
+bias current at its start differs from its end by more than 0.1 %.
 
 
 7. Application notes

@@ -66,7 +66,7 @@ row on the model, and gates nothing.
 | LS offset after trim (mV)            | 32 to 48       | 42.1    | 42.0    | 42.6    | 37.9    | trim      |
 | same, 30 samples at tt               | 32 to 48       | 37.8 to 42.3 |         |         |         | trim      |
 | bias start-up (us)                   | at most 5      | 0.95    | 1.15    | 1.03    | 0.79    | startup   |
-| quiescent current (mA)               | at most 2.6    | 2.54    |         |         |         | quiescent |
+| quiescent current, VREF 1.25 V (mA)  | at most 2.6    | 2.54    |         |         |         | quiescent |
 | switcher share (%)                   | at least 70    | 92.2    | 85.6    | 87.1    | 92.2    | track     |
 | model agreement (points)             | at most 3      | 1.28    |         |         |         | model     |
 | OFDM efficiency, stretch (%)         | at least 55    | 73.1    |         |         |         | model     |
@@ -327,7 +327,7 @@ The macro has the pins below. Logic inputs are CMOS levels referred to VDD.
 | VSS       | ground        | 0 V                 | analog ground and substrate                     |
 | VREF      | analog input  | 0.5 to 2.0 V        | envelope reference, 1.25 V plus or minus 0.75 V |
 | VOUT      | analog output | 1.0 to 4.0 V        | PA supply, linear-stage output, coil return     |
-| LX        | analog output | -0.7 to VDD + 0.7 V | switch node, to the coil                        |
+| LX        | analog output | -1.0 to VDD + 0.7 V | switch node, to the coil                        |
 | EN        | logic input   | 0 or VDD            | bias and linear stage on                        |
 | SWEN      | logic input   | 0 or VDD            | switcher on, else both switches held off        |
 | TRIM[3:0] | logic input   | 0 or VDD            | offset DAC code, 4 mV a step                    |
