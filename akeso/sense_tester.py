@@ -13,10 +13,10 @@ from .trim import HS
 # -----------------------------------------------------------------------------
 
 # Ideal sources stand for the bias cell's mirror outputs at tt (20.1 and
-# 4.34 uA). They do not follow R_os over the res corners and temperature as the
+# 4.33 uA). They do not follow R_os over the res corners and temperature as the
 # bias cell does, so away from tt the DAC step differs from the macro's.
 IB_SENSE  = "20u"      # into the ib diode
-IB_DAC    = "4.34u"    # into the ib_dac diodes
+IB_DAC    = "4.33u"    # into the ib_dac diodes
 
 # linear stage output gates and their replicas at idle
 GATE_R    = "500"

@@ -248,15 +248,15 @@ C {devices/lab_pin.sym} 2980 1090 0 1 {name=l147 sig_type=std_logic lab=cgate}
 C {devices/lab_pin.sym} 3020 1060 0 0 {name=l148 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 1090 0 0 {name=l149 sig_type=std_logic lab=vdd}
 T {Vgs over R share of 20 uA} 3120 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1220 0 0 {name=modp L=4 W=1.95 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.5655 as=0.5655 pd=4.48 ps=4.48 nrd=0.1487 nrs=0.1487 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1220 0 0 {name=modp L=4 W=1.94 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.5626 as=0.5626 pd=4.46 ps=4.46 nrd=0.1495 nrs=0.1495 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 1250 0 0 {name=l150 sig_type=std_logic lab=ib_dac}
 C {devices/lab_pin.sym} 2980 1220 0 1 {name=l151 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 3020 1190 0 0 {name=l152 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 1220 0 0 {name=l153 sig_type=std_logic lab=vdd}
-T {PTAT share of 4.34 uA, weighted for flat I R} 3120 1210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1350 0 0 {name=modc L=4 W=5.17 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.499 as=1.499 pd=10.92 ps=10.92 nrd=0.05609 nrs=0.05609 sa=0 sb=0 sd=0}
+T {PTAT share of 4.33 uA, weighted for flat I R} 3120 1210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1350 0 0 {name=modc L=4 W=5.15 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.494 as=1.494 pd=10.88 ps=10.88 nrd=0.05631 nrs=0.05631 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 1380 0 0 {name=l154 sig_type=std_logic lab=ib_dac}
 C {devices/lab_pin.sym} 2980 1350 0 1 {name=l155 sig_type=std_logic lab=cgate}
 C {devices/lab_pin.sym} 3020 1320 0 0 {name=l156 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 1350 0 0 {name=l157 sig_type=std_logic lab=vdd}
-T {Vgs over R share of 4.34 uA} 3120 1340 0 0 0.25 0.25 {}
+T {Vgs over R share of 4.33 uA} 3120 1340 0 0 0.25 0.25 {}

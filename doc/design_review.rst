@@ -207,7 +207,7 @@ table below lists what that reading found and how each case is covered now.
    * - Each DAC unit carried 1.0 uA into an R_os sized for 0.88 uA, so the
        offset stepped 4.63 mV a code, and no row read the step.
      - minor
-     - The DAC reference in the bias cell cut to 4.34 uA.
+     - The DAC reference in the bias cell cut to 4.33 uA.
      - trim bench, dac_step rows at tt
 
 5. Review of the supply change

@@ -256,10 +256,18 @@ DAC step 16 % above 4 mV
    the trim search walks until two codes bracket 40 mV whatever the step.
    The trim bench now reads it at 27 C and holds it to 3.6 to 4.4 mV a code
    at tt. Both shares of the DAC reference in the bias cell (modp and modc)
-   were narrowed by the same ratio to give 4.34 uA, so the drift of the DAC
-   current times R_os stays as it was (74.9 against 76.9 ppm/K at tt). The
-   step is now 3.98 to 4.02 mV a code at tt, and the nominal code 10 gives
-   40.5 mV.
+   were narrowed by the same ratio to give 4.33 uA, so the drift of the DAC
+   current times R_os stays as it was (75.9 against 76.9 ppm/K at tt). The
+   step is now 3.97 to 4.00 mV a code at tt, and the nominal code 10 gives
+   40.4 mV.
+   The first widths (W 1.95 and 5.17, 4.34 uA) left two operating points to
+   ngspice's transient fallback in the whole sign-off run: the tracking deck
+   at ss_cold and the model bench's sweep of the linear stage at VOUT 4 V at
+   tt. Of six width pairs within 1 % tried on the tracking deck's operating
+   point, three converged, and the former widths with the new trim code
+   failed the sweep at VOUT 4 V as well, so both points hang on the
+   leakage-defined nodes of section 1.1 rather than on the DAC. W 1.94 and
+   5.15 converge on both.
 
 1.4 Trim routine and measurements
 ---------------------------------
