@@ -112,7 +112,7 @@ The macro has the pins below. Logic inputs are CMOS levels referred to VDD.
    * - TRIM[3:0]
      - logic input
      - 0 or VDD
-     - offset DAC code, 4 mV a step, static in operation
+     - offset DAC code, 4.0 mV a step at tt, static in operation
    * - TEST
      - logic input
      - 0 or VDD
@@ -217,16 +217,16 @@ the whole sign-off run named in section 4.
    * - NMOS array gate-source voltage (V)
      - 5.5
      - 4.911
-     - 4.409
+     - 4.408
      - 4.410
-     - 5.406
+     - 5.405
      - track
    * - largest gate oxide voltage, PVDD domain (V)
      - 5.5
      - 4.979
-     - 4.495
+     - 4.496
      - 4.498
-     - 5.467
+     - 5.472
      - track
    * - LX beyond the board rails (V)
      - 1.0
@@ -272,17 +272,17 @@ the whole sign-off run named in section 4.
      - modes
    * - on-chip VDD - VSS peak in mode changes (V)
      -
-     - 5.094
+     - 5.095
      -
      -
-     - 5.708
+     - 5.709
      - modes
    * - largest gate oxide voltage, VDD domain, in mode changes (V)
      - 5.5
-     - 36.07
+     - 36.09
      -
      -
-     - 20.61
+     - 20.59
      - modes
 
 The on-chip PVDD - PGND still peaks above 5.5 V at ff_cold, but no gate oxide
@@ -291,27 +291,28 @@ missed and open in signoff/pending. While tracking at ff_cold the worst is
 the sense cell's TOUT-select gate (5.600 V), whose series node floats 0.10 V
 below VSS with TEST low. In the mode changes the inner nodes of the bias
 cell's long pull-up stacks have no DC path while EN is low and swing to
--19.5 V in the simulation at the EN rise, and the linear stage's restart after
-EN rings VDD - VSS to 5.708 V at ff_cold.
+-35.7 V at tt and -19.3 V at ff_cold in the simulation at the EN rise, and
+the linear stage's restart after EN rings VDD - VSS to 5.709 V at ff_cold.
 
 
 4. Electrical characteristics
 =============================
 
 The figures below come from one whole run of ``make check`` by ``.ci/run`` on
-a clean clone of commit 976eefc, which ran ``signoff run`` on
+a clean clone of commit b2233f8, which ran ``signoff run`` on
 signoff/sense.toml and signoff/akeso.toml. Every row was met in that run
 except the two VDD-domain gate-oxide rows, which are listed in
-signoff/pending, and the verdict was SIGNOFF OPEN. The release run on the same
-clone (``signoff run signoff/akeso.toml --release``) ended in SIGNOFF FAIL on
-those two rows, so the macro is not released. The model's figures come from
-the model bench of the same run, marked M. Typical is the tt corner, and
-minimum and maximum are taken over tt, ss_hot, ss_cold and ff_cold. Every
-bench that holds the comparator pair (track, trim, sense, tout, linear,
-quiescent, modes and model) simulates the sense cell as extracted from its
-layout, with its wiring capacitance, marked E below. The bias, startup,
-switches, driver and release benches hold schematics only, marked S. Every
-other cell is simulated from its schematic with estimated wire loads. Unless
+signoff/pending, and the verdict was SIGNOFF OPEN. With those two rows open
+no release run can pass, so the macro is not released. The model's figures
+come from the model bench of the same run, marked M. Typical is the tt
+corner, and minimum and maximum are taken over tt, ss_hot, ss_cold and
+ff_cold. Every bench that holds the comparator pair (track, trim, sense,
+tout, linear, quiescent, bias, modes and model) simulates the sense cell as
+extracted from its layout, with its wiring capacitance, marked E below. The
+startup, switches, driver and release benches hold schematics only, marked
+S. Every other cell is simulated from its schematic with estimated wire
+loads. The trim bench takes the offsets before trim, at code 0 and at each
+step code at 27 C on the corner's process and supply. Unless
 stated, the envelope is 2.5 V plus or minus 1.5 V at 1 MHz into 25 ohm, with
 the trim code found by the production search at 27 C.
 
@@ -328,15 +329,15 @@ the trim code found by the production search at 27 C.
      - Run
    * - average efficiency
      - 82.7
-     - 85.3
+     - 85.4
      - 86.9
      - %
      - at least 60
      - track, E
    * - rms tracking error after best-fit delay and gain
-     - 30.6
-     - 43.2
-     - 53.5
+     - 30.7
+     - 43.3
+     - 53.4
      - mV
      - at most 60
      - track, E
@@ -357,19 +358,19 @@ the trim code found by the production search at 27 C.
    * - output ripple, peak to peak
      - 180
      - 268
-     - 337
+     - 336
      - mV
      -
      - track, E
    * - body-diode share of time
-     - 5.6
-     - 7.5
-     - 11.1
+     - 5.5
+     - 7.3
+     - 11.6
      - %
      -
      - track, E
    * - shortest dead time, by channel current
-     - 0.12
+     - 0.11
      - 0.13
      - 0.18
      - ns
@@ -426,85 +427,85 @@ the trim code found by the production search at 27 C.
      - linear, E
    * - quiescent current, switcher idle, VREF 1.25 V, tt only
      -
-     - 2.54
+     - 2.53
      -
      - mA
      - at most 2.6
      - quiescent, E
    * - LS offset before trim, code 10
-     - 46.7
-     - 46.7
-     - 47.2
+     - 40.4
+     - 40.4
+     - 40.9
      - mV
      -
      - trim, E
    * - LS offset after trim at 27 C, measured at the corner
-     - 37.9
-     - 42.1
-     - 42.6
+     - 40.3
+     - 40.4
+     - 41.1
      - mV
      - 32 to 48
      - trim, E
    * - same, 30 mismatch samples at tt
-     - 37.8
+     - 38.1
      -
-     - 42.3
+     - 42.0
      - mV
      - 32 to 48
      - trim, E
    * - trim code found
-     - 8
-     - 9
-     - 9
+     - 10
+     - 10
+     - 10
      -
      -
      - trim, E
    * - HS offset
-     - -0.01
+     - -0.00
      - 0.00
-     - 0.07
+     - 0.06
      - mV
      -
      - trim, E
    * - LS hysteresis in test mode
      - 13.7
-     - 18.1
+     - 18.2
      - 22.2
      - mV
      -
      - trim, E
    * - gap between LS and HS thresholds
-     - 36.3
-     - 38.2
-     - 41.4
+     - 31.2
+     - 32.8
+     - 35.6
      - mV
      - at least 0
      - sense, E
    * - same, 30 mismatch samples at tt
-     - 24.4
+     - 18.9
      -
-     - 55.2
+     - 49.7
      - mV
      - at least 0
      - sense, E
    * - HS comparator delay
-     - 7.7
-     - 10.4
-     - 13.2
+     - 8.0
+     - 10.8
+     - 13.5
      - ns
      -
      - sense, E
    * - LS comparator delay
-     - 5.1
-     - 7.0
-     - 9.1
+     - 5.3
+     - 7.4
+     - 9.5
      - ns
      -
      - sense, E
    * - comparator and driver to the array gates
-     - 10.2
-     - 13.4
-     - 16.9
+     - 10.6
+     - 13.9
+     - 17.2
      - ns
      -
      - sense, E
@@ -517,11 +518,33 @@ the trim code found by the production search at 27 C.
      - tout, E
    * - DAC current times R_os, drift over -40 to 85 C
      - 28
-     - 58
-     - 99
+     - 76
+     - 109
      - ppm/K
      - at most 1000
-     - bias, S
+     - bias, E
+   * - LS offset step a code at 27 C, full scale
+     - 4.00
+     - 4.00
+     - 4.05
+     - mV
+     -
+     - trim, E
+   * - same, lowest and highest of the full scale and each TRIM bit alone
+       (tt only)
+     - 3.97
+     -
+     - 4.00
+     - mV
+     - 3.6 to 4.4
+     - trim, E
+   * - LS offset at code 0, 27 C
+     - 0.28
+     - 0.40
+     - 0.40
+     - mV
+     -
+     - trim, E
    * - bias start-up from enable
      - 0.79
      - 0.95
@@ -586,9 +609,9 @@ the trim code found by the production search at 27 C.
      - at most 5
      - release, S
    * - largest gate oxide voltage, PVDD domain, tracking
-     - 4.495
+     - 4.496
      - 4.979
-     - 5.467
+     - 5.472
      - V
      - at most 5.5
      - track, E
@@ -635,16 +658,16 @@ the trim code found by the production search at 27 C.
      -
      - track, E
    * - largest gate oxide voltage, VDD domain, mode changes (tt and ff_cold)
-     - 20.61
-     - 36.07
-     - 36.07
+     - 20.59
+     - 36.09
+     - 36.09
      - V
      - at most 5.5
      - modes, E
    * - on-chip VDD - VSS peak in mode changes (tt and ff_cold)
-     - 5.094
-     - 5.094
-     - 5.708
+     - 5.095
+     - 5.095
+     - 5.709
      - V
      -
      - modes, E
@@ -664,14 +687,14 @@ the trim code found by the production search at 27 C.
      - trim, E
    * - model efficiency minus the transistors' (tt only)
      -
-     - 1.28
+     - 1.04
      -
      - points
      - at most 3
      - model, M
    * - model efficiency on the OFDM envelope (tt only, stretch)
      -
-     - 73.1
+     - 73.4
      -
      - %
      - at least 55
@@ -679,7 +702,7 @@ the trim code found by the production search at 27 C.
 
 The quiescent current is taken with VREF at 1.25 V and no load. It rises
 with VREF and exceeds 2.6 mA at VREF 2.0 V (2.66 mA at tt, from a copy of the
-quiescent bench with VREF at 2.0 V on commit 89fcb3c).
+quiescent bench with VREF at 2.0 V on commit b2233f8).
 
 In linear-only mode at 160 mA the output PMOS works in triode, which is why
 the bandwidth there falls to 3.8 MHz at ss_hot. The bandwidth and phase
@@ -688,8 +711,8 @@ most 30 mA.
 
 The drawn sense cell alone passed its own sign-off in the same run (SIGNOFF
 PASS, DRC clean in KLayout's deck and in Magic's full rules, LVS match). Its
-low-side offset after trim, simulated on the extracted cell alone, is 41.9,
-42.7, 40.4 and 39.9 mV at tt, ss_hot, ss_cold and ff_cold. The extracted cell
+low-side offset after trim, simulated on the extracted cell alone, is 40.4,
+41.7, 39.5 and 38.2 mV at tt, ss_hot, ss_cold and ff_cold. The extracted cell
 is slower than its schematic, because its wiring adds about 2.3 pF.
 
 
@@ -699,7 +722,7 @@ is slower than its schematic, because its wiring adds about 2.3 pF.
 The curves below come from the sweeps that ``make sweep-code``,
 ``make sweep-supply``, ``make sweep-frequency``, ``make loop-gain`` and
 ``make offset-samples`` run outside CI. The trim code and mismatch sweeps
-ran on commit 89fcb3c, whose circuits are those of section 4. The supply,
+ran on commit b2233f8, whose circuits are those of section 4. The supply,
 frequency and loop-gain sweeps ran on the circuits of commit 0cf8ec4, before
 the gate-drive rails were reworked against the PVDD rail's oxide stress and
 before the DAC reference was set for a step of 4 mV. Section 4 gives the
@@ -715,7 +738,7 @@ on the circuits of commit 976eefc, whose tables name their runs.
 .. figure:: track_tt.png
    :width: 600px
 
-   VREF, VOUT, LX and the coil current at tt (trim code 9), from the track
+   VREF, VOUT, LX and the coil current at tt (trim code 10), from the track
    bench of the whole sign-off run of section 4, drawn by
    benches/plot_track.py.
 
@@ -726,7 +749,7 @@ The trim code sets the gap between the two comparators' thresholds, and so
 the dead time at each hand-over. The figure below holds the tracking bench
 at tt at each code in place of the trim search. Efficiency peaks at 85.9 %
 near codes 4 to 8 and falls to 84.5 % at code 15, because a wider gap leaves
-the coil longer in the NMOS body diode (4.2 % of the time at code 0 and 8.9 %
+the coil longer in the NMOS body diode (4.2 % of the time at code 0 and 8.8 %
 at code 15). Toward code 0 the switching frequency rises from 7.5 to 8 MHz
 and the efficiency falls again, to 85.0 %. The tracking error stays between
 42.9 and 43.8 mV, and no code left both arrays conducting with LX between the
@@ -806,11 +829,11 @@ bench and its 1 ohm loads VOUT.
 
 The figure below gives the low-side offset of the trim bench at tt over the
 30 fixed-seed mismatch samples (seeds 1 to 30), before trim at code 10 and
-after the search, from ``make offset-samples`` on commit 89fcb3c. Before trim
-the offset spreads from 31.19 to 52.22 mV (sigma 5.79 mV). The search picks
-codes 7 to 12, and the trimmed offset lies between 37.94 and 41.89 mV (mean
-40.14 mV, sigma 1.17 mV), inside the specification's 32 to 48 mV. The HS
-offset, which is not trimmed, spreads from -10.04 to 14.42 mV (sigma 6.79 mV)
+after the search, from ``make offset-samples`` on commit b2233f8. Before trim
+the offset spreads from 31.05 to 52.07 mV (sigma 5.79 mV). The search picks
+codes 7 to 12, and the trimmed offset lies between 38.11 and 42.01 mV (mean
+40.27 mV, sigma 1.11 mV), inside the specification's 32 to 48 mV. The HS
+offset, which is not trimmed, spreads from -10.03 to 14.42 mV (sigma 6.79 mV)
 over the same samples.
 
 .. figure:: curve_offset.png
@@ -933,7 +956,7 @@ arrays' gate drive follows a supply step that slowly.
 
 TRIM[3:0] must be static while the switcher runs. The code found at test
 applies over the whole temperature range, because the DAC current times R_os
-drifts by under 100 ppm/K.
+drifts by at most 109 ppm/K (section 4).
 
 
 8. Area
@@ -967,10 +990,10 @@ and pads are left out. The estimate is below.
      - Capacitors (um2)
      - Total (um2)
    * - bias
-     - 2,188
+     - 2,182
      - 2,053
      - 237
-     - 4,479
+     - 4,472
    * - linear
      - 9,369
      - 419
@@ -992,10 +1015,10 @@ and pads are left out. The estimate is below.
      - 356,286
      - 373,020
    * - macro
-     - 27,508
+     - 27,501
      - 14,159
      - 485,230
-     - 526,896
+     - 526,890
 
 The device footprints of the macro add up to about 0.53 mm2, of which the
 decoupling and rail-filter stacks take 0.49 mm2. The drawn sense cell is
@@ -1019,9 +1042,9 @@ at the supply less the PMOS array's drop, at the NMOS array's drop, or on a
 body diode while both are off. The linear stage holds VOUT at twice VREF
 through its closed-loop bandwidth, less the drop of its closed-loop output
 impedance R + sL / (1 + s tau), whose L and tau follow the stage's current.
-Its current passes through the measured sense curve and a first-order lag
-into S, and the four measured trip levels and delays decide each switch's
-state, with the interlock never leaving both on.
+Its current passes through the sense curve measured at VOUT 1, 2.5 and 4 V
+and a first-order lag into S, and the four measured trip levels and delays
+decide each switch's state, with the interlock never leaving both on.
 
 The losses are taken on the waveform, each as its own term: switch
 conduction, crossover, the switch node's charge and the gate drive
@@ -1071,12 +1094,16 @@ section 4.
      - 0.788
      - V
      - switches
+   * - switch edge
+     - 1.13
+     - ns
+     - switches
    * - HS trips on S, PMOS asked on / released
-     - -5.85 / 4.74
+     - -5.86 / 4.73
      - mV
      - comparators
    * - LS trips on S, NMOS asked on / released
-     - 41.84 / 28.39
+     - 40.39 / 26.95
      - mV
      - comparators
    * - delay, PMOS array on / off
@@ -1084,7 +1111,7 @@ section 4.
      - ns
      - comparators
    * - delay, NMOS array on / off
-     - 11.3 / 8.9
+     - 11.4 / 8.9
      - ns
      - comparators
    * - lag of S behind the stage's current
@@ -1104,7 +1131,7 @@ section 4.
      - uV rms
      - noise
    * - quiescent current
-     - 2.533
+     - 2.531
      - mA
      - quiescent
 
@@ -1121,27 +1148,32 @@ efficiency at typical within 3 points (row model_agreement).
      - Model
      - Transistors
    * - efficiency (%)
-     - 84.03
-     - 85.31
+     - 84.41
+     - 85.44
    * - average switching frequency (MHz)
-     - 7.50
-     - 7.50
+     - 7.3
+     - 7.5
    * - tracking error (mV rms)
-     - 42.2
-     - 43.2
+     - 41.2
+     - 43.3
    * - output ripple, peak to peak (mV)
-     - 244
+     - 272
      - 268
    * - switcher share (%)
-     - 91.6
+     - 92.1
      - 92.2
    * - body-diode share of time (%)
-     - 7.48
-     - 7.47
+     - 6.86
+     - 7.35
 
-The model's efficiency lies 1.28 points from the transistors' (row
-model_agreement, at most 3). Its switching frequency and tracking error agree
-within 1 %, and its ripple is 9 % low. The loss terms at tt are below.
+The model's efficiency lies 1.04 points from the transistors' (row
+model_agreement, at most 3). Its tracking error is 5 % low and its ripple 2 %
+high. The model counts its switching frequency over 10 us, while the
+transistor run counts over its 2 us window, whose figure moves in 0.5 MHz
+steps. The loss terms at tt are below. A term for the switcher's rest power
+with SWEN high is in the model, but the model bench does not measure that
+power apart from the quiescent current yet, so it reads zero and is left out
+of the table.
 
 .. list-table::
    :header-rows: 1
@@ -1150,17 +1182,17 @@ within 1 %, and its ripple is 9 % low. The loss terms at tt are below.
    * - Loss at tt
      - mW
    * - conduction
-     - 7.7
+     - 7.9
    * - crossover
-     - 3.9
+     - 2.7
    * - switch node
      - 0.7
    * - gate drive
-     - 3.3
+     - 3.1
    * - body diode
-     - 5.2
+     - 4.9
    * - coil
-     - 11.4
+     - 11.5
    * - linear stage
      - 11.0
    * - quiescent
@@ -1172,13 +1204,15 @@ The OFDM record is a synthesised 20 MHz-class signal shaped like 802.11g
 (52 of 64 subcarriers at 312.5 kHz, 16-QAM, five symbols of 4 us with a
 0.8 us cyclic prefix, seed 1 of numpy's default generator, akeso/envelope.py),
 whose envelope is clipped to 7.7 dB peak-to-average power ratio and mapped
-to VOUT of 1 to 4 V. On it the model gives 73.1 % efficiency (the
+to VOUT of 1 to 4 V. On it the model gives 73.4 % efficiency (the
 specification's stretch row asks at least 55 %) and 85 mV of tracking
 error, in the same model bench run.
 
 The macro should later take a 20 MHz envelope. The model's record against
-envelope frequency, on the parameters of the model bench at tt, is below
-(``make model-record``, table doc/data/model_frequency.txt). 
+envelope frequency, on the parameters of the model bench at tt, is below,
+from the same run. The model's line in section 5.3 comes from ``make
+model-record`` on the circuits of commit 976eefc (table
+doc/data/model_frequency.txt).
 
 .. list-table::
    :header-rows: 1
@@ -1188,19 +1222,19 @@ envelope frequency, on the parameters of the model bench at tt, is below
      - Efficiency (%)
      - Tracking error (mV rms)
    * - 1
-     - 84.0
-     - 42
+     - 84.3
+     - 43
    * - 2
-     - 80.1
+     - 79.7
      - 26
    * - 5
-     - 76.0
+     - 76.1
      - 62
    * - 10
-     - 74.6
+     - 74.8
      - 180
    * - 20
-     - 72.8
+     - 73.4
      - 443
 
 Above 2 MHz the switcher follows only the slow part of the envelope and the

@@ -62,6 +62,10 @@ Operating point by transient fallback at ss_cold
    18 uV (VOUT 3.998883 V in both), so the bench's figures do not depend on
    the unsettled nodes. The gates are ordinary static CMOS, and the sense
    cell is drawn, so the circuit is unchanged and the note stays in the run.
+   In the whole run at b2233f8 the note came at ss_hot instead, on the
+   linear-only point at VREF 0.5 V (30.0 MHz and 74.6 degrees, far from the
+   rows' worst), and ss_cold converged. No diagnostic run was made on that
+   point.
 
 1.2 Comparator pair
 -------------------
