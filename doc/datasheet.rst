@@ -293,6 +293,10 @@ below VSS with TEST low. In the mode changes the inner nodes of the bias
 cell's long pull-up stacks have no DC path while EN is low and swing to
 -35.7 V at tt and -19.3 V at ff_cold in the simulation at the EN rise, and
 the linear stage's restart after EN rings VDD - VSS to 5.709 V at ff_cold.
+The kit's MOS models run in ngspice with junctions that never break down and
+with quasi-static channel charge, and such a node with no DC path then swings
+tens of volts at an enable edge, which silicon does not. The swing is
+therefore not taken as physical, and the row stays open.
 
 
 4. Electrical characteristics
@@ -702,7 +706,8 @@ the trim code found by the production search at 27 C.
 
 The quiescent current is taken with VREF at 1.25 V and no load. It rises
 with VREF and exceeds 2.6 mA at VREF 2.0 V (2.66 mA at tt, from a copy of the
-quiescent bench with VREF at 2.0 V on commit b2233f8).
+quiescent bench with VREF at 2.0 V on commit b2233f8, sense cell
+extracted).
 
 In linear-only mode at 160 mA the output PMOS works in triode, which is why
 the bandwidth there falls to 3.8 MHz at ss_hot. The bandwidth and phase

@@ -59,7 +59,7 @@ The table below gives the specification's rows. The OFDM row is a stretch
 row on the model, and gates nothing. The quiescent row holds VREF at 1.25 V
 with no load. The quiescent current rises with VREF and exceeds 2.6 mA at
 VREF 2.0 V (2.66 mA at tt, from a copy of the quiescent bench with VREF at
-2.0 V on commit b2233f8).
+2.0 V on commit b2233f8, sense cell extracted).
 
 | Row                                  | Limit          | tt      | ss_hot  | ss_cold | ff_cold | Bench     |
 |--------------------------------------|----------------|---------|---------|---------|---------|-----------|
@@ -175,7 +175,12 @@ reads 5.600 V on the sense cell's TOUT-select gate, whose series node floats
 bias cell's long pull-up stacks, which have no DC path while EN is low, swing
 to -35.7 V at tt and -19.3 V at ff_cold in the simulation at the EN rise, and
 the linear stage's restart after EN rings VDD - VSS to 5.709 V at ff_cold.
-Three recorded attempts did not meet the rows (doc/failures.rst, section 1.3).
+The kit's MOS models run in ngspice with junctions that never break down and
+with quasi-static channel charge, and an inner node of a long-channel stack
+with no DC path then swings tens of volts at an enable edge, which silicon
+does not. The swing is therefore not taken as physical, and the row stays
+open until the stacks are segmented as drawn in the repairs below. Three
+recorded attempts did not meet the rows (doc/failures.rst, section 1.3).
 
 The repairs are drawn but not yet in the build: a filtered core rail in each
 cell with pin receivers on it, the long stacks as L 2 segments, MP and MN held
